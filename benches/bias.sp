@@ -1,0 +1,67 @@
+glowread replica bias start-up
+* control, row decoder and core together. Three reads of row 0 after idle times of
+* 0, 10 and 30 ns; the post script takes the smallest lead of the bias over RWL.
+.include $ROOT/spice/core.spice
+vdd vdd 0 {vdd}
+vbench vddb 0 {vdd}
+
+* pins
+vclk clk_src 0 pwl(0 0 4.95n 0 5.05n {vdd} 9.95n {vdd} 10.05n 0 14.95n 0 15.05n {vdd}
++ 19.95n {vdd} 20.05n 0 44.95n 0 45.05n {vdd} 49.95n {vdd} 50.05n 0)
+vstby stby_src 0 pwl(0 {vdd} 2.45n {vdd} 2.55n 0)
+xdclk clk clk_src vddb 0 sg13g2_buf_4
+xdstby stby stby_src vddb 0 sg13g2_buf_2
+xdwe we 0 vddb 0 sg13g2_buf_2
+xda0 a0 0 vddb 0 sg13g2_buf_2
+xda1 a1 0 vddb 0 sg13g2_buf_2
+xda2 a2 0 vddb 0 sg13g2_buf_2
+xda3 a3 0 vddb 0 sg13g2_buf_2
+
+xctl clk we stby done preb wlen ren biasen wen sae rst vdd 0 control
+xdec a0 a1 a2 a3 wlen ren wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13
++ wl14 wl15 rwl vdd 0 row_decoder
+xcore bl blb preb sae dout biasen rwl rst stby done vdd 0 core
+
+* wordlines: 32 access gates and wire of a row, as a lumped load
+xcwl0 wl0 0 cparasitic c=55f
+xcwl1 wl1 0 cparasitic c=55f
+xcwl2 wl2 0 cparasitic c=55f
+xcwl3 wl3 0 cparasitic c=55f
+xcwl4 wl4 0 cparasitic c=55f
+xcwl5 wl5 0 cparasitic c=55f
+xcwl6 wl6 0 cparasitic c=55f
+xcwl7 wl7 0 cparasitic c=55f
+xcwl8 wl8 0 cparasitic c=55f
+xcwl9 wl9 0 cparasitic c=55f
+xcwl10 wl10 0 cparasitic c=55f
+xcwl11 wl11 0 cparasitic c=55f
+xcwl12 wl12 0 cparasitic c=55f
+xcwl13 wl13 0 cparasitic c=55f
+xcwl14 wl14 0 cparasitic c=55f
+xcwl15 wl15 0 cparasitic c=55f
+
+* other loads as in the top level
+xcbl bl 0 cap_cmim w=6u l=6u
+xcblb blb 0 cap_cmim w=6u l=6u
+xcsae sae 0 cparasitic c=65f
+xcpreb preb 0 cparasitic c=50f
+xcwen wen 0 cparasitic c=40f
+xload dout_load dout vddb 0 sg13g2_inv_1
+
+* one cell reading a bitline held at VDD, for the ratio k
+vcellbl cellbl 0 {vdd}
+xcell cellbl vdd rwl vdd 0 bitcell
+.ic v(xcell.q)=0 v(xcell.qb)={vdd}
+
+.tran 2p 52n
+.control
+set num_threads=1
+save v(clk) v(rwl) v(done) v(xcore.xtimer.rbl) v(xcore.xtimer.ng) i(vcellbl)
++ @n.xcore.xtimer.xsrcup.nsg13_lv_pmos[ids]
+run
+set wr_singlescale
+set wr_vecnames
+wrdata bias.txt v(clk) v(rwl) v(done) v(xcore.xtimer.rbl) v(xcore.xtimer.ng) i(vcellbl)
++ @n.xcore.xtimer.xsrcup.nsg13_lv_pmos[ids]
+.endc
+.end

@@ -1,0 +1,20 @@
+glowread bitline split at sense enable
+* Rows 0 and 15 read with both data values. The post script takes column 15's split
+* at the SAE crossing and the wordline-to-SAE time of each read.
+.include $ROOT/benches/split_stimulus.inc
+.include $ROOT/benches/pins.inc
+.include $ROOT/spice/array.spice
+.include $ROOT/spice/column.spice
+.include $ROOT/spice/core.spice
+.include $ROOT/spice/glowread.spice
+
+.tran 2p 95n
+.control
+set num_threads=1
+save v(clk) v(xtop.sae) v(xtop.bl15) v(xtop.blb15) v(xtop.wl0) v(xtop.wl15)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata split.txt v(clk) v(xtop.sae) v(xtop.bl15) v(xtop.blb15) v(xtop.wl0) v(xtop.wl15)
+.endc
+.end

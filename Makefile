@@ -1,0 +1,42 @@
+# glowread: build, run and sign off
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/glowread.toml
+export PDK_ROOT ?= /opt/pdk
+
+SEQUENCES := rw split energy standby
+GENERATED := spice/array.spice benches/pins.inc $(SEQUENCES:%=benches/%_stimulus.inc)
+RW_WAVES := build/signoff/glowread.sim.rw/spec/rw/tt/rw.txt
+
+.PHONY: all build check-generated rw pytest signoff test crossings clean
+
+# read-write sequence at typical, every read printed
+all: rw
+
+build:
+	$(PYTHON) scripts/gen_array.py > spice/array.spice
+	$(PYTHON) scripts/gen_pins.py > benches/pins.inc
+	for sequence in $(SEQUENCES); do \
+		$(PYTHON) -m glowread.stimulus $$sequence > benches/$${sequence}_stimulus.inc || exit 1; \
+	done
+
+# the committed generated files must be what their generators write now
+check-generated: build
+	git diff --exit-code -- $(GENERATED)
+
+rw: build
+	$(SIGNOFF) sim $(CONFIG) rw --corner tt
+	$(PYTHON) -m glowread.rw $(RW_WAVES) --vdd 1.2 --sequence rw
+
+pytest:
+	$(PYTHON) -m pytest -q
+
+signoff: build
+	$(SIGNOFF) run $(CONFIG)
+
+test: check-generated pytest
+	@status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build

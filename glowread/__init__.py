@@ -1,0 +1,1 @@
+"""Measurement and stimulus code for the glowread SRAM read path benches."""

@@ -1,0 +1,156 @@
+"""Cycle sequences of the glowread benches and the data they expect."""
+
+from dataclasses import dataclass
+
+PERIOD = 10e-9
+EDGE = 100e-12
+WORDS = 16
+BITS = 16
+MASK = (1 << BITS) - 1
+ADDRESS_BITS = 4
+
+
+class SequenceError(ValueError):
+    pass
+
+
+def t_input(k):
+    return 0.0 if k == 0 else k * PERIOD + PERIOD / 4
+
+
+def t_rise(k):
+    return k * PERIOD + PERIOD / 2
+
+
+def t_fall(k):
+    return (k + 1) * PERIOD
+
+
+def checkerboard(row):
+    return 0x5555 if row % 2 == 0 else 0xAAAA
+
+
+@dataclass(frozen=True)
+class Cycle:
+    index: int
+    op: str
+    row: int | None
+    data: int | None
+    address: int
+    we: int
+    stby: int
+    din: int
+    dout_before: int | None = None
+
+    @property
+    def clocked(self):
+        return self.op != "standby"
+
+    @property
+    def timed(self):
+        return self.op == "read" and self.data == self.dout_before ^ MASK
+
+    def describe(self):
+        if self.op == "standby":
+            return f"cycle {self.index} standby"
+        return f"cycle {self.index} {self.op} row {self.row} data 0x{self.data:04x}"
+
+
+def standby():
+    return ("standby", None, None)
+
+
+def write(row, data):
+    return ("write", row, data)
+
+
+def read(row):
+    return ("read", row, None)
+
+
+def build(operations):
+    memory = [0] * WORDS
+    address = we = din = 0
+    dout = None
+    cycles = []
+
+    for index, (op, row, data) in enumerate(operations):
+        if op != "standby" and not 0 <= row < WORDS:
+            raise SequenceError(f"cycle {index}: row {row} outside 0..{WORDS - 1}")
+
+        if op == "standby":
+            # WE is parked low and the address held while the macro sleeps
+            we, stby = 0, 1
+            cycles.append(Cycle(index, op, None, None, address, we, stby, din))
+
+        elif op == "write":
+            if not 0 <= data <= MASK:
+                raise SequenceError(f"cycle {index}: data 0x{data:x} wider than {BITS} bits")
+            memory[row] = data
+            address, we, stby, din = row, 1, 0, data
+            cycles.append(Cycle(index, op, row, data, address, we, stby, din))
+
+        elif op == "read":
+            data = memory[row]
+            if dout is None:
+                dout = data ^ MASK
+            if data not in (dout, dout ^ MASK):
+                raise SequenceError(
+                    f"cycle {index}: read of row {row} (0x{data:04x}) after DOUT 0x{dout:04x} "
+                    "flips only some bits, so it is neither timed nor untimed"
+                )
+            address, we, stby = row, 0, 0
+            cycles.append(Cycle(index, op, row, data, address, we, stby, din, dout))
+            dout = data
+
+        else:
+            raise SequenceError(f"cycle {index}: unknown operation {op!r}")
+
+    return cycles
+
+
+def _rw():
+    operations = [standby()]
+    operations += [write(row, checkerboard(row)) for row in range(WORDS)]
+    operations += [read(row) for row in range(WORDS)]
+    operations += [standby(), standby()]
+    operations += [read(0)] * 3
+    operations += [write(row, checkerboard(row) ^ MASK) for row in range(WORDS)]
+    operations += [read(row) for row in range(WORDS)]
+    return operations
+
+
+def _split():
+    return [
+        standby(),
+        write(0, 0x5555), write(15, 0xAAAA),
+        read(0), read(15),
+        write(0, 0xAAAA), write(15, 0x5555),
+        read(0), read(15),
+    ]
+
+
+def _energy():
+    return [standby(), write(0, 0x5555), write(1, 0xAAAA)] + [read(0), read(1)] * 3
+
+
+def _standby():
+    return [standby(), write(0, 0x5555), read(0)] + [standby()] * 4
+
+
+SEQUENCES = {"rw": _rw, "split": _split, "energy": _energy, "standby": _standby}
+
+
+def sequence(name):
+    if name not in SEQUENCES:
+        raise SequenceError(f"unknown sequence {name!r} (known: {', '.join(SEQUENCES)})")
+    return build(SEQUENCES[name]())
+
+
+def reads(cycles):
+    return [cycle for cycle in cycles if cycle.op == "read"]
+
+
+def end_time(cycles):
+    # One full period after the last rising edge, because the last read is sampled at t_r + 9.5 ns.
+    return t_rise(len(cycles) - 1) + PERIOD

@@ -1,0 +1,72 @@
+"""Split bench post script: column 15 bitline split at sense enable."""
+
+import argparse
+import sys
+
+from .edges import MeasureError, first_crossing, sample
+from .rw import clock_edge
+from .sequence import BITS, SequenceError, reads, sequence
+from .waves import WaveError, read_waves
+
+SENSE_WINDOW = 5e-9
+COLUMN = BITS - 1
+PROBED_ROWS = (0, 15)
+VECTORS = ["v(clk)", "v(xtop.sae)", "v(xtop.bl15)", "v(xtop.blb15)", "v(xtop.wl0)", "v(xtop.wl15)"]
+
+
+def measure_read(waves, cycle, vdd):
+    """Signed split (V) and wordline-to-sense delay (s) of one read."""
+    clock = clock_edge(waves, cycle, vdd)
+    stop = clock + SENSE_WINDOW
+
+    sense = first_crossing(waves.time, waves["v(xtop.sae)"], vdd / 2, True, clock, stop)
+    if sense is None:
+        raise MeasureError(f"{cycle.describe()}: sae does not rise within 5 ns of the clock")
+    wordline = first_crossing(waves.time, waves[f"v(xtop.wl{cycle.row})"], vdd / 2, True, clock, stop)
+    if wordline is None:
+        raise MeasureError(f"{cycle.describe()}: wl{cycle.row} does not rise within 5 ns of the clock")
+
+    difference = float(sample(waves.time, waves["v(xtop.bl15)"], sense)
+                       - sample(waves.time, waves["v(xtop.blb15)"], sense))
+    sign = 1 if cycle.data >> COLUMN & 1 else -1
+    return sign * difference, sense - wordline
+
+
+def measure(waves, cycles, vdd):
+    read_cycles = reads(cycles)
+    if not read_cycles:
+        raise SequenceError("the sequence has no read")
+    for cycle in read_cycles:
+        if cycle.row not in PROBED_ROWS:
+            raise SequenceError(f"{cycle.describe()}: only rows 0 and 15 have probed wordlines")
+    return [(cycle, *measure_read(waves, cycle, vdd)) for cycle in read_cycles]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m glowread.split")
+    parser.add_argument("wavefile")
+    parser.add_argument("--vdd", type=float, required=True)
+    parser.add_argument("--sequence", default="split")
+    args = parser.parse_args(argv)
+    if args.vdd <= 0:
+        parser.error("--vdd must be positive")
+
+    try:
+        cycles = sequence(args.sequence)
+        waves = read_waves(args.wavefile, VECTORS)
+        results = measure(waves, cycles, args.vdd)
+    except (WaveError, SequenceError, MeasureError) as error:
+        print(f"split: {error}", file=sys.stderr)
+        return 1
+
+    for cycle, split, delay in results:
+        bit = cycle.data >> COLUMN & 1
+        print(f"{cycle.describe()}: bit15 {bit} split {split * 1e3:.2f} mV wl_to_sae {delay * 1e12:.1f} ps")
+    splits = [split for _, split, _ in results]
+    print(f"split_min_mv = {min(splits) * 1e3:.2f}")
+    print(f"split_max_mv = {max(splits) * 1e3:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,119 @@
+import numpy as np
+import pytest
+
+from glowread import split
+from glowread.sequence import end_time, reads, sequence, t_fall, t_rise
+from glowread.waves import write_waves
+
+VDD = 1.2
+CLOCK_DELAY = 80e-12
+WORDLINE_DELAY = 400e-12
+
+
+def ramp(points, time, start, stop, width=100e-12):
+    points += [(time - width / 2, start), (time + width / 2, stop)]
+
+
+def write_bench(path, splits_mv, sense_delays=(300e-12, 450e-12, 350e-12, 500e-12), name="split",
+                skip_sense=(), skip_wordline=(), vdd=VDD, drop=()):
+    """Clock, wordlines, sae and column 15 bitlines; splits_mv is the signed split of each read."""
+    cycles = sequence(name)
+    signals = {name: [(0.0, 0.0)] for name in ["v(clk)", "v(xtop.sae)", "v(xtop.wl0)", "v(xtop.wl15)"]}
+    signals["v(xtop.bl15)"] = [(0.0, vdd)]
+    signals["v(xtop.blb15)"] = [(0.0, vdd)]
+
+    for cycle in cycles:
+        if cycle.clocked:
+            clock = t_rise(cycle.index) + CLOCK_DELAY
+            ramp(signals["v(clk)"], clock, 0, vdd)
+            ramp(signals["v(clk)"], t_fall(cycle.index) + CLOCK_DELAY, vdd, 0)
+
+    for number, cycle in enumerate(reads(cycles)):
+        clock = t_rise(cycle.index) + CLOCK_DELAY
+        wordline = clock + WORDLINE_DELAY
+        sense = wordline + sense_delays[number]
+        close = t_fall(cycle.index)
+        if number not in skip_wordline:
+            ramp(signals[f"v(xtop.wl{cycle.row})"], wordline, 0, vdd)
+            ramp(signals[f"v(xtop.wl{cycle.row})"], close, vdd, 0)
+        if number not in skip_sense:
+            ramp(signals["v(xtop.sae)"], sense, 0, vdd)
+            ramp(signals["v(xtop.sae)"], close, vdd, 0)
+
+        # The falling bitline keeps its slope 200 ps past sae, so sae lands between samples.
+        difference = splits_mv[number] * 1e-3 * (1 if cycle.data >> 15 & 1 else -1)
+        falling = "v(xtop.blb15)" if difference > 0 else "v(xtop.bl15)"
+        slope = abs(difference) / (sense - wordline)
+        signals[falling] += [(wordline, vdd), (sense + 200e-12, vdd - slope * (sense + 200e-12 - wordline)),
+                             (close - 1e-9, vdd)]
+
+    time = np.unique(np.concatenate([[t for t, _ in points] for points in signals.values()]
+                                    + [[end_time(cycles)]]))
+    vectors = {name: np.interp(time, *zip(*sorted(points))) for name, points in signals.items()
+               if name not in drop}
+    write_waves(path, time, vectors)
+    return path
+
+
+def run(path, capsys, *extra, vdd=VDD):
+    code = split.main([str(path), "--vdd", str(vdd), *extra])
+    captured = capsys.readouterr()
+    lines = captured.out.splitlines()
+    figures = dict(line.split(" = ") for line in lines if " = " in line)
+    return code, figures, lines, captured.err
+
+
+@pytest.mark.parametrize("splits_mv, low, high", [
+    ([35.0, 80.0, 95.5, 120.25], "35.00", "120.25"),
+    ([120.25, 95.5, 80.0, 35.0], "35.00", "120.25"),
+    ([-12.5, 60.0, 61.0, 70.0], "-12.50", "70.00"),
+    ([70.0, 61.0, 60.0, -12.5], "-12.50", "70.00"),
+])
+def test_split_extremes(tmp_path, capsys, splits_mv, low, high):
+    code, figures, lines, _ = run(write_bench(tmp_path / "split.txt", splits_mv), capsys)
+    assert code == 0
+    assert figures == {"split_min_mv": low, "split_max_mv": high}
+    info = [line for line in lines if " = " not in line]
+    assert len(info) == 4
+
+
+def test_info_lines(tmp_path, capsys):
+    code, _, lines, _ = run(write_bench(tmp_path / "split.txt", [40.0, 50.0, 60.0, 70.0]), capsys)
+    assert code == 0
+    assert lines[:4] == [
+        "cycle 3 read row 0 data 0x5555: bit15 0 split 40.00 mV wl_to_sae 300.0 ps",
+        "cycle 4 read row 15 data 0xaaaa: bit15 1 split 50.00 mV wl_to_sae 450.0 ps",
+        "cycle 7 read row 0 data 0xaaaa: bit15 1 split 60.00 mV wl_to_sae 350.0 ps",
+        "cycle 8 read row 15 data 0x5555: bit15 0 split 70.00 mV wl_to_sae 500.0 ps",
+    ]
+
+
+def test_other_supply(tmp_path, capsys):
+    path = write_bench(tmp_path / "split.txt", [40.0, 50.0, 60.0, 70.0], vdd=1.32)
+    code, figures, _, _ = run(path, capsys, vdd=1.32)
+    assert code == 0
+    assert figures == {"split_min_mv": "40.00", "split_max_mv": "70.00"}
+
+
+@pytest.mark.parametrize("option, message", [
+    ({"skip_sense": {2}}, "sae"),
+    ({"skip_wordline": {1}}, "wl15"),
+    ({"sense_delays": (300e-12, 450e-12, 350e-12, 4.7e-9)}, "sae"),
+])
+def test_missing_edges_are_rejected(tmp_path, capsys, option, message):
+    code, figures, _, err = run(write_bench(tmp_path / "split.txt", [40.0, 50.0, 60.0, 70.0], **option), capsys)
+    assert code != 0
+    assert figures == {}
+    assert message in err
+
+
+def test_missing_vector(tmp_path, capsys):
+    path = write_bench(tmp_path / "split.txt", [40.0] * 4, drop={"v(xtop.blb15)"})
+    code, _, _, err = run(path, capsys)
+    assert code != 0 and "blb15" in err
+
+
+def test_unprobed_row_is_an_error(tmp_path, capsys):
+    path = write_bench(tmp_path / "split.txt", [40.0] * 4)
+    code, _, _, err = run(path, capsys, "--sequence", "energy")
+    assert code != 0 and "row 1" in err

@@ -1,6 +1,7 @@
 glowread replica bias start-up
 * control, row decoder and core together. Three reads of row 0 after idle times of
-* 0, 10 and 30 ns; the post script takes the smallest lead of the bias over RWL.
+* 0, 10 and 30 ns; the post script takes the smallest lead of the bias over RWL,
+* the ratio k and the capacitance that each ramp charges.
 .include $ROOT/spice/core.spice
 vdd vdd 0 {vdd}
 vbench vddb 0 {vdd}
@@ -57,11 +58,15 @@ xcell cellbl vdd rwl vdd 0 bitcell
 .control
 set num_threads=1
 save v(clk) v(rwl) v(done) v(xcore.xtimer.rbl) v(xcore.xtimer.ng) i(vcellbl)
-+ @n.xcore.xtimer.xsrcup.nsg13_lv_pmos[ids]
++ @n.xcore.xtimer.xsrcup1.nsg13_lv_pmos[ids] @n.xcore.xtimer.xsrcup2.nsg13_lv_pmos[ids]
++ @n.xcore.xtimer.xsinkdn1.nsg13_lv_nmos[ids] @n.xcore.xtimer.xsinkdn2.nsg13_lv_nmos[ids]
++ v(xcore.xtimer.up) v(xcore.xtimer.dn)
 run
 set wr_singlescale
 set wr_vecnames
 wrdata bias.txt v(clk) v(rwl) v(done) v(xcore.xtimer.rbl) v(xcore.xtimer.ng) i(vcellbl)
-+ @n.xcore.xtimer.xsrcup.nsg13_lv_pmos[ids]
++ @n.xcore.xtimer.xsrcup1.nsg13_lv_pmos[ids] @n.xcore.xtimer.xsrcup2.nsg13_lv_pmos[ids]
++ @n.xcore.xtimer.xsinkdn1.nsg13_lv_nmos[ids] @n.xcore.xtimer.xsinkdn2.nsg13_lv_nmos[ids]
++ v(xcore.xtimer.up) v(xcore.xtimer.dn)
 .endc
 .end

@@ -9,7 +9,9 @@ glowread read energy
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/glowread.spice
 
-.tran 5p 95n
+* KLU halves the run time of the whole top level
+.option klu
+.tran 20p 95n
 .control
 set num_threads=1
 save v(clk) v(vdd) i(vdd) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) 

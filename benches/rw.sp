@@ -9,7 +9,9 @@ glowread read-write sequence
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/glowread.spice
 
-.tran 5p 705n
+* KLU halves the run time of the whole top level
+.option klu
+.tran 20p 705n
 .control
 set num_threads=1
 save v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) 

@@ -8,7 +8,9 @@ glowread bitline split at sense enable
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/glowread.spice
 
-.tran 2p 95n
+* KLU halves the run time of the whole top level
+.option klu
+.tran 20p 95n
 .control
 set num_threads=1
 save v(clk) v(xtop.sae) v(xtop.bl15) v(xtop.blb15) v(xtop.wl0) v(xtop.wl15)

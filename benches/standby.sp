@@ -8,7 +8,9 @@ glowread standby leakage
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/glowread.spice
 
-.tran 5p 75n
+* KLU halves the run time of the whole top level
+.option klu
+.tran 20p 75n
 .control
 set num_threads=1
 save v(clk) i(vdd)

@@ -25,8 +25,10 @@ xdiode4 rbl rbl VDD VDD sg13_lv_pmos w=0.7u l=0.13u ng=1
 * RBL parked at VDD between reads, so every read starts the same
 xrblrst rbl resetb VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 
-* rising ramp source, one unit for one cell's current
-xsrcup up rbl VDD VDD sg13_lv_pmos w=0.7u l=0.13u ng=1
+* rising ramp source, two units for twice a cell's current, so the ramp
+* capacitors are large against their own wiring and device parasitics
+xsrcup1 up rbl VDD VDD sg13_lv_pmos w=0.7u l=0.13u ng=1
+xsrcup2 up rbl VDD VDD sg13_lv_pmos w=0.7u l=0.13u ng=1
 
 * NMOS mirror feed, four units so NG settles during the decoder delay
 xfeed1 ng rbl VDD VDD sg13_lv_pmos w=0.7u l=0.13u ng=1
@@ -41,8 +43,9 @@ xndiode4 ng ng VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 * NG parked at VSS between reads
 xngrst ng reset VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
-* falling ramp sink, one unit
-xsinkdn dn ng VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+* falling ramp sink, two units
+xsinkdn1 dn ng VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+xsinkdn2 dn ng VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * ramp release by RWL
 xrwlinvn rwlb RWL VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
@@ -50,9 +53,10 @@ xrwlinvp rwlb RWL VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 xuprst up rwlb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 xdnrst dn RWL VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 
-* ramp capacitors, 1:3 so the ramps cross near 3/4 VDD
-xcup up VSS cap_cmim w=1.6u l=1.6u
-xcdn dn VSS cap_cmim w=3.5u l=3.5u
+* ramp capacitors, about 13 and 40 fF with their parasitics, so the ramps
+* cross near 3/4 VDD
+xcup up VSS cap_cmim w=2.6u l=2.6u
+xcdn dn VSS cap_cmim w=4.9u l=4.9u
 
 * comparator, NMOS pair at the top end of the ramps
 xina co up cs VSS sg13_lv_nmos w=1u l=0.13u ng=1
@@ -61,8 +65,10 @@ xtail1 cs ng VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 xtail2 cs ng VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 xtail3 cs ng VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 xtail4 cs ng VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-xloadb db db VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-xloada co db VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+xtail5 cs ng VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+xtail6 cs ng VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+xloadb db db VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1
+xloada co db VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1
 
 * comparator output parked at "not crossed"
 xcorst co resetb VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1

@@ -49,3 +49,67 @@ def test_device_parser_sees_a_changed_size(tmp_path):
     changed.write_text(text)
     with pytest.raises(AssertionError):
         assert Counter(devices(changed, "replica_cell")) == Counter(devices("spice/bitcell.spice", "bitcell"))
+
+
+def microns(value):
+    assert value.endswith("u"), value
+    return float(value[:-1])
+
+
+def instances(path, subckt):
+    """{instance name: fields} of one subcircuit."""
+    found = {}
+    inside = False
+    for line in (ROOT / path).read_text().splitlines():
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        if fields[0].lower() == ".subckt":
+            inside = fields[1] == subckt
+        elif fields[0].lower() == ".ends":
+            inside = False
+        elif inside and fields[0].lower().startswith("x"):
+            found[fields[0]] = fields
+    return found
+
+
+def sense_inputs(path):
+    """Devices whose gate is BL or BLB in the sense amplifier."""
+    return [fields for fields in instances(path, "sense_amp").values() if fields[2] in ("BL", "BLB")]
+
+
+def test_sense_inputs_are_separate_and_large():
+    inputs = sense_inputs("spice/sense_amp.spice")
+    assert sorted(fields[2] for fields in inputs) == ["BL", "BLB"]
+    for fields in inputs:
+        params = dict(field.split("=", 1) for field in fields if "=" in field)
+        assert "m" not in params
+        assert microns(params["w"]) * microns(params["l"]) >= 1.6
+
+
+def test_sense_input_check_sees_a_small_device(tmp_path):
+    text = (ROOT / "spice/sense_amp.spice").read_text()
+    inputs = sense_inputs("spice/sense_amp.spice")
+    params = dict(field.split("=", 1) for field in inputs[0] if "=" in field)
+    small = tmp_path / "sense_amp.spice"
+    small.write_text(text.replace(f"w={params['w']} l={params['l']}", "w=1u l=0.13u", 1))
+    with pytest.raises(AssertionError):
+        for fields in sense_inputs(small):
+            sizes = dict(field.split("=", 1) for field in fields if "=" in field)
+            assert microns(sizes["w"]) * microns(sizes["l"]) >= 1.6
+
+
+def test_no_multiplier_on_own_subcircuits():
+    for path in sorted((ROOT / "spice").glob("*.spice")):
+        for line in path.read_text().splitlines():
+            fields = line.split()
+            if fields and fields[0].lower().startswith("x"):
+                assert not any(field.lower().startswith("m=") for field in fields), f"{path.name}: {line}"
+
+
+def test_cell_ratio_at_least_two():
+    sizes = {fields[0]: dict(field.split("=", 1) for field in fields if "=" in field)
+             for fields in instances("spice/bitcell.spice", "bitcell").values()}
+    down, access = sizes["xdown"], sizes["xaccess"]
+    ratio = (microns(down["w"]) / microns(down["l"])) / (microns(access["w"]) / microns(access["l"]))
+    assert ratio >= 2

@@ -1,0 +1,122 @@
+#!/usr/bin/env python3
+"""Sense-amplifier offset of the core: one mismatch sample, found by bisection.
+
+The bitlines are driven through the kit's poly resistors from a common level
+50 mV below VDD, split by the differential input, with precharge off. SAE then
+fires once and the latch outputs are read. Each decision is its own ngspice run on the same
+header, so every run sees the sample's draw.
+"""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from glowread.offset import OffsetRangeError, bisect_offset, parse_figures  # noqa: E402
+
+# The range is lopsided so that no step lands on exactly zero, where a
+# mismatch-free run has no answer.
+LOW_MV = -40.0
+HIGH_MV = 41.0
+STEPS = 8
+
+DECK = """\
+glowread sense-amplifier offset decision
+.include {header}
+.include {netlist}
+.include {stdcells}
+.include {root}/spice/core.spice
+.param vd={vd_mv}m
+.param vcm={{vdd - 0.05}}
+
+vdd vdd 0 {{vdd}}
+vbench vddb 0 {{vdd}}
+
+* differential input through the kit's resistors
+vpos pos 0 {{vcm + vd/2}}
+vneg neg 0 {{vcm - vd/2}}
+xrpos pos bl 0 rppd w=0.5u l=2u
+xrneg neg blb 0 rppd w=0.5u l=2u
+xcbl bl 0 cap_cmim w=6u l=6u
+xcblb blb 0 cap_cmim w=6u l=6u
+
+* SAE fires once; precharge off, timer held in standby
+vsae sae_src 0 pwl(0 0 1.95n 0 2.05n {{vdd}})
+xdsae sae sae_src vddb 0 sg13g2_buf_4
+xcsae sae 0 cparasitic c=65f
+xdpreb preb vddb vddb 0 sg13g2_buf_1
+xdstby stby vddb vddb 0 sg13g2_buf_1
+xdrst rst vddb vddb 0 sg13g2_buf_1
+xdbias biasen 0 vddb 0 sg13g2_buf_1
+xdrwl rwl 0 vddb 0 sg13g2_buf_1
+
+xcore bl blb preb sae dout biasen rwl rst stby done vdd 0 core
+xload dout_load dout vddb 0 sg13g2_inv_1
+.ic v(xcore.xsa.q)=0 v(xcore.xsa.qb)={{vdd}}
+
+.tran 2p 6n
+.control
+set num_threads=1
+run
+meas tran dout_v find v(dout) at=5.9n
+meas tran outl_v find v(xcore.xsa.outl) at=5.9n
+meas tran outr_v find v(xcore.xsa.outr) at=5.9n
+.endc
+.end
+"""
+
+
+class DecisionError(RuntimeError):
+    pass
+
+
+def decide_factory(folder, header, netlist, root, vdd):
+    stdcells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    count = 0
+
+    def decide(vd_mv):
+        nonlocal count
+        count += 1
+        deck = folder / f"decision{count}.sp"
+        log = folder / f"decision{count}.log"
+        deck.write_text(DECK.format(header=header, netlist=netlist, stdcells=stdcells, root=root, vd_mv=f"{vd_mv:.6f}"))
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
+        log.write_text(done.stdout + done.stderr)
+        if done.returncode != 0:
+            raise DecisionError(f"ngspice exited {done.returncode} at {vd_mv:.3f} mV; see {log}")
+        try:
+            figures = parse_figures(done.stdout, ("dout_v", "outl_v", "outr_v"))
+        except ValueError as error:
+            raise DecisionError(f"at {vd_mv:.3f} mV: {error}; see {log}") from None
+        if abs(figures["outl_v"] - figures["outr_v"]) < 0.1 * vdd:
+            raise DecisionError(f"the latch has not resolved 3.9 ns after SAE at {vd_mv:.3f} mV; see {log}")
+        return figures["outl_v"] < figures["outr_v"]
+
+    return decide
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except KeyError as missing:
+        print(f"offset: {missing} is not set", file=sys.stderr)
+        return 2
+    root = Path(__file__).resolve().parent.parent
+
+    decide = decide_factory(folder, header, netlist, root, vdd)
+    try:
+        offset = bisect_offset(decide, LOW_MV, HIGH_MV, STEPS)
+    except (DecisionError, OffsetRangeError) as error:
+        print(f"offset: {error}", file=sys.stderr)
+        return 1
+    print(f"offset_mv = {offset:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

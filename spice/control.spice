@@ -1,0 +1,86 @@
+* read and write control
+.subckt control CLK WE STBY DONE PREB WLEN REN BIASEN WEN SAE RST VDD VSS
+
+* clock buffer
+xck1n clkb CLK VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xck1p clkb CLK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xck2n clki clkb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xck2p clki clkb VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+
+* input inverters
+xstbyn stbyb STBY VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+xstbyp stbyb STBY VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+xwen web WE VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+xwep web WE VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+xdonen doneb DONE VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+xdonep doneb DONE VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+
+* clock to WLEN delayed by four inverters, so the replica bias settles before
+* the wordlines open (about 100 ps at tt)
+xdl1n dl1 clki VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+xdl1p dl1 clki VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+xdl2n dl2 dl1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+xdl2p dl2 dl1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+xdl3n dl3 dl2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+xdl3p dl3 dl2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+xdl4n clkd dl3 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+xdl4p clkd dl3 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
+
+* WLEN = CLK and not STBY and not DONE, for 17 driver inputs and wire
+xwl1 wlenb clkd wm1 VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
+xwl2 wm1 stbyb wm2 VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
+xwl3 wm2 doneb VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
+xwl4 wlenb clkd VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1
+xwl5 wlenb stbyb VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1
+xwl6 wlenb doneb VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1
+xwlen WLEN wlenb VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
+xwlep WLEN wlenb VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1
+
+* BIASEN = CLK and not (STBY or DONE or WE). It is a NOR from the first clock
+* stage, two gates ahead of WLEN, so the bias settles during the decoder delay.
+xbd1 bdis stbyb bdm1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+xbd2 bdm1 doneb bdm2 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+xbd3 bdm2 web VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+xbd4 bdis stbyb VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1
+xbd5 bdis doneb VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1
+xbd6 bdis web VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1
+xbi1 bim clkb VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xbi2 BIASEN bdis bim VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xbi3 BIASEN clkb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xbi4 BIASEN bdis VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* REN = not WE and not STBY, a level set up before the clock edge. It enables
+* the replica wordline driver as a predecoded address enables a wordline
+* driver, so RWL rises and falls with the wordline through the same gates.
+xre1 REN WE VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+xre2 REN STBY VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+xre3 rm WE VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xre4 REN STBY rm VDD sg13_lv_pmos w=1u l=0.13u ng=1
+
+* WEN = CLK and WE and not STBY, for 32 write-enable gates and wire
+xwe1 wenb clki em1 VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
+xwe2 em1 WE em2 VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
+xwe3 em2 stbyb VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
+xwe4 wenb clki VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1
+xwe5 wenb WE VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1
+xwe6 wenb stbyb VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1
+xwenn WEN wenb VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+xwenp WEN wenb VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
+
+* SAE from DONE, tapered for 16 tails and wire
+xsa1n saeb DONE VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
+xsa1p saeb DONE VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1
+xsa2n SAE saeb VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1
+xsa2p SAE saeb VDD VDD sg13_lv_pmos w=10u l=0.13u ng=1
+
+* RST = not CLK or STBY
+xrs1 RST clki rsm VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xrs2 rsm stbyb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xrs3 RST clki VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xrs4 RST stbyb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+
+* PREB, low while RST is high; 48 precharge gates and wire
+xpren PREB RST VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
+xprep PREB RST VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1
+
+.ends control

@@ -1,0 +1,47 @@
+* StrongARM sense amplifier with NOR SR latch and output buffer
+.subckt sense_amp BL BLB SAE DOUT VDD VSS
+
+* tail, weak so that the input pair stays in saturation while the outputs fall
+xtail cs SAE VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* input pair, 1.8 um2 each for about 4 mV of offset, short and wide for a low
+* overdrive and high gain over the cross pair; one instance a side so each
+* draws its own mismatch, two fingers to halve the switching drain area
+xinl sl BL cs VSS sg13_lv_nmos w=12u l=0.15u ng=2
+xinr sr BLB cs VSS sg13_lv_nmos w=12u l=0.15u ng=2
+
+* cross-coupled pair; 12 mV at the input per 10 mV on an NMOS, so those are
+* large, while the PMOS weigh in at a sixth of that
+xnl outl outr sl VSS sg13_lv_nmos w=3u l=0.5u ng=2
+xnr outr outl sr VSS sg13_lv_nmos w=3u l=0.5u ng=2
+xpl outl outr VDD VDD sg13_lv_pmos w=1u l=0.3u ng=1
+xpr outr outl VDD VDD sg13_lv_pmos w=1u l=0.3u ng=1
+
+* reset while SAE is low
+xrstl outl SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+xrstr outr SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+xrstsl sl SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+xrstsr sr SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+
+* output inverters, equal loads on outl and outr whatever the latch holds; the
+* low trip point keeps both low while the outputs pass mid-rail together
+xbufln setl outl VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+xbuflp setl outl VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+xbufrn resr outr VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+xbufrp resr outr VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+
+* NOR SR latch: outl falling (BL above BLB) sets q
+xqbn1 qb setl VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+xqbn2 qb q VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+xqbp1 qbm setl VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1
+xqbp2 qb q qbm VDD sg13_lv_pmos w=0.8u l=0.13u ng=1
+xqn1 q resr VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+xqn2 q qb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+xqp1 qm resr VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1
+xqp2 q qb qm VDD sg13_lv_pmos w=0.8u l=0.13u ng=1
+
+* output buffer, DOUT follows q
+xoutn DOUT qb VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+xoutp DOUT qb VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
+
+.ends sense_amp

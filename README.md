@@ -24,27 +24,31 @@ process, supply and temperature.
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) and was
-printed by `signoff sim signoff/glowread.toml BENCH --corner tt` on
-2026-12-25, unless the row says otherwise. The other corners are run by
-`make test`, and every row that is not met there stands in signoff/pending with
-its best figure.
+All figures come from the schematic, since no block is drawn yet, and were
+printed by the CI run (`.ci/run` on a clean clone of commit c9f07db, all five
+corners) on 2026-12-25. The one exception is standby leakage at tt, which the
+CI run does not simulate; it comes from `signoff sim signoff/glowread.toml
+standby --corner tt` on the same circuit. Rows not met stand in signoff/pending
+with their best figure.
 
-| row | bench | limit | figure at tt | source |
+| row | bench | limit | tt | over the corners (CI run) |
 | --- | --- | --- | --- | --- |
-| function_typical | rw | errors = 0 | 0 | rw at tt, schematic |
-| access_time | rw | at most 4 ns | 1.82 ns (every timed read 1.79 to 1.82 ns) | rw at tt, schematic |
-| split_min, split_max | split | 60 to 240 mV | 135.8 to 136.1 mV (wordline to SAE 654 to 656 ps) | split at tt, schematic |
-| bias_startup | bias | lead at least 0 | 81.5 ps (k = 1.82) | bias at tt, schematic |
-| ramp_up_cap, ramp_dn_cap | bias | at least 8 and 24 fF | 15.6 and 40.5 fF, crossing at 0.83 V | bias at tt, schematic |
-| offset_sigma (stretch 6 mV) | offset | sigma at most 10 mV | 7.07 mV over 30 samples | offset at tt, schematic, mismatch |
-| read_snm | snm | at least 120 mV at 1.08 V | 262 mV (125 C) and 277 mV (-40 C) | snm at tt, schematic |
-| read_energy | energy | at most 3.5 pJ | 3.27 pJ | energy at tt, schematic |
-| standby_leakage (stretch) | standby | at most 1 uA at ff_hot | 0.16 uA at tt | standby at tt, schematic |
-| model_split | model | error at most 15 % | not run, the model is not built yet | none |
+| function_typical, function | rw | errors = 0 | 0 | 0 at every corner |
+| access_time | rw | at most 4 ns | 1.82 ns | 1.42 to 2.91 ns (ss_cold) |
+| split_min, split_max | split | 60 to 240 mV | 139.3 to 139.6 mV, wordline to SAE 654 to 656 ps | 127.5 (fs_hot) to 144.2 mV (ss_cold) |
+| bias_startup | bias | lead at least 0 | 81.5 ps, k = 1.82 | 41 (ff_hot) to 144.5 ps |
+| ramp_up_cap, ramp_dn_cap | bias | at least 8 and 24 fF | 15.6 and 40.5 fF, crossing at 0.83 V | at least 14.0 and 37.5 fF (ff_hot) |
+| offset_sigma | offset | sigma at most 10 mV | 7.07 mV over 30 samples | tt only |
+| offset_sigma_stretch | offset | sigma at most 6 mV | 7.07 mV, missed | tt only |
+| read_snm | snm | at least 120 mV at 1.08 V | 262 (125 C) and 277 mV (-40 C) | 236.9 mV at least (ff_hot, 125 C) |
+| read_energy | energy | at most 3.5 pJ | 3.27 pJ | tt only |
+| standby_leakage (stretch) | standby | at most 1 uA at ff_hot | 0.16 uA | 7.69 uA at ff_hot, missed |
+| model_split | model | error at most 15 % | not run, the model is not built yet | |
 
-The ramp rows are the project's own, added for the second plan review's case
-on ramp capacitance (doc/design_review.rst).
+The split stays within 17 mV over the five corners because the replica
+current sets the ramp part and the fixed part is short. The ramp rows are the
+project's own, added for the second plan review's case on ramp capacitance
+(doc/design_review.rst).
 
 ## Use
 
@@ -80,7 +84,8 @@ is built.
 ## Run times
 
 CPU and wall time of each bench at tt on this machine (8 cores), from the runs
-named above:
+named above. On 2 cores the CI run would need about 115 minutes, close to
+CI's 120.
 
 | bench | wall | CPU |
 | --- | --- | --- |
@@ -91,4 +96,4 @@ named above:
 | bias | 2 min | 2 min |
 | offset (30 samples, 8 in parallel) | 2.6 min | 17.5 min |
 | snm | 1 s | 2 s |
-| whole CI run (`.ci/run`) | CI_WALL | CI_CPU |
+| whole CI run (`.ci/run`, all corners, 8 cores) | 34.0 min | 226 min |

@@ -60,7 +60,6 @@ xload dout_load dout vddb 0 sg13g2_inv_1
 .control
 set num_threads=1
 run
-meas tran dout_v find v(dout) at=5.9n
 meas tran outl_v find v(xcore.xsa.outl) at=5.9n
 meas tran outr_v find v(xcore.xsa.outr) at=5.9n
 .endc
@@ -87,7 +86,7 @@ def decide_factory(folder, header, netlist, root, vdd):
         if done.returncode != 0:
             raise DecisionError(f"ngspice exited {done.returncode} at {vd_mv:.3f} mV; see {log}")
         try:
-            figures = parse_figures(done.stdout, ("dout_v", "outl_v", "outr_v"))
+            figures = parse_figures(done.stdout, ("outl_v", "outr_v"))
         except ValueError as error:
             raise DecisionError(f"at {vd_mv:.3f} mV: {error}; see {log}") from None
         if abs(figures["outl_v"] - figures["outr_v"]) < 0.1 * vdd:

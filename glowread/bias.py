@@ -46,11 +46,6 @@ def ramp_capacitance(time, charge_currents, ramp, start, stop):
     return charge / swing
 
 
-def ramp_crossing(time, up, down, start, stop):
-    """First time after start at which the rising ramp meets the falling one."""
-    return first_crossing(time, up - down, 0.0, True, start, stop)
-
-
 def measure(waves, vdd):
     """One entry per clock edge: lead of each mirror gate over RWL, and k over the ramp."""
     time = waves.time
@@ -85,7 +80,7 @@ def measure(waves, vdd):
         cell = np.trapezoid(np.abs(waves[CELL_CURRENT][inside]), time[inside])
         if cell <= 0:
             raise MeasureError(f"read {number}: no cell current")
-        cross = ramp_crossing(time, waves[RAMPS[0]], waves[RAMPS[1]], rwl, done)
+        cross = first_crossing(time, waves[RAMPS[0]] - waves[RAMPS[1]], 0.0, True, rwl, done)
         if cross is None:
             raise MeasureError(f"read {number}: the ramps did not cross before DONE")
         up = ramp_capacitance(time, [waves[unit] for unit in RAMP_CURRENTS], waves[RAMPS[0]], rwl, cross)

@@ -1,12 +1,11 @@
 """Read/write bench post script: DOUT error count and access time."""
 
-import argparse
 import sys
 
 import numpy as np
 
 from .edges import MeasureError, first_crossing, sample
-from .sequence import BITS, PERIOD, SequenceError, sequence, t_rise
+from .sequence import BITS, PERIOD, SequenceError, parse_wave_arguments, sequence, t_rise
 from .waves import WaveError, read_waves
 
 READ_SAMPLE = 9.5e-9
@@ -91,13 +90,7 @@ def access_times(waves, cycles, vdd):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m glowread.rw")
-    parser.add_argument("wavefile")
-    parser.add_argument("--vdd", type=float, required=True)
-    parser.add_argument("--sequence", default="rw")
-    args = parser.parse_args(argv)
-    if args.vdd <= 0:
-        parser.error("--vdd must be positive")
+    args = parse_wave_arguments("python3 -m glowread.rw", "rw", argv)
 
     try:
         cycles = sequence(args.sequence)

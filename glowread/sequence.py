@@ -1,5 +1,7 @@
 """Cycle sequences of the glowread benches and the data they expect."""
 
+import argparse
+
 from dataclasses import dataclass
 
 PERIOD = 10e-9
@@ -154,3 +156,15 @@ def reads(cycles):
 def end_time(cycles):
     # One full period after the last rising edge, because the last read is sampled at t_r + 9.5 ns.
     return t_rise(len(cycles) - 1) + PERIOD
+
+
+def parse_wave_arguments(prog, default_sequence, argv):
+    """Wave file, supply and sequence name of a post script."""
+    parser = argparse.ArgumentParser(prog=prog)
+    parser.add_argument("wavefile")
+    parser.add_argument("--vdd", type=float, required=True)
+    parser.add_argument("--sequence", default=default_sequence)
+    args = parser.parse_args(argv)
+    if args.vdd <= 0:
+        parser.error("--vdd must be positive")
+    return args

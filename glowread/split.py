@@ -1,11 +1,10 @@
 """Split bench post script: column 15 bitline split at sense enable."""
 
-import argparse
 import sys
 
 from .edges import MeasureError, first_crossing, sample
 from .rw import clock_edge
-from .sequence import BITS, SequenceError, reads, sequence
+from .sequence import BITS, SequenceError, parse_wave_arguments, reads, sequence
 from .waves import WaveError, read_waves
 
 SENSE_WINDOW = 5e-9
@@ -43,13 +42,7 @@ def measure(waves, cycles, vdd):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m glowread.split")
-    parser.add_argument("wavefile")
-    parser.add_argument("--vdd", type=float, required=True)
-    parser.add_argument("--sequence", default="split")
-    args = parser.parse_args(argv)
-    if args.vdd <= 0:
-        parser.error("--vdd must be positive")
+    args = parse_wave_arguments("python3 -m glowread.split", "split", argv)
 
     try:
         cycles = sequence(args.sequence)

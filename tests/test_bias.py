@@ -3,7 +3,7 @@ import pytest
 
 from glowread import bias
 from glowread.edges import MeasureError
-from glowread.waves import WaveError, read_waves, write_waves
+from glowread.waves import read_waves, write_waves
 
 VDD = 1.2
 CELL = 20e-6
@@ -13,7 +13,7 @@ def edge(time, at, low, high, width=50e-12):
     return low + (high - low) * np.clip((time - at) / width + 0.5, 0, 1)
 
 
-def write_bench(path, up_ff=13.0, down_ff=40.0, up_units=(18e-6, 18e-6), ng_settle=0.2e-9, drop=()):
+def write_bench(path, up_ff=13.0, down_ff=40.0, up_units=(18e-6, 18e-6), ng_settle=0.2e-9, drop=(), stuck_up=False):
     """One read: clock at 1 ns, RWL at 1.3 ns, constant ramp currents, DONE 150 ps after the crossing."""
     time = np.arange(0, 4e-9, 1e-12)
     clock, rwl = 1e-9, 1.3e-9
@@ -36,6 +36,8 @@ def write_bench(path, up_ff=13.0, down_ff=40.0, up_units=(18e-6, 18e-6), ng_sett
         "v(xcore.xtimer.up)": np.minimum(up, VDD),
         "v(xcore.xtimer.dn)": np.maximum(down, 0.0),
     }
+    if stuck_up:
+        vectors["v(xcore.xtimer.up)"] = np.zeros_like(time)
     for name in drop:
         del vectors[name]
     write_waves(path, time, vectors)
@@ -79,11 +81,6 @@ def test_missing_ramp_vector_fails(tmp_path):
 
 
 def test_ramps_that_never_cross_fail(tmp_path):
-    path = write_bench(tmp_path / "bias.txt")
-    waves = read_waves(path)
-    time = waves.time
-    with pytest.raises(MeasureError):
-        stuck = {name: waves[name] for name in waves.names()}
-        stuck["xcore.xtimer.up"] = np.zeros_like(time)
-        write_waves(tmp_path / "stuck.txt", time, {f"v({k})" if not k.startswith(("@", "i(")) else k: v for k, v in stuck.items()})
-        bias.measure(read_waves(tmp_path / "stuck.txt"), VDD)
+    waves = read_waves(write_bench(tmp_path / "bias.txt", stuck_up=True))
+    with pytest.raises(MeasureError, match="did not cross"):
+        bias.measure(waves, VDD)

@@ -74,29 +74,30 @@ def instances(path, subckt):
 
 
 def sense_inputs(path):
-    """Devices whose gate is BL or BLB in the sense amplifier."""
-    return [fields for fields in instances(path, "sense_amp").values() if fields[2] in ("BL", "BLB")]
+    """Sizes of the devices whose gate is BL or BLB in the sense amplifier, by gate."""
+    return {fields[2]: dict(field.split("=", 1) for field in fields if "=" in field)
+            for fields in instances(path, "sense_amp").values() if fields[2] in ("BL", "BLB")}
 
 
-def test_sense_inputs_are_separate_and_large():
-    inputs = sense_inputs("spice/sense_amp.spice")
-    assert sorted(fields[2] for fields in inputs) == ["BL", "BLB"]
-    for fields in inputs:
-        params = dict(field.split("=", 1) for field in fields if "=" in field)
+def check_sense_inputs(path):
+    inputs = sense_inputs(path)
+    assert sorted(inputs) == ["BL", "BLB"]
+    for params in inputs.values():
         assert "m" not in params
         assert microns(params["w"]) * microns(params["l"]) >= 1.6
 
 
+def test_sense_inputs_are_separate_and_large():
+    check_sense_inputs("spice/sense_amp.spice")
+
+
 def test_sense_input_check_sees_a_small_device(tmp_path):
     text = (ROOT / "spice/sense_amp.spice").read_text()
-    inputs = sense_inputs("spice/sense_amp.spice")
-    params = dict(field.split("=", 1) for field in inputs[0] if "=" in field)
+    params = sense_inputs("spice/sense_amp.spice")["BL"]
     small = tmp_path / "sense_amp.spice"
     small.write_text(text.replace(f"w={params['w']} l={params['l']}", "w=1u l=0.13u", 1))
     with pytest.raises(AssertionError):
-        for fields in sense_inputs(small):
-            sizes = dict(field.split("=", 1) for field in fields if "=" in field)
-            assert microns(sizes["w"]) * microns(sizes["l"]) >= 1.6
+        check_sense_inputs(small)
 
 
 def test_no_multiplier_on_own_subcircuits():

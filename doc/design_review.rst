@@ -4,10 +4,10 @@ Design review
 The plan went through one design review before any circuit was drawn (findings
 R1 to R12), and a second reading of the plan added one case (S1). This table
 records how the circuit answers each of them and which run covers it. A run
-that does not exist yet is marked as not run. Figures at tt come from
-``signoff sim signoff/glowread.toml BENCH --corner tt`` on the schematic, run
-on 2026-12-25; the other corners come from the CI run (``make test``), whose
-unmet rows are listed in signoff/pending.
+that does not exist yet is marked as not run. Every figure here
+comes from the CI run (``.ci/run`` on a clean clone of commit c9f07db,
+schematic, all five corners, 2026-12-25); unmet rows are listed in
+signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -27,7 +27,8 @@ unmet rows are listed in signoff/pending.
        rises two gates ahead of WLEN, and WLEN comes from a clock delayed by
        four inverters. RST parks RBL at VDD and the NMOS mirror gate at VSS.
        Lead of the settled mirror gate over RWL at tt is 81.5 ps, equal within
-       5 ps after idle times of 0, 10 and 30 ns.
+       5 ps after idle times of 0, 10 and 30 ns, and 41 to 144.5 ps over the
+       corners.
      - bias bench, bias_startup row at every corner; split bench
    * - R2
      - Equal ramps cross at mid-rail, where the comparator has no gate drive
@@ -58,7 +59,8 @@ unmet rows are listed in signoff/pending.
      - The split was budgeted at DONE, not at the SAE crossing.
      - serious
      - The split bench takes column 15's split at its SAE crossing and prints
-       the wordline-to-SAE time of each read: 136 mV and 655 ps at tt.
+       the wordline-to-SAE time of each read: 139.3 to 139.6 mV and 654 to
+       656 ps at tt, 127.5 to 144.2 mV over the corners.
      - split bench, split_min and split_max at every corner
    * - R6
      - The offset budget counted threshold mismatch only.

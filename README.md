@@ -83,8 +83,10 @@ is built.
 
 ## Run times
 
-CPU and wall time of each bench at tt on this machine (8 cores), from the runs
-named above. On 2 cores the CI run would need about 115 minutes, close to
+CPU and wall time of each bench at tt on this machine (8 cores), from this
+session's `signoff sim signoff/glowread.toml BENCH --corner tt` runs; split and
+energy are rounded, since other simulations shared the machine then. The last
+row is the CI run named above. On 2 cores the CI run would need about 115 minutes, close to
 CI's 120.
 
 | bench | wall | CPU |

@@ -53,7 +53,7 @@ xrwlinvp rwlb RWL VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 xuprst up rwlb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 xdnrst dn RWL VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 
-* ramp capacitors, about 13 and 40 fF with their parasitics, so the ramps
+* ramp capacitors, about 16 and 41 fF with their parasitics, so the ramps
 * cross near 3/4 VDD
 xcup up VSS cap_cmim w=2.6u l=2.6u
 xcdn dn VSS cap_cmim w=4.9u l=4.9u
@@ -61,6 +61,7 @@ xcdn dn VSS cap_cmim w=4.9u l=4.9u
 * comparator, NMOS pair at the top end of the ramps
 xina co up cs VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xinb db dn cs VSS sg13_lv_nmos w=1u l=0.13u ng=1
+* tail, six cell currents, so the crossing reaches DONE in under 200 ps
 xtail1 cs ng VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 xtail2 cs ng VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 xtail3 cs ng VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1

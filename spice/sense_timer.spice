@@ -61,7 +61,7 @@ xcdn dn VSS cap_cmim w=4.9u l=4.9u
 * comparator, NMOS pair at the top end of the ramps
 xina co up cs VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xinb db dn cs VSS sg13_lv_nmos w=1u l=0.13u ng=1
-* tail, six cell currents, so the crossing reaches DONE in under 200 ps
+* tail, six cell currents, to shorten the delay from the crossing to DONE
 xtail1 cs ng VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 xtail2 cs ng VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 xtail3 cs ng VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1

@@ -11,8 +11,8 @@ gate delays ahead of WLEN. The lead at tt became 55 ps.
 The lead fell to -43 ps again when RWL was matched to the wordlines (it had
 lagged them by two gates, see the note on the split) and the ramps and the
 comparator tail gained mirror units on the NMOS mirror gate. Second fix: WLEN
-now comes from the clock delayed by four small inverters, about 100 ps at tt,
-which the access time can spare. The lead at tt is 81.5 ps.
+now comes from the clock delayed by four small inverters, which the access
+time can spare. The lead at tt went from -43 to 81.5 ps.
 
 Run: `signoff sim signoff/glowread.toml bias --corner tt`, schematic, after
 each step.

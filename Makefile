@@ -3,12 +3,13 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/glowread.toml
 export PDK_ROOT ?= /opt/pdk
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 SEQUENCES := rw split energy standby
 GENERATED := spice/array.spice benches/pins.inc $(SEQUENCES:%=benches/%_stimulus.inc)
 RW_WAVES := build/signoff/glowread.sim.rw/spec/rw/tt/rw.txt
 
-.PHONY: all build check-generated rw pytest signoff test crossings clean
+.PHONY: all build check-generated rw pytest signoff test crossings layout layout-image clean
 
 # read-write sequence at typical, every read printed
 all: rw
@@ -27,6 +28,13 @@ check-generated: build
 rw: build
 	$(SIGNOFF) sim $(CONFIG) rw --corner tt
 	$(PYTHON) -m glowread.rw $(RW_WAVES) --vdd 1.2 --sequence rw
+
+# drawn core
+layout:
+	$(KLAYOUT) -r scripts/draw_core.py
+
+layout-image: layout
+	$(KLAYOUT) -r scripts/plot_layout.py
 
 pytest:
 	$(PYTHON) -m pytest -q

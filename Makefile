@@ -31,6 +31,7 @@ rw: build
 
 # drawn core
 layout:
+	rm -f build/gds/core.gds
 	$(KLAYOUT) -r scripts/draw_core.py
 
 layout-image: layout

@@ -14,7 +14,7 @@ CUTS = {"m1": ("cont", 0.16), "m2": ("via1", 0.19), "m3": ("via2", 0.19),
         "m4": ("via3", 0.19), "m5": ("via4", 0.19)}
 
 TRACK_PITCH = 0.6
-SPINE_PITCH = 0.7
+SPINE_PITCH = 0.6
 GATE_Y = -0.38      # gate contact centre below the device origin
 ROW_GAP = 1.2       # last track to the next row's origin
 
@@ -33,18 +33,27 @@ def pad(cell, layer, x, y, half_w, half_h=0.145):
 
 
 def via(cell, x, y, lower, upper):
-    # Isolated pads on Metal2 to Metal4 are widened along x for the minimum area rule.
-    for layer in STACK[STACK.index(lower) + 1:STACK.index(upper) + 1]:
+    # Pads of the layers in between carry no wire, so they are widened along
+    # x for the minimum area rules; Metal2 ends lie on 0.2 um tracks.
+    layers = STACK[STACK.index(lower):STACK.index(upper) + 1]
+    for layer in layers[1:]:
         cut, size = CUTS[layer]
         pad(cell, cut, x, y, size / 2, size / 2)
-        below = STACK[STACK.index(layer) - 1]
-        for metal in (below, layer):
-            if metal == "poly":
-                pad(cell, metal, x, y, 0.15, 0.15)
-            elif metal == "m1":
-                pad(cell, metal, x, y, 0.2 if lower == "poly" else 0.145)
-            else:
-                pad(cell, metal, x, y, 0.28)
+    for layer in layers:
+        if layer == "poly":
+            pad(cell, layer, x, y, 0.15, 0.15)
+        elif layer in (lower, upper):
+            pad(cell, layer, x, y, 0.145, 0.1 if layer == "m2" else 0.145)
+        else:
+            pad(cell, layer, x, y, 0.2 if layer == "m1" else 0.28)
+
+
+def joint(cell, x, y):
+    # Metal2 track to Metal4 spine, the Via3 set above the Via2 so that the
+    # Metal3 between them stays narrow.
+    pad(cell, "via2", x, y, 0.095, 0.095)
+    rect(cell, "m3", x - 0.145, y - 0.145, x + 0.145, y + 0.355)
+    pad(cell, "via3", x, y + 0.21, 0.095, 0.095)
 
 
 def label(cell, layer, text, x, y):
@@ -52,6 +61,10 @@ def label(cell, layer, text, x, y):
     cell.shapes(pin).insert(pya.Box(round((x - 0.1) * UM), round((y - 0.1) * UM),
                                     round((x + 0.1) * UM), round((y + 0.1) * UM)))
     cell.shapes(pin).insert(pya.Text(text, round(x * UM), round(y * UM)))
+
+
+def place(cell, child, x, y):
+    cell.insert(pya.CellInstArray(child.cell_index(), pya.Trans(round(x * UM), round(y * UM))))
 
 
 def pcell(name, **params):
@@ -64,64 +77,66 @@ def boxes(cell, layer):
     return sorted((b.left / UM, b.bottom / UM, b.right / UM, b.top / UM) for b in found)
 
 
-# Items: each draws itself at (x0, y0) and returns its width, top and pins.
-# A pin is (net, x, y, layer); Metal1 pins are source and drain strips.
+# Items draw themselves at (x0, 0) in a row cell and return width, top and pins.
+# A pin is (net, x, y, layer): Metal1 for source and drain strips, Metal3 for
+# gates and the spine joints of a block's ports, Metal4 for plates.
 
-def mos(cell, x0, y0, kind, w, l, ng, d, g, s):
+def mos(cell, x0, kind, w, l, ng, d, g, s):
     device = pcell(kind, w=f"{w}u", l=f"{l}u", ng=ng)
-    cell.insert(pya.CellInstArray(device.cell_index(), pya.Trans(round(x0 * UM), round(y0 * UM))))
-    active = boxes(device, "activ")
-    x_end = max(b[2] for b in active)
+    place(cell, device, x0, 0)
     gates = boxes(device, "poly")
-    pins = []
-    for index, strip in enumerate(boxes(device, "m1")):
-        pins.append((s if index % 2 == 0 else d, x0 + (strip[0] + strip[2]) / 2, y0 + strip[1], "m1"))
+    pins = [(s if index % 2 == 0 else d, x0 + (strip[0] + strip[2]) / 2, strip[1], "m1")
+            for index, strip in enumerate(boxes(device, "m1"))]
 
     # gates joined by a poly bar below the active, one contact at the first gate
     x_gate = x0 + (gates[0][0] + gates[0][2]) / 2
-    y_gate = y0 + GATE_Y
     for gate in gates:
-        rect(cell, "poly", x0 + gate[0], y_gate - 0.15, x0 + gate[2], y0 + gate[1])
-    rect(cell, "poly", x0 + gates[0][0], y_gate - 0.15, x0 + gates[-1][2], y_gate + 0.15)
-    via(cell, x_gate, y_gate, "poly", "m3")
-    pins.append((g, x_gate, y_gate, "m3"))
-    top = y0 + max(b[3] for b in boxes(device, "poly"))
-    return x_end, top, pins
+        rect(cell, "poly", x0 + gate[0], GATE_Y - 0.15, x0 + gate[2], gate[1])
+    rect(cell, "poly", x0 + gates[0][0], GATE_Y - 0.15, x0 + gates[-1][2], GATE_Y + 0.15)
+    via(cell, x_gate, GATE_Y, "poly", "m3")
+    pins.append((g, x_gate, GATE_Y, "m3"))
+    width = max(b[2] for b in boxes(device, "activ"))
+    return width, max(b[3] for b in gates), pins
 
 
-def tap(cell, x0, y0, kind, net):
+def tap(cell, x0, kind, net):
     # ntap1 1 um wide for NBL.a
-    device = pcell(kind, w="1u", l="1u")
-    cell.insert(pya.CellInstArray(device.cell_index(), pya.Trans(round(x0 * UM), round(y0 * UM))))
-    return 1.0, y0 + 1.0, [(net, x0 + 0.5, y0 + 0.1, "m1")]
+    place(cell, pcell(kind, w="1u", l="1u"), x0, 0)
+    return 1.0, 1.0, [(net, x0 + 0.5, 0.1, "m1")]
 
 
-def cmim(cell, x0, y0, w, l, top_net, bottom_net):
+def cmim(cell, x0, w, l, top_net, bottom_net):
     # Metal5 is the bottom plate and reaches 0.6 um past the MIM; the top
-    # plate leaves upwards on TopMetal1 to a Metal5 island above it.
-    x, y = x0 + 0.6, y0 + 0.6
+    # plate leaves downwards on TopMetal1 to a Metal5 island below it. Both
+    # pins face down on Metal4, to the channel under the row, so that they
+    # cross the Metal3 gate stubs there.
+    x_top, y_top = x0 + 0.6 + w / 2, 0.65
+    x, y = x0 + 0.6, y_top + 1.21
     device = pcell("cmim", w=f"{w}u", l=f"{l}u")
-    cell.insert(pya.CellInstArray(device.cell_index(), pya.Trans(round(x * UM), round(y * UM))))
-    via(cell, x - 0.3, y + l + 0.3, "m3", "m5")
+    place(cell, device, x, y)
+    via(cell, x - 0.3, y - 0.3, "m4", "m5")
     plate = boxes(device, "topmetal1")[0]
-    x_top, y_top = x + w / 2, y + l + 1.21
     half = min(0.82, (plate[2] - plate[0]) / 2)
-    rect(cell, "topmetal1", x_top - half, y + plate[3] - 0.5, x_top + half, y_top + 0.65)
+    rect(cell, "topmetal1", x_top - half, y_top - 0.65, x_top + half, y + plate[1] + 0.5)
     pad(cell, "m5", x_top, y_top, 0.31, 0.31)
     pad(cell, "topvia1", x_top, y_top, 0.21, 0.21)
-    via(cell, x_top, y_top, "m3", "m5")
-    pins = [(top_net, x_top, y_top, "m3"), (bottom_net, x - 0.3, y + l + 0.3, "m3")]
-    return w + 1.2, y_top + 0.65, pins
+    via(cell, x_top, y_top, "m4", "m5")
+    pins = [(top_net, x_top, y_top, "m4"), (bottom_net, x - 0.3, y - 0.3, "m4")]
+    return w + 1.2, y + l + 0.6, pins
 
 
-def block(cell, x0, y0, sub, nets):
+def space(cell, x0, width):
+    return width, 0.0, []
+
+
+def block(cell, x0, sub, nets):
     child, ports, width, top = sub
-    cell.insert(pya.CellInstArray(child.cell_index(), pya.Trans(round(x0 * UM), round(y0 * UM))))
-    pins = [(nets[port], x0 + x, y0 + y, "m4") for port, (x, y) in ports.items()]
-    return width, y0 + top, pins
+    place(cell, child, x0, 0)
+    return width, top, [(nets[port], x0 + x, y, "m3") for port, (x, y) in ports.items()]
 
 
 # Rows: one line an item, "prefix name kind args"; lower-case nets take the prefix.
+# Items of one well class sit 0.6 um apart, 1 um at a change of class.
 
 def parse(line):
     prefix, name, kind, *args = line.split()
@@ -136,99 +151,185 @@ def parse(line):
         return (tap, kind, net(args[0]))
     if kind == "cmim":
         return (cmim, float(args[0]), float(args[1]), net(args[2]), net(args[3]))
+    if kind == "space":
+        return (space, float(args[0]))
     sub = BLOCKS[kind]
     return (block, sub, {port: net(token) for port, token in zip(sub[1], args)})
 
 
-def build(name, rows, ports):
+def well_class(item):
+    if item[0] in (mos, tap):
+        return "p" if item[1] in ("pmos", "ntap1") else "n"
+    return item[0].__name__
+
+
+def draw_row(name, lines):
     cell = layout.create_cell(name)
-    placed = []         # (pins, channel track y by net)
-    y0, right = 0.0, 0.0
-    for well, lines in rows:
-        x, top, pins, pmos_boxes = 0.0, y0, [], []
-        for line in lines.strip().splitlines():
-            item = parse(line)
-            gap = 1.0 if item[0] in (tap, cmim, block) else 0.6
-            width, item_top, item_pins = item[0](cell, x, y0, *item[1:])
-            if item[0] in (mos, tap) and well == "p":
-                pmos_boxes.append((x, width, item_top, item[1]))
-            pins += item_pins
-            top = max(top, item_top)
-            x += width + gap
-        if pmos_boxes:
-            # one well and one p+ region a row, the p+ over the gate contacts too
-            well_top = max(box[2] for box in pmos_boxes)
-            rect(cell, "nwell", pmos_boxes[0][0] - 0.31, y0 - 0.31,
-                 max(box[0] + box[1] for box in pmos_boxes) + 0.31, well_top + 0.13)
-            devices = [box for box in pmos_boxes if box[3] == "pmos"]
-            rect(cell, "psd", devices[0][0] - 0.18, y0 + GATE_Y - 0.25,
-                 devices[-1][0] + devices[-1][1] + 0.18, well_top + 0.12)
-        right = max(right, x)
-        tracks = {}
+    x, top, pins, obstacles, previous = 0.0, 0.0, [], [], None
+    runs = []       # runs of p-class items: [(kind, x, width, top)]
+    for line in filter(str.strip, lines.splitlines()):
+        item = parse(line)
+        group = well_class(item)
+        if previous is not None:
+            x += 0.6 if group == previous and item[0] is mos else 1.0
+        width, item_top, item_pins = item[0](cell, x, *item[1:])
+        if group == "p":
+            if previous != "p":
+                runs.append([])
+            runs[-1].append((item[1], x, width, item_top))
+        if item[0] in (cmim, block):
+            obstacles.append((x, x + width))
+        pins += item_pins
+        top = max(top, item_top)
+        x += width
+        previous = group
+
+    # one n-well a run, p+ over its devices and their gate contacts
+    for run in runs:
+        run_top = max(item[3] for item in run)
+        rect(cell, "nwell", run[0][1] - 0.31, -0.31, run[-1][1] + run[-1][2] + 0.31, run_top + 0.13)
+        devices = []
+        for item in run + [("ntap1",)]:
+            if item[0] == "pmos":
+                devices.append(item)
+            elif devices:
+                rect(cell, "psd", devices[0][1] - 0.18, GATE_Y - 0.25,
+                     devices[-1][1] + devices[-1][2] + 0.18, run_top + 0.12)
+                devices = []
+    return cell, x, top, pins, obstacles
+
+
+def spine_x(net, rows, span, pins_x, taken):
+    # Nearest free column to the net's pins: clear of Metal3 stubs where it
+    # joins a channel, of plates and blocks on its way, and of other spines.
+    low, high = span
+    target = sorted(pins_x)[len(pins_x) // 2]
+    for step in range(1000):
+        x = target + (step + 1) // 2 * 0.1 * (1 if step % 2 else -1)
+        clear = all(abs(x - other) >= SPINE_PITCH for other, (lo, hi) in taken
+                    if lo <= high and hi >= low)
+        for index in range(low, high + 1):
+            _, _, pins, obstacles = rows[index]
+            stubs = [px for pn, px, _, layer in pins if layer != "m1"]
+            if any(pn == net for pn, *_ in pins):
+                clear &= all(abs(x - px) >= 0.55 for px in stubs)
+            if index > low:
+                clear &= all(x < left - 0.5 or x > right + 0.5 for left, right in obstacles)
+        if clear:
+            return x
+    raise RuntimeError(f"no column for the spine of {net}")
+
+
+def build(name, rows, ports=()):
+    # A row given as ("below", lines) has its pins on the channel under it.
+    cell = layout.create_cell(name)
+    below = [isinstance(row, tuple) for row in rows]
+    drawn = [draw_row(f"{name}_row{index}", row[1] if below[index] else row)
+             for index, row in enumerate(rows)]
+    shifts = [0.0] * len(rows)
+    for index in range(1, len(rows)):
+        if below[index]:
+            # slide the row until its Metal4 pins clear the Metal3 stubs below
+            stubs = [x for _, x, _, layer in drawn[index - 1][3] if layer == "m3"]
+            pins = [x for _, x, _, _ in drawn[index][3]]
+            shifts[index] = next(0.1 * step for step in range(100) if all(
+                abs(x + 0.1 * step - stub) >= 0.55 for x in pins for stub in stubs))
+    right = max(row[1] + shift for row, shift in zip(drawn, shifts))
+    channels = [[] for _ in rows]
+    for index, (_, _, _, pins, _) in enumerate(drawn):
+        channels[index - 1 if below[index] else index] += [
+            (net, x + shifts[index], y, layer, index) for net, x, y, layer in pins]
+    rows = [(row_cell, top, [pin[:4] for pin in channel],
+             [(left + shift, right_end + shift) for left, right_end in obstacles])
+            for (row_cell, _, top, _, obstacles), channel, shift in zip(drawn, channels, shifts)]
+
+    # Ports of a block leave upwards at its right, on a Metal4 spine where they
+    # join more than one channel; every other net that does runs near its pins.
+    spans = {}
+    for index, (_, _, pins, _) in enumerate(rows):
         for net, *_ in pins:
-            tracks.setdefault(net, top + 0.6 + TRACK_PITCH * len(tracks))
-        placed.append((pins, tracks))
-        y0 = top + 0.6 + TRACK_PITCH * len(tracks) + ROW_GAP
+            low, high = spans.get(net, (index, index))
+            spans[net] = (min(low, index), max(high, index))
+    spines, taken = {}, []
+    for index, port in enumerate(ports):
+        spines[port] = right + 0.5 + SPINE_PITCH * index
+        taken.append((spines[port], (0, len(rows))))
+    for net, (low, high) in spans.items():
+        if net not in spines and high > low:
+            pins_x = [x for _, _, pins, _ in rows for pn, x, _, _ in pins if pn == net]
+            spines[net] = spine_x(net, rows, (low, high), pins_x, taken)
+            taken.append((spines[net], (low, high)))
 
-    # a Metal4 spine at the right for every net in more than one channel, and for ports
-    count = {}
-    for _, tracks in placed:
-        for net in tracks:
-            count[net] = count.get(net, 0) + 1
-    spine_nets = [net for net in count if count[net] > 1 or net in ports]
-    spines = {net: right + 0.5 + SPINE_PITCH * index for index, net in enumerate(spine_nets)}
-
-    # tracks, stubs and spine joints
-    reach = {}
-    for pins, tracks in placed:
-        for net, y in tracks.items():
-            xs = [x for pin_net, x, _, _ in pins if pin_net == net]
-            x_end = spines.get(net, max(xs))
-            rect(cell, "m2", min(xs) - 0.3, y - 0.15, x_end + 0.3, y + 0.15)
+    # channels: each net's track spans its pins and spine, packed left to right
+    origins, reach, tracks, pending = [0.0], {}, [], []
+    for index, (row_cell, top, pins, _) in enumerate(rows):
+        y0 = origins[index]
+        place(cell, row_cell, shifts[index], y0)
+        spans_x = {}
+        for net, x, _, _ in pins:
+            spans_x.setdefault(net, []).append(x)
+        ends, track_of = [], {}
+        for net, xs in sorted(spans_x.items(), key=lambda item: min(item[1] + [spines.get(item[0], 1e9)])):
+            xs = xs + ([spines[net]] if net in spines else [])
+            slot = next((t for t, end in enumerate(ends) if end + 1.0 <= min(xs)), len(ends))
+            if slot == len(ends):
+                ends.append(0.0)
+            ends[slot] = max(xs)
+            y = y0 + top + 0.6 + TRACK_PITCH * slot
+            track_of[net] = y
+            rect(cell, "m2", min(xs) - 0.15, y - 0.1, max(min(xs) + 0.6, max(xs)) + 0.15, y + 0.1)
+            tracks.append((net, min(xs), y))
             if net in spines:
-                via(cell, x_end, y, "m2", "m4")
+                if spans[net][1] > spans[net][0]:
+                    joint(cell, spines[net], y)
+                else:
+                    via(cell, spines[net], y, "m2", "m3")
                 low, high = reach.get(net, (y, y))
                 reach[net] = (min(low, y), max(high, y))
-        for net, x, y, layer in pins:
-            y_track = tracks[net]
-            if layer == "m1":
-                rect(cell, "m1", x - 0.08, y, x + 0.08, y_track)
-                via(cell, x, y_track, "m1", "m2")
-            else:
-                if layer == "m4":
-                    via(cell, x, y, "m3", "m4")
-                rect(cell, "m3", x - 0.1, y, x + 0.1, y_track)
-                via(cell, x, y_track, "m2", "m3")
+        origins.append(y0 + top + 0.6 + TRACK_PITCH * len(ends) + ROW_GAP)
+        pending += [(pin, track_of[pin[0]]) for pin in channels[index]]
+
+    # stubs from every pin to its track
+    for (net, x, y, layer, row), y_track in pending:
+        y += origins[row]
+        if layer == "m1":
+            rect(cell, "m1", x - 0.08, y, x + 0.08, y_track)
+            via(cell, x, y_track, "m1", "m2")
+        elif layer == "m4":
+            rect(cell, "m4", x - 0.1, min(y, y_track), x + 0.1, max(y, y_track))
+            joint(cell, x, y_track)
+        else:
+            rect(cell, "m3", x - 0.1, min(y, y_track), x + 0.1, max(y, y_track))
+            via(cell, x, y_track, "m2", "m3")
+
     ends = {}
     for net, x in spines.items():
         low, high = reach[net]
-        rect(cell, "m4", x - 0.15, low - 0.2, x + 0.15, high + 0.2)
+        if high > low:
+            rect(cell, "m4", x - 0.1, low - 0.2, x + 0.1, high + 0.4)
         ends[net] = (x, high)
-    width = right + 0.5 + SPINE_PITCH * len(spines)
-    return cell, {port: ends[port] for port in ports}, width, y0
+    width = right + 0.5 + SPINE_PITCH * len(ports)
+    return cell, {port: ends[port] for port in ports}, width, origins[-1], tracks
 
 
-# replica cell: the bitcell's devices with QB tied to VDD
-REPLICA = [
-    ("n", """
-- tap ptap1 VSS
+# replica cell: the bitcell's six devices with QB tied to VDD; the substrate
+# ties are the row's
+REPLICA = ["""
 - xaccess nmos 0.15 0.9 1 RBL RWL q
 - xaccessb nmos 0.15 0.9 1 VDD RWL VDD
 - xdown nmos 0.3 0.13 1 q VDD VSS
 - xdownb nmos 0.3 0.13 1 VDD q VSS
-"""),
-    ("p", """
+""", """
 - tap ntap1 VDD
 - xup pmos 0.15 0.5 1 q VDD VDD
 - xupb pmos 0.15 0.5 1 VDD q VDD
-"""),
-]
-BLOCKS = {}
-BLOCKS["replica_cell"] = build("replica_cell", REPLICA, ["RBL", "RWL", "VDD", "VSS"])
+"""]
+BLOCKS = {"replica_cell": build("replica_cell", REPLICA, ["RBL", "VDD", "VSS", "RWL"])[:4]}
 
 
 def interleave(kind, w, l, units):
-    # Units of every group spread evenly, so each group is centred on the row.
+    # Units of every group spread evenly, so each group is centred on the row;
+    # a dummy at each end.
     slots = sorted(((index + 0.5) / count, order, name, index)
                    for order, (name, (count, nets)) in enumerate(units.items())
                    for index in range(count))
@@ -236,7 +337,7 @@ def interleave(kind, w, l, units):
     lines = [dummy]
     for _, _, name, index in slots:
         lines.append(f"tm {name}{index + 1} {kind} {w} {l} 1 {units[name][1]}")
-    return "\n".join(lines + [dummy])
+    return "\n".join(lines + [dummy]) + "\n"
 
 
 PMOS_MIRROR = interleave("pmos", 0.7, 0.13, {
@@ -244,28 +345,49 @@ PMOS_MIRROR = interleave("pmos", 0.7, 0.13, {
 NMOS_MIRROR = interleave("nmos", 0.3, 0.13, {
     "xndiode": (4, "ng ng VSS"), "xsinkdn": (2, "dn ng VSS"), "xtail": (6, "cs ng VSS")})
 
-# Input pair as a common-centroid quad, each side's device in two halves.
-SENSE_PAIR = """
+# Row 0: the input pair as a common-centroid quad, each side's device in two
+# halves, between the cross-coupled pair; two replica cells.
+ROW0 = """
 - tap ptap1 VSS
+sa xnl nmos 3 0.5 2 outl outr sl
 sa dummy nmos 6 0.15 1 VSS VSS VSS
 sa xinl_a nmos 6 0.15 1 sl BL cs
 sa xinr_a nmos 6 0.15 1 sr BLB cs
 sa xinr_b nmos 6 0.15 1 sr BLB cs
 sa xinl_b nmos 6 0.15 1 sl BL cs
 sa dummy nmos 6 0.15 1 VSS VSS VSS
-sa xtail nmos 0.5 0.13 1 cs SAE VSS
-sa xnl nmos 3 0.5 2 outl outr sl
 sa xnr nmos 3 0.5 2 outr outl sr
+- tap ptap1 VSS
+tm xrep1 replica_cell rbl VDD VSS BIASEN
+- tap ptap1 VSS
+tm xrep2 replica_cell rbl VDD VSS BIASEN
 - tap ptap1 VSS
 """
 
-SENSE_PMOS = """
+# Row 1: precharge and the sense amplifier's tail; two replica cells.
+ROW1 = """
 - tap ntap1 VDD
+pc xpull pmos 0.5 0.13 1 BL PREB VDD
+pc xeq pmos 0.3 0.13 1 BL PREB BLB
+pc xpullb pmos 0.5 0.13 1 BLB PREB VDD
+- tap ptap1 VSS
+sa xtail nmos 0.5 0.13 1 cs SAE VSS
+- gap space 8.5
+- tap ptap1 VSS
+tm xrep3 replica_cell rbl VDD VSS BIASEN
+- tap ptap1 VSS
+tm xrep4 replica_cell rbl VDD VSS BIASEN
+- tap ptap1 VSS
+"""
+
+# Row 2: the sense amplifier's PMOS, the timer's PMOS mirror and loads.
+ROW2 = """
+- tap ntap1 VDD
+sa xrstsl pmos 0.3 0.13 1 sl SAE VDD
+sa xrstl pmos 0.5 0.13 1 outl SAE VDD
 sa xpl pmos 1 0.3 1 outl outr VDD
 sa xpr pmos 1 0.3 1 outr outl VDD
-sa xrstl pmos 0.5 0.13 1 outl SAE VDD
 sa xrstr pmos 0.5 0.13 1 outr SAE VDD
-sa xrstsl pmos 0.3 0.13 1 sl SAE VDD
 sa xrstsr pmos 0.3 0.13 1 sr SAE VDD
 sa xbuflp pmos 0.3 0.13 1 setl outl VDD
 sa xbufrp pmos 0.3 0.13 1 resr outr VDD
@@ -274,13 +396,20 @@ sa xqbp2 pmos 0.8 0.13 1 qb q qbm
 sa xqp1 pmos 0.8 0.13 1 qm resr VDD
 sa xqp2 pmos 0.8 0.13 1 q qb qm
 sa xoutp pmos 1.2 0.13 1 DOUT qb VDD
-pc xpull pmos 0.5 0.13 1 BL PREB VDD
-pc xpullb pmos 0.5 0.13 1 BLB PREB VDD
-pc xeq pmos 0.3 0.13 1 BL PREB BLB
+- tap ntap1 VDD
+tm xrblrst pmos 0.3 0.13 1 rbl resetb VDD
+""" + PMOS_MIRROR + """
+tm xdnrst pmos 0.6 0.13 1 dn RWL VDD
+tm xloadb pmos 0.8 0.13 1 db db VDD
+tm xloada pmos 0.8 0.13 1 co db VDD
+tm xcorst pmos 0.3 0.13 1 co resetb VDD
+tm xcinvp pmos 1.2 0.13 1 cmp co VDD
 - tap ntap1 VDD
 """
 
-LOGIC_NMOS = """
+# Row 3: the sense amplifier's output NMOS; the timer's NMOS mirror,
+# comparator pair and inverter.
+ROW3 = """
 - tap ptap1 VSS
 sa xbufln nmos 0.6 0.13 1 setl outl VSS
 sa xbufrn nmos 0.6 0.13 1 resr outr VSS
@@ -290,76 +419,62 @@ sa xqn1 nmos 0.3 0.13 1 q resr VSS
 sa xqn2 nmos 0.3 0.13 1 q qb VSS
 sa xoutn nmos 0.6 0.13 1 DOUT qb VSS
 - tap ptap1 VSS
-tm xrnor1 nmos 0.3 0.13 1 resetb RST VSS
-tm xrnor2 nmos 0.3 0.13 1 resetb STBY VSS
-tm xrinvn nmos 0.3 0.13 1 reset resetb VSS
-tm xrwlinvn nmos 0.3 0.13 1 rwlb RWL VSS
+tm xngrst nmos 0.3 0.13 1 ng reset VSS
+""" + NMOS_MIRROR + """
+tm xina nmos 1 0.13 1 co up cs
+tm xinb nmos 1 0.13 1 db dn cs
 tm xuprst nmos 0.3 0.13 1 up rwlb VSS
 tm xcinvn nmos 0.3 0.13 1 cmp co VSS
-tm xsetn1 nmos 1 0.13 1 setb cmp smid
-tm xsetn2 nmos 1 0.13 1 smid RWL VSS
-tm xdonen1 nmos 0.5 0.13 1 DONE setb dmid
-tm xdonen2 nmos 0.5 0.13 1 dmid hold VSS
-tm xholdn1 nmos 0.3 0.13 1 hold DONE hmid
-tm xholdn2 nmos 0.3 0.13 1 hmid resetb VSS
 - tap ptap1 VSS
 """
 
-LOGIC_PMOS = """
+# Row 4: the ramp capacitors, above the comparator and wired to its channel.
+ROW4 = ("below", """
+- gap space 30.4
+tm xcup cmim 2.6 2.6 up VSS
+tm xcdn cmim 4.9 4.9 dn VSS
+""")
+
+# Rows 5 and 6: the timer's resets and DONE latch, each gate's NMOS below
+# its PMOS.
+ROW5 = """
+- gap space 14
+- tap ptap1 VSS
+tm xrnor1 nmos 0.3 0.13 1 resetb RST VSS
+tm xrnor2 nmos 0.3 0.13 1 resetb STBY VSS
+tm xrinvn nmos 0.3 0.13 1 reset resetb VSS
+tm xholdn2 nmos 0.3 0.13 1 hmid resetb VSS
+tm xholdn1 nmos 0.3 0.13 1 hold DONE hmid
+tm xdonen2 nmos 0.5 0.13 1 dmid hold VSS
+tm xdonen1 nmos 0.5 0.13 1 DONE setb dmid
+tm xsetn1 nmos 1 0.13 1 setb cmp smid
+tm xsetn2 nmos 1 0.13 1 smid RWL VSS
+tm xrwlinvn nmos 0.3 0.13 1 rwlb RWL VSS
+- tap ptap1 VSS
+"""
+
+ROW6 = """
+- gap space 14
 - tap ntap1 VDD
 tm xrnor3 pmos 0.6 0.13 1 rmid RST VDD
 tm xrnor4 pmos 0.6 0.13 1 resetb STBY rmid
 tm xrinvp pmos 0.6 0.13 1 reset resetb VDD
-tm xrblrst pmos 0.3 0.13 1 rbl resetb VDD
-tm xrwlinvp pmos 0.6 0.13 1 rwlb RWL VDD
-tm xdnrst pmos 0.6 0.13 1 dn RWL VDD
-tm xloadb pmos 0.8 0.13 1 db db VDD
-tm xloada pmos 0.8 0.13 1 co db VDD
-tm xcorst pmos 0.3 0.13 1 co resetb VDD
-tm xcinvp pmos 1.2 0.13 1 cmp co VDD
+tm xholdp2 pmos 0.3 0.13 1 hold resetb VDD
+tm xholdp1 pmos 0.3 0.13 1 hold DONE VDD
+tm xdonep2 pmos 0.5 0.13 1 DONE hold VDD
+tm xdonep1 pmos 1.5 0.13 1 DONE setb VDD
 tm xsetp1 pmos 0.5 0.13 1 setb cmp VDD
 tm xsetp2 pmos 0.5 0.13 1 setb RWL VDD
-tm xdonep1 pmos 1.5 0.13 1 DONE setb VDD
-tm xdonep2 pmos 0.5 0.13 1 DONE hold VDD
-tm xholdp1 pmos 0.3 0.13 1 hold DONE VDD
-tm xholdp2 pmos 0.3 0.13 1 hold resetb VDD
+tm xrwlinvp pmos 0.6 0.13 1 rwlb RWL VDD
 - tap ntap1 VDD
 """
 
-COMPARATOR = """
-- tap ptap1 VSS
-tm xngrst nmos 0.3 0.13 1 ng reset VSS
-tm xina nmos 1 0.13 1 co up cs
-tm xinb nmos 1 0.13 1 db dn cs
-"""
-
-REPLICAS = """
-tm xrep1 replica_cell rbl BIASEN VDD VSS
-tm xrep2 replica_cell rbl BIASEN VDD VSS
-tm xrep3 replica_cell rbl BIASEN VDD VSS
-tm xrep4 replica_cell rbl BIASEN VDD VSS
-"""
-
-CAPACITORS = """
-tm xcup cmim 2.6 2.6 up VSS
-tm xcdn cmim 4.9 4.9 dn VSS
-"""
-
-CORE_ROWS = [
-    ("n", SENSE_PAIR),
-    ("p", SENSE_PMOS),
-    ("n", LOGIC_NMOS),
-    ("p", LOGIC_PMOS),
-    ("n", COMPARATOR + NMOS_MIRROR + "\n- tap ptap1 VSS"),
-    ("p", "- tap ntap1 VDD\n" + PMOS_MIRROR + "\n- tap ntap1 VDD"),
-    ("-", REPLICAS),
-    ("-", CAPACITORS),
-]
 PORTS = "BL BLB PREB SAE DOUT BIASEN RWL RST STBY DONE VDD VSS".split()
 
-core, ends, _, _ = build("core", CORE_ROWS, PORTS)
-for port, (x, y) in ends.items():
-    label(core, "m4", port, x, y)
+core, _, _, _, tracks = build("core", [ROW0, ROW1, ROW2, ROW3, ROW4, ROW5, ROW6])
+for port in PORTS:
+    _, x, y = next(track for track in tracks if track[0] == port)
+    label(core, "m2", port, x, y)
 
 os.makedirs("build/gds", exist_ok=True)
 layout.write("build/gds/core.gds")

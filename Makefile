@@ -8,7 +8,7 @@ SEQUENCES := rw split energy standby
 GENERATED := spice/array.spice benches/pins.inc $(SEQUENCES:%=benches/%_stimulus.inc)
 RW_WAVES := build/signoff/glowread.sim.rw/spec/rw/tt/rw.txt
 
-.PHONY: all build check-generated rw pytest signoff test crossings clean
+.PHONY: all build check-generated rw pytest signoff test crossings layout-rules clean
 
 # read-write sequence at typical, every read printed
 all: rw
@@ -37,6 +37,10 @@ signoff: build
 test: check-generated pytest
 	@status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+# LU.b and wide-metal spacing, measured on the drawn core
+layout-rules: layout
+	$(PYTHON) scripts/check_rules.py build/gds/core.gds --top core
 
 clean:
 	rm -rf build

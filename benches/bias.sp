@@ -1,7 +1,7 @@
 glowread replica bias start-up
 * control, row decoder and core together. Three reads of row 0 after idle times of
-* 0, 10 and 30 ns; the post script takes the smallest lead of the bias over RWL,
-* the ratio k and the capacitance that each ramp charges.
+* 0, 10 and 30 ns; the post script takes the smallest lead of the bias over RWL.
+* Only node voltages are probed, so the deck runs on the drawn core as well.
 .include $ROOT/spice/core.spice
 vdd vdd 0 {vdd}
 vbench vddb 0 {vdd}
@@ -41,7 +41,7 @@ xcwl13 wl13 0 cparasitic c=55f
 xcwl14 wl14 0 cparasitic c=55f
 xcwl15 wl15 0 cparasitic c=55f
 
-* other loads as in the top level
+* lumped estimates of the bitline and of the other columns on SAE, PREB and WEN
 xcbl bl 0 cap_cmim w=6u l=6u
 xcblb blb 0 cap_cmim w=6u l=6u
 xcsae sae 0 cparasitic c=65f
@@ -49,24 +49,14 @@ xcpreb preb 0 cparasitic c=50f
 xcwen wen 0 cparasitic c=40f
 xload dout_load dout vddb 0 sg13g2_inv_1
 
-* one cell reading a bitline held at VDD, for the ratio k
-vcellbl cellbl 0 {vdd}
-xcell cellbl vdd rwl vdd 0 bitcell
-.ic v(xcell.q)=0 v(xcell.qb)={vdd}
-
 .tran 2p 52n
 .control
 set num_threads=1
-save v(clk) v(rwl) v(done) v(xcore.xtimer.rbl) v(xcore.xtimer.ng) i(vcellbl)
-+ @n.xcore.xtimer.xsrcup1.nsg13_lv_pmos[ids] @n.xcore.xtimer.xsrcup2.nsg13_lv_pmos[ids]
-+ @n.xcore.xtimer.xsinkdn1.nsg13_lv_nmos[ids] @n.xcore.xtimer.xsinkdn2.nsg13_lv_nmos[ids]
-+ v(xcore.xtimer.up) v(xcore.xtimer.dn)
+save v(clk) v(rwl) v(done) v(xcore.xtimer.rbl) v(xcore.xtimer.ng) v(xcore.xtimer.up) v(xcore.xtimer.dn)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata bias.txt v(clk) v(rwl) v(done) v(xcore.xtimer.rbl) v(xcore.xtimer.ng) i(vcellbl)
-+ @n.xcore.xtimer.xsrcup1.nsg13_lv_pmos[ids] @n.xcore.xtimer.xsrcup2.nsg13_lv_pmos[ids]
-+ @n.xcore.xtimer.xsinkdn1.nsg13_lv_nmos[ids] @n.xcore.xtimer.xsinkdn2.nsg13_lv_nmos[ids]
-+ v(xcore.xtimer.up) v(xcore.xtimer.dn)
+wrdata bias.txt v(clk) v(rwl) v(done) v(xcore.xtimer.rbl) v(xcore.xtimer.ng) v(xcore.xtimer.up)
++ v(xcore.xtimer.dn)
 .endc
 .end

@@ -12,32 +12,43 @@ xstbyn stbyb STBY VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 xstbyp stbyb STBY VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 xwen web WE VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 xwep web WE VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-xdonen doneb DONE VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-xdonep doneb DONE VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+* DONE inverter sized to close WLEN quickly after DONE
+xdonen doneb DONE VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
+xdonep doneb DONE VDD VDD sg13_lv_pmos w=1.6u l=0.13u ng=1
 
-* clock to WLEN delayed by four inverters, so the replica bias settles before
-* the wordlines open (the bias lead at tt grew by 124 ps with them)
+* Clock to WLEN delayed by eight inverters, so the replica bias settles before
+* the wordlines open. The NMOS mirror gate settles last, at ff_hot.
 xdl1n dl1 clki VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 xdl1p dl1 clki VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 xdl2n dl2 dl1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 xdl2p dl2 dl1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 xdl3n dl3 dl2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 xdl3p dl3 dl2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-xdl4n clkd dl3 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-xdl4p clkd dl3 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
+xdl4n dl4 dl3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+xdl4p dl4 dl3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+xdl5n dl5 dl4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+xdl5p dl5 dl4 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+xdl6n dl6 dl5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+xdl6p dl6 dl5 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+xdl7n dl7 dl6 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+xdl7p dl7 dl6 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+xdl8n clkd dl7 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+xdl8p clkd dl7 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
 
-* WLEN = CLK and not STBY and not DONE, for 17 driver inputs and wire
+* WLEN = CLK and not STBY and not DONE, for 17 driver inputs and wire. The
+* DONE pull-up and the WLEN pull-down are wide because DONE closes the wordline.
 xwl1 wlenb clkd wm1 VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
 xwl2 wm1 stbyb wm2 VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
 xwl3 wm2 doneb VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
 xwl4 wlenb clkd VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1
 xwl5 wlenb stbyb VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1
-xwl6 wlenb doneb VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1
-xwlen WLEN wlenb VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
+xwl6 wlenb doneb VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xwlen WLEN wlenb VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1
 xwlep WLEN wlenb VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1
 
 * BIASEN = CLK and not (STBY or DONE or WE). It is a NOR from the first clock
-* stage, two gates ahead of WLEN, so the bias settles during the decoder delay.
+* stage, ten gates ahead of WLEN, so the bias settles during the WLEN delay and
+* the decoder.
 xbd1 bdis stbyb bdm1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
 xbd2 bdm1 doneb bdm2 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
 xbd3 bdm2 web VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1

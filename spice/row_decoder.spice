@@ -1,15 +1,16 @@
 * row decoder with the replica wordline driver
 
 * wordline driver: NAND3 and an inverter for 32 access gates and 10 fF of wire.
-* The enable sits next to the output because it arrives last.
+* The enable sits next to the output because it arrives last. The enable PMOS
+* and the output NMOS are wide so the wordline closes soon after DONE.
 .subckt wordline_driver EN P1 P2 WL VDD VSS
 xn1 db EN m1 VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xn2 m1 P1 m2 VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xn3 m2 P2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xp1 db EN VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+xp1 db EN VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
 xp2 db P1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 xp3 db P2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-xin WL db VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xin WL db VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xip WL db VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 .ends wordline_driver
 

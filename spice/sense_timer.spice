@@ -6,8 +6,6 @@ xrnor1 resetb RST VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 xrnor2 resetb STBY VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 xrnor3 rmid RST VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 xrnor4 resetb STBY rmid VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-xrinvn reset resetb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-xrinvp reset resetb VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 
 * replica read path, four cells on RBL switched by BIASEN
 xrep1 rbl BIASEN VDD VSS replica_cell
@@ -15,37 +13,40 @@ xrep2 rbl BIASEN VDD VSS replica_cell
 xrep3 rbl BIASEN VDD VSS replica_cell
 xrep4 rbl BIASEN VDD VSS replica_cell
 
-* PMOS diode, four units for four cells; short units keep RBL light so the
-* bias settles within the decoder delay
-xdiode1 rbl rbl VDD VDD sg13_lv_pmos w=0.7u l=0.13u ng=1
-xdiode2 rbl rbl VDD VDD sg13_lv_pmos w=0.7u l=0.13u ng=1
-xdiode3 rbl rbl VDD VDD sg13_lv_pmos w=0.7u l=0.13u ng=1
-xdiode4 rbl rbl VDD VDD sg13_lv_pmos w=0.7u l=0.13u ng=1
+* PMOS diode, four units for four cells. The rising ramp's source weighs most
+* in the crossing time, so these units are larger than minimum for matching,
+* but 1.2u/0.2u units loaded RBL until the bias lead at ff_hot fell to 9 ps.
+* At 1u/0.16u it is 76 ps.
+xdiode1 rbl rbl VDD VDD sg13_lv_pmos w=1u l=0.16u ng=1
+xdiode2 rbl rbl VDD VDD sg13_lv_pmos w=1u l=0.16u ng=1
+xdiode3 rbl rbl VDD VDD sg13_lv_pmos w=1u l=0.16u ng=1
+xdiode4 rbl rbl VDD VDD sg13_lv_pmos w=1u l=0.16u ng=1
 
 * RBL parked at VDD between reads, so every read starts the same
 xrblrst rbl resetb VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 
-* rising ramp source, two units for twice a cell's current, so the ramp
-* capacitors are large against their own wiring and device parasitics
-xsrcup1 up rbl VDD VDD sg13_lv_pmos w=0.7u l=0.13u ng=1
-xsrcup2 up rbl VDD VDD sg13_lv_pmos w=0.7u l=0.13u ng=1
+* rising ramp source, one unit: the 4:1 mirror gives one cell current
+xsrcup up rbl VDD VDD sg13_lv_pmos w=1u l=0.16u ng=1
 
-* NMOS mirror feed, four units so NG settles during the decoder delay
-xfeed1 ng rbl VDD VDD sg13_lv_pmos w=0.7u l=0.13u ng=1
-xfeed2 ng rbl VDD VDD sg13_lv_pmos w=0.7u l=0.13u ng=1
-xfeed3 ng rbl VDD VDD sg13_lv_pmos w=0.7u l=0.13u ng=1
-xfeed4 ng rbl VDD VDD sg13_lv_pmos w=0.7u l=0.13u ng=1
-xndiode1 ng ng VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-xndiode2 ng ng VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-xndiode3 ng ng VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-xndiode4 ng ng VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+* NMOS mirror feed, four units into four diode units
+xfeed1 ng rbl VDD VDD sg13_lv_pmos w=1u l=0.16u ng=1
+xfeed2 ng rbl VDD VDD sg13_lv_pmos w=1u l=0.16u ng=1
+xfeed3 ng rbl VDD VDD sg13_lv_pmos w=1u l=0.16u ng=1
+xfeed4 ng rbl VDD VDD sg13_lv_pmos w=1u l=0.16u ng=1
+xndiode1 ng ng VSS VSS sg13_lv_nmos w=0.4u l=0.3u ng=1
+xndiode2 ng ng VSS VSS sg13_lv_nmos w=0.4u l=0.3u ng=1
+xndiode3 ng ng VSS VSS sg13_lv_nmos w=0.4u l=0.3u ng=1
+xndiode4 ng ng VSS VSS sg13_lv_nmos w=0.4u l=0.3u ng=1
 
-* NG parked at VSS between reads
-xngrst ng reset VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+* NG parked at VSS while BIASEN is low. Released by BIASEN itself rather than
+* RST, which comes two gates later, so NG starts to rise with RBL.
+xbiasinvn biasenb BIASEN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+xbiasinvp biasenb BIASEN VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+xngrst ng biasenb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
-* falling ramp sink, two units
-xsinkdn1 dn ng VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-xsinkdn2 dn ng VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+* falling ramp sink, one unit. The falling ramp sets about a quarter of the
+* crossing time, so the NMOS units stay small to keep NG fast.
+xsinkdn dn ng VSS VSS sg13_lv_nmos w=0.4u l=0.3u ng=1
 
 * ramp release by RWL
 xrwlinvn rwlb RWL VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
@@ -53,21 +54,17 @@ xrwlinvp rwlb RWL VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 xuprst up rwlb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 xdnrst dn RWL VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 
-* ramp capacitors, about 16 and 41 fF with their parasitics, so the ramps
-* cross near 3/4 VDD
-xcup up VSS cap_cmim w=2.6u l=2.6u
-xcdn dn VSS cap_cmim w=4.9u l=4.9u
+* ramp capacitors, near 11 and 27 fF with their parasitics and the comparator's
+* gates, so the ramps cross near 0.7 VDD
+xcup up VSS cap_cmim w=1.2u l=1.2u
+xcdn dn VSS cap_cmim w=4.3u l=4.3u
 
-* comparator, NMOS pair at the top end of the ramps
-xina co up cs VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xinb db dn cs VSS sg13_lv_nmos w=1u l=0.13u ng=1
-* tail, six cell currents, to shorten the delay from the crossing to DONE
-xtail1 cs ng VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-xtail2 cs ng VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-xtail3 cs ng VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-xtail4 cs ng VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-xtail5 cs ng VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-xtail6 cs ng VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+* comparator, NMOS pair at the top end of the ramps, 0.4 um2 each for matching
+xina co up cs VSS sg13_lv_nmos w=2u l=0.2u ng=1
+xinb db dn cs VSS sg13_lv_nmos w=2u l=0.2u ng=1
+* Tail switched by RWL rather than mirrored from NG, so NG carries only the
+* mirror and settles sooner. The comparator only needs to be fast.
+xtail cs RWL VSS VSS sg13_lv_nmos w=1u l=0.3u ng=1
 xloadb db db VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1
 xloada co db VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1
 
@@ -92,5 +89,13 @@ xholdn1 hold DONE hmid VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 xholdn2 hmid resetb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 xholdp1 hold DONE VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 xholdp2 hold resetb VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+
+* wire estimates, until the timer is drawn
+xcwrbl rbl VSS cparasitic c=4f
+xcwng ng VSS cparasitic c=4f
+xcwup up VSS cparasitic c=2f
+xcwdn dn VSS cparasitic c=2f
+xcwco co VSS cparasitic c=2f
+xcwdone DONE VSS cparasitic c=5f
 
 .ends sense_timer

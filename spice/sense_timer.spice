@@ -90,12 +90,4 @@ xholdn2 hmid resetb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 xholdp1 hold DONE VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 xholdp2 hold resetb VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 
-* wire estimates, until the timer is drawn
-xcwrbl rbl VSS cparasitic c=4f
-xcwng ng VSS cparasitic c=4f
-xcwup up VSS cparasitic c=2f
-xcwdn dn VSS cparasitic c=2f
-xcwco co VSS cparasitic c=2f
-xcwdone DONE VSS cparasitic c=5f
-
 .ends sense_timer

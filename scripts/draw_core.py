@@ -18,6 +18,10 @@ SPINE_PITCH = 0.6
 GATE_Y = -0.38      # gate contact centre below the device origin
 ROW_GAP = 1.2       # last track to the next row's origin
 
+# nets packed first, on the tracks nearest their devices
+QUIET = {"tm.up", "tm.dn", "tm.rbl", "tm.ng", "tm.co", "tm.cs", "tm.db",
+         "BL", "BLB", "sa.sl", "sa.sr", "sa.outl", "sa.outr"}
+
 layout = pya.Layout()
 layout.dbu = 0.001
 layout.technology_name = "sg13g2"
@@ -116,8 +120,9 @@ def cmim(cell, x0, w, l, top_net, bottom_net):
     place(cell, device, x, y)
     via(cell, x - 0.3, y - 0.3, "m4", "m5")
     plate = boxes(device, "topmetal1")[0]
-    half = min(0.82, (plate[2] - plate[0]) / 2)
-    rect(cell, "topmetal1", x_top - half, y_top - 0.65, x_top + half, y + plate[1] + 0.5)
+    # TopMetal1 is at least 1.64 um wide, wider than a small cap's own plate
+    top = y + (plate[1] if plate[2] - plate[0] >= 1.64 else plate[3])
+    rect(cell, "topmetal1", x_top - 0.82, y_top - 0.65, x_top + 0.82, top)
     pad(cell, "m5", x_top, y_top, 0.31, 0.31)
     pad(cell, "topvia1", x_top, y_top, 0.21, 0.21)
     via(cell, x_top, y_top, "m4", "m5")
@@ -129,13 +134,21 @@ def space(cell, x0, width):
     return width, 0.0, []
 
 
-def block(cell, x0, sub, nets):
+def space_to(cell, x0, x):
+    return max(0.0, x - x0), 0.0, []
+
+
+def block(cell, x0, sub, nets, mirrored):
     child, ports, width, top = sub
+    if mirrored:
+        cell.insert(pya.CellInstArray(child.cell_index(), pya.Trans(pya.Trans.M90, round((x0 + width) * UM), 0)))
+        return width, top, [(nets[port], x0 + width - x, y, "m3") for port, (x, y) in ports.items()]
     place(cell, child, x0, 0)
     return width, top, [(nets[port], x0 + x, y, "m3") for port, (x, y) in ports.items()]
 
 
-# Rows: one line an item, "prefix name kind args"; lower-case nets take the prefix.
+# Rows: one line an item, "prefix name kind args"; lower-case nets take the
+# prefix, and a block kind with a leading * is mirrored.
 # Items of one well class sit 0.6 um apart, 1 um at a change of class.
 
 def parse(line):
@@ -153,14 +166,16 @@ def parse(line):
         return (cmim, float(args[0]), float(args[1]), net(args[2]), net(args[3]))
     if kind == "space":
         return (space, float(args[0]))
-    sub = BLOCKS[kind]
-    return (block, sub, {port: net(token) for port, token in zip(sub[1], args)})
+    if kind == "to":
+        return (space_to, float(args[0]))
+    sub = BLOCKS[kind.lstrip("*")]
+    return (block, sub, {port: net(token) for port, token in zip(sub[1], args)}, kind[0] == "*")
 
 
 def well_class(item):
     if item[0] in (mos, tap):
         return "p" if item[1] in ("pmos", "ntap1") else "n"
-    return item[0].__name__
+    return "space" if item[0] is space_to else item[0].__name__
 
 
 def draw_row(name, lines):
@@ -202,17 +217,20 @@ def draw_row(name, lines):
 def spine_x(net, rows, span, pins_x, taken):
     # Nearest free column to the net's pins: clear of Metal3 stubs where it
     # joins a channel, of plates and blocks on its way, and of other spines.
+    # A column right on one of the net's own stubs comes first.
     low, high = span
     target = sorted(pins_x)[len(pins_x) // 2]
-    for step in range(1000):
-        x = target + (step + 1) // 2 * 0.1 * (1 if step % 2 else -1)
+    own = [px for _, _, pins, _ in rows[low:high + 1] for pn, px, _, layer in pins
+           if pn == net and layer != "m1"]
+    scan = [target + (step + 1) // 2 * 0.1 * (1 if step % 2 else -1) for step in range(1000)]
+    for x in sorted(own, key=lambda px: abs(px - target)) + scan:
         clear = all(abs(x - other) >= SPINE_PITCH for other, (lo, hi) in taken
                     if lo <= high and hi >= low)
         for index in range(low, high + 1):
             _, _, pins, obstacles = rows[index]
-            stubs = [px for pn, px, _, layer in pins if layer != "m1"]
             if any(pn == net for pn, *_ in pins):
-                clear &= all(abs(x - px) >= 0.55 for px in stubs)
+                clear &= all(abs(x - px) >= 0.5 or (pn == net and abs(x - px) < 0.001)
+                             for pn, px, _, layer in pins if layer != "m1")
             if index > low:
                 clear &= all(x < left - 0.5 or x > right + 0.5 for left, right in obstacles)
         if clear:
@@ -232,8 +250,8 @@ def build(name, rows, ports=()):
             # slide the row until its Metal4 pins clear the Metal3 stubs below
             stubs = [x for _, x, _, layer in drawn[index - 1][3] if layer == "m3"]
             pins = [x for _, x, _, _ in drawn[index][3]]
-            shifts[index] = next(0.1 * step for step in range(100) if all(
-                abs(x + 0.1 * step - stub) >= 0.55 for x in pins for stub in stubs))
+            shifts[index] = next(0.05 * step for step in range(200) if all(
+                abs(x + 0.05 * step - stub) >= 0.5 for x in pins for stub in stubs))
     right = max(row[1] + shift for row, shift in zip(drawn, shifts))
     channels = [[] for _ in rows]
     for index, (_, _, _, pins, _) in enumerate(drawn):
@@ -254,7 +272,7 @@ def build(name, rows, ports=()):
     for index, port in enumerate(ports):
         spines[port] = right + 0.5 + SPINE_PITCH * index
         taken.append((spines[port], (0, len(rows))))
-    for net, (low, high) in spans.items():
+    for net, (low, high) in sorted(spans.items(), key=lambda item: item[0] not in QUIET):
         if net not in spines and high > low:
             pins_x = [x for _, _, pins, _ in rows for pn, x, _, _ in pins if pn == net]
             spines[net] = spine_x(net, rows, (low, high), pins_x, taken)
@@ -269,7 +287,9 @@ def build(name, rows, ports=()):
         for net, x, _, _ in pins:
             spans_x.setdefault(net, []).append(x)
         ends, track_of = [], {}
-        for net, xs in sorted(spans_x.items(), key=lambda item: min(item[1] + [spines.get(item[0], 1e9)])):
+        order = sorted(spans_x.items(), key=lambda item: (
+            item[0] not in QUIET, min(item[1] + [spines.get(item[0], 1e9)])))
+        for net, xs in order:
             xs = xs + ([spines[net]] if net in spines else [])
             slot = next((t for t, end in enumerate(ends) if end + 1.0 <= min(xs)), len(ends))
             if slot == len(ends):
@@ -309,22 +329,24 @@ def build(name, rows, ports=()):
             rect(cell, "m4", x - 0.1, low - 0.2, x + 0.1, high + 0.4)
         ends[net] = (x, high)
     width = right + 0.5 + SPINE_PITCH * len(ports)
-    return cell, {port: ends[port] for port in ports}, width, origins[-1], tracks
+    height = origins[-1] - ROW_GAP - TRACK_PITCH + 0.5
+    return cell, {port: ends[port] for port in ports}, width, height, tracks
 
 
 # replica cell: the bitcell's six devices with QB tied to VDD; the substrate
-# ties are the row's
+# ties are the row's. RBL leaves on the outer column, so that two cells
+# placed back to back share a short RBL.
 REPLICA = ["""
-- xaccess nmos 0.15 0.9 1 RBL RWL q
-- xaccessb nmos 0.15 0.9 1 VDD RWL VDD
 - xdown nmos 0.3 0.13 1 q VDD VSS
 - xdownb nmos 0.3 0.13 1 VDD q VSS
+- xaccessb nmos 0.15 0.9 1 VDD RWL VDD
+- xaccess nmos 0.15 0.9 1 RBL RWL q
 """, """
 - tap ntap1 VDD
 - xup pmos 0.15 0.5 1 q VDD VDD
 - xupb pmos 0.15 0.5 1 VDD q VDD
 """]
-BLOCKS = {"replica_cell": build("replica_cell", REPLICA, ["RBL", "VDD", "VSS", "RWL"])[:4]}
+BLOCKS = {"replica_cell": build("replica_cell", REPLICA, ["RWL", "VDD", "VSS", "RBL"])[:4]}
 
 
 def interleave(kind, w, l, units):
@@ -340,10 +362,28 @@ def interleave(kind, w, l, units):
     return "\n".join(lines + [dummy]) + "\n"
 
 
-PMOS_MIRROR = interleave("pmos", 0.7, 0.13, {
-    "xdiode": (4, "rbl rbl VDD"), "xsrcup": (2, "up rbl VDD"), "xfeed": (4, "ng rbl VDD")})
-NMOS_MIRROR = interleave("nmos", 0.3, 0.13, {
-    "xndiode": (4, "ng ng VSS"), "xsinkdn": (2, "dn ng VSS"), "xtail": (6, "cs ng VSS")})
+# The ramp source sits in the middle of the PMOS mirror, with the ramp
+# release and comparator loads in pairs of equal size on either side of it.
+PMOS_UNITS = interleave("pmos", 1, 0.16, {
+    "xdiode": (4, "rbl rbl VDD"), "xfeed": (4, "ng rbl VDD"), "xsrcup": (1, "up rbl VDD")}).splitlines()
+PMOS_MIRROR = "\n".join(PMOS_UNITS[:5] + """
+tm xloadb pmos 0.8 0.13 1 db db VDD
+tm xrwlinvp pmos 0.6 0.13 1 rwlb RWL VDD
+""".strip().splitlines() + PMOS_UNITS[5:6] + """
+tm xdnrst pmos 0.6 0.13 1 dn RWL VDD
+tm xloada pmos 0.8 0.13 1 co db VDD
+""".strip().splitlines() + PMOS_UNITS[6:]) + "\n"
+
+# The comparator sits in the middle of the NMOS mirror, by the sink, so that
+# the ramps stay short.
+NMOS_DIODES = interleave("nmos", 0.4, 0.3, {"xndiode": (4, "ng ng VSS")}).splitlines()
+NMOS_MIRROR = "\n".join(NMOS_DIODES[:3] + """
+tm xuprst nmos 0.3 0.13 1 up rwlb VSS
+tm xina nmos 2 0.2 1 co up cs
+tm xsinkdn nmos 0.4 0.3 1 dn ng VSS
+tm xinb nmos 2 0.2 1 db dn cs
+tm xtail nmos 1 0.3 1 cs RWL VSS
+""".strip().splitlines() + NMOS_DIODES[3:]) + "\n"
 
 # Row 0: the input pair as a common-centroid quad, each side's device in two
 # halves, between the cross-coupled pair; two replica cells.
@@ -357,10 +397,10 @@ sa xinr_b nmos 6 0.15 1 sr BLB cs
 sa xinl_b nmos 6 0.15 1 sl BL cs
 sa dummy nmos 6 0.15 1 VSS VSS VSS
 sa xnr nmos 3 0.5 2 outr outl sr
+- gap to 25
 - tap ptap1 VSS
-tm xrep1 replica_cell rbl VDD VSS BIASEN
-- tap ptap1 VSS
-tm xrep2 replica_cell rbl VDD VSS BIASEN
+tm xrep1 replica_cell BIASEN VDD VSS rbl
+tm xrep2 *replica_cell BIASEN VDD VSS rbl
 - tap ptap1 VSS
 """
 
@@ -372,15 +412,15 @@ pc xeq pmos 0.3 0.13 1 BL PREB BLB
 pc xpullb pmos 0.5 0.13 1 BLB PREB VDD
 - tap ptap1 VSS
 sa xtail nmos 0.5 0.13 1 cs SAE VSS
-- gap space 8.5
+- gap to 25
 - tap ptap1 VSS
-tm xrep3 replica_cell rbl VDD VSS BIASEN
-- tap ptap1 VSS
-tm xrep4 replica_cell rbl VDD VSS BIASEN
+tm xrep3 replica_cell BIASEN VDD VSS rbl
+tm xrep4 *replica_cell BIASEN VDD VSS rbl
 - tap ptap1 VSS
 """
 
-# Row 2: the sense amplifier's PMOS, the timer's PMOS mirror and loads.
+# Row 2: the sense amplifier's PMOS; the timer's PMOS mirror with the ramp
+# release and comparator loads, then its logic.
 ROW2 = """
 - tap ntap1 VDD
 sa xrstsl pmos 0.3 0.13 1 sl SAE VDD
@@ -397,18 +437,27 @@ sa xqp1 pmos 0.8 0.13 1 qm resr VDD
 sa xqp2 pmos 0.8 0.13 1 q qb qm
 sa xoutp pmos 1.2 0.13 1 DOUT qb VDD
 - tap ntap1 VDD
+- gap to 25
+- tap ntap1 VDD
 tm xrblrst pmos 0.3 0.13 1 rbl resetb VDD
 """ + PMOS_MIRROR + """
-tm xdnrst pmos 0.6 0.13 1 dn RWL VDD
-tm xloadb pmos 0.8 0.13 1 db db VDD
-tm xloada pmos 0.8 0.13 1 co db VDD
+tm xbiasinvp pmos 0.6 0.13 1 biasenb BIASEN VDD
 tm xcorst pmos 0.3 0.13 1 co resetb VDD
 tm xcinvp pmos 1.2 0.13 1 cmp co VDD
+tm xsetp1 pmos 0.5 0.13 1 setb cmp VDD
+tm xsetp2 pmos 0.5 0.13 1 setb RWL VDD
+- tap ntap1 VDD
+tm xdonep1 pmos 1.5 0.13 1 DONE setb VDD
+tm xdonep2 pmos 0.5 0.13 1 DONE hold VDD
+tm xholdp1 pmos 0.3 0.13 1 hold DONE VDD
+tm xholdp2 pmos 0.3 0.13 1 hold resetb VDD
+tm xrnor4 pmos 0.6 0.13 1 resetb STBY rmid
+tm xrnor3 pmos 0.6 0.13 1 rmid RST VDD
 - tap ntap1 VDD
 """
 
-# Row 3: the sense amplifier's output NMOS; the timer's NMOS mirror,
-# comparator pair and inverter.
+# Row 3: the sense amplifier's output NMOS; the timer's NMOS mirror with the
+# comparator pair, then its logic, each gate's NMOS below its PMOS.
 ROW3 = """
 - tap ptap1 VSS
 sa xbufln nmos 0.6 0.13 1 setl outl VSS
@@ -419,59 +468,36 @@ sa xqn1 nmos 0.3 0.13 1 q resr VSS
 sa xqn2 nmos 0.3 0.13 1 q qb VSS
 sa xoutn nmos 0.6 0.13 1 DOUT qb VSS
 - tap ptap1 VSS
-tm xngrst nmos 0.3 0.13 1 ng reset VSS
+- gap to 29
+- tap ptap1 VSS
+tm xrwlinvn nmos 0.3 0.13 1 rwlb RWL VSS
 """ + NMOS_MIRROR + """
-tm xina nmos 1 0.13 1 co up cs
-tm xinb nmos 1 0.13 1 db dn cs
-tm xuprst nmos 0.3 0.13 1 up rwlb VSS
+tm xngrst nmos 0.3 0.13 1 ng biasenb VSS
+tm xbiasinvn nmos 0.3 0.13 1 biasenb BIASEN VSS
 tm xcinvn nmos 0.3 0.13 1 cmp co VSS
-- tap ptap1 VSS
-"""
-
-# Row 4: the ramp capacitors, above the comparator and wired to its channel.
-ROW4 = ("below", """
-- gap space 30.4
-tm xcup cmim 2.6 2.6 up VSS
-tm xcdn cmim 4.9 4.9 dn VSS
-""")
-
-# Rows 5 and 6: the timer's resets and DONE latch, each gate's NMOS below
-# its PMOS.
-ROW5 = """
-- gap space 14
-- tap ptap1 VSS
-tm xrnor1 nmos 0.3 0.13 1 resetb RST VSS
-tm xrnor2 nmos 0.3 0.13 1 resetb STBY VSS
-tm xrinvn nmos 0.3 0.13 1 reset resetb VSS
-tm xholdn2 nmos 0.3 0.13 1 hmid resetb VSS
-tm xholdn1 nmos 0.3 0.13 1 hold DONE hmid
-tm xdonen2 nmos 0.5 0.13 1 dmid hold VSS
-tm xdonen1 nmos 0.5 0.13 1 DONE setb dmid
 tm xsetn1 nmos 1 0.13 1 setb cmp smid
 tm xsetn2 nmos 1 0.13 1 smid RWL VSS
-tm xrwlinvn nmos 0.3 0.13 1 rwlb RWL VSS
+- tap ptap1 VSS
+tm xdonen1 nmos 0.5 0.13 1 DONE setb dmid
+tm xdonen2 nmos 0.5 0.13 1 dmid hold VSS
+tm xholdn1 nmos 0.3 0.13 1 hold DONE hmid
+tm xholdn2 nmos 0.3 0.13 1 hmid resetb VSS
+tm xrnor2 nmos 0.3 0.13 1 resetb STBY VSS
+tm xrnor1 nmos 0.3 0.13 1 resetb RST VSS
 - tap ptap1 VSS
 """
 
-ROW6 = """
-- gap space 14
-- tap ntap1 VDD
-tm xrnor3 pmos 0.6 0.13 1 rmid RST VDD
-tm xrnor4 pmos 0.6 0.13 1 resetb STBY rmid
-tm xrinvp pmos 0.6 0.13 1 reset resetb VDD
-tm xholdp2 pmos 0.3 0.13 1 hold resetb VDD
-tm xholdp1 pmos 0.3 0.13 1 hold DONE VDD
-tm xdonep2 pmos 0.5 0.13 1 DONE hold VDD
-tm xdonep1 pmos 1.5 0.13 1 DONE setb VDD
-tm xsetp1 pmos 0.5 0.13 1 setb cmp VDD
-tm xsetp2 pmos 0.5 0.13 1 setb RWL VDD
-tm xrwlinvp pmos 0.6 0.13 1 rwlb RWL VDD
-- tap ntap1 VDD
-"""
+# Row 4: the ramp capacitors, above the comparator, wired down to a channel
+# of their own, clear of the comparator's gate stubs.
+ROW4 = ("below", """
+- gap to 38
+tm xcup cmim 1.2 1.2 up VSS
+tm xcdn cmim 4.3 4.3 dn VSS
+""")
 
 PORTS = "BL BLB PREB SAE DOUT BIASEN RWL RST STBY DONE VDD VSS".split()
 
-core, _, _, _, tracks = build("core", [ROW0, ROW1, ROW2, ROW3, ROW4, ROW5, ROW6])
+core, _, _, _, tracks = build("core", [ROW0, ROW1, ROW2, ROW3, "", ROW4])
 for port in PORTS:
     _, x, y = next(track for track in tracks if track[0] == port)
     label(core, "m2", port, x, y)

@@ -112,8 +112,7 @@ def tap(cell, x0, kind, net):
 def cmim(cell, x0, w, l, top_net, bottom_net):
     # Metal5 is the bottom plate and reaches 0.6 um past the MIM; the top
     # plate leaves downwards on TopMetal1 to a Metal5 island below it. Both
-    # pins face down on Metal4, to the channel under the row, so that they
-    # cross the Metal3 gate stubs there.
+    # pins face down on Metal4, to the channel under the row.
     x_top, y_top = x0 + 0.6 + w / 2, 0.65
     x, y = x0 + 0.6, y_top + 1.21
     device = pcell("cmim", w=f"{w}u", l=f"{l}u")
@@ -130,10 +129,6 @@ def cmim(cell, x0, w, l, top_net, bottom_net):
     return w + 1.2, y + l + 0.6, pins
 
 
-def space(cell, x0, width):
-    return width, 0.0, []
-
-
 def space_to(cell, x0, x):
     return max(0.0, x - x0), 0.0, []
 
@@ -148,8 +143,8 @@ def block(cell, x0, sub, nets, mirrored):
 
 
 # Rows: one line an item, "prefix name kind args"; lower-case nets take the
-# prefix, and a block kind with a leading * is mirrored.
-# Items of one well class sit 0.6 um apart, 1 um at a change of class.
+# prefix, a block kind with a leading * is mirrored, and "- gap to X" moves on
+# to x = X. Transistors of one well class sit 0.6 um apart, other items 1 um.
 
 def parse(line):
     prefix, name, kind, *args = line.split()
@@ -164,8 +159,6 @@ def parse(line):
         return (tap, kind, net(args[0]))
     if kind == "cmim":
         return (cmim, float(args[0]), float(args[1]), net(args[2]), net(args[3]))
-    if kind == "space":
-        return (space, float(args[0]))
     if kind == "to":
         return (space_to, float(args[0]))
     sub = BLOCKS[kind.lstrip("*")]
@@ -239,27 +232,18 @@ def spine_x(net, rows, span, pins_x, taken):
 
 
 def build(name, rows, ports=()):
-    # A row given as ("below", lines) has its pins on the channel under it.
+    # A row given as ("below", lines) has its pins on the channel under it,
+    # which must carry no gate stubs, since its Metal4 joints need Metal3.
     cell = layout.create_cell(name)
     below = [isinstance(row, tuple) for row in rows]
     drawn = [draw_row(f"{name}_row{index}", row[1] if below[index] else row)
              for index, row in enumerate(rows)]
-    shifts = [0.0] * len(rows)
-    for index in range(1, len(rows)):
-        if below[index]:
-            # slide the row until its Metal4 pins clear the Metal3 stubs below
-            stubs = [x for _, x, _, layer in drawn[index - 1][3] if layer == "m3"]
-            pins = [x for _, x, _, _ in drawn[index][3]]
-            shifts[index] = next(0.05 * step for step in range(200) if all(
-                abs(x + 0.05 * step - stub) >= 0.5 for x in pins for stub in stubs))
-    right = max(row[1] + shift for row, shift in zip(drawn, shifts))
+    right = max(row[1] for row in drawn)
     channels = [[] for _ in rows]
     for index, (_, _, _, pins, _) in enumerate(drawn):
-        channels[index - 1 if below[index] else index] += [
-            (net, x + shifts[index], y, layer, index) for net, x, y, layer in pins]
-    rows = [(row_cell, top, [pin[:4] for pin in channel],
-             [(left + shift, right_end + shift) for left, right_end in obstacles])
-            for (row_cell, _, top, _, obstacles), channel, shift in zip(drawn, channels, shifts)]
+        channels[index - 1 if below[index] else index] += [pin + (index,) for pin in pins]
+    rows = [(row_cell, top, [pin[:4] for pin in channel], obstacles)
+            for (row_cell, _, top, _, obstacles), channel in zip(drawn, channels)]
 
     # Ports of a block leave upwards at its right, on a Metal4 spine where they
     # join more than one channel; every other net that does runs near its pins.
@@ -282,7 +266,7 @@ def build(name, rows, ports=()):
     origins, reach, tracks, pending = [0.0], {}, [], []
     for index, (row_cell, top, pins, _) in enumerate(rows):
         y0 = origins[index]
-        place(cell, row_cell, shifts[index], y0)
+        place(cell, row_cell, 0, y0)
         spans_x = {}
         for net, x, _, _ in pins:
             spans_x.setdefault(net, []).append(x)
@@ -349,41 +333,41 @@ REPLICA = ["""
 BLOCKS = {"replica_cell": build("replica_cell", REPLICA, ["RWL", "VDD", "VSS", "RBL"])[:4]}
 
 
-def interleave(kind, w, l, units):
-    # Units of every group spread evenly, so each group is centred on the row;
-    # a dummy at each end.
+def interleave(kind, w, l, groups):
+    # Units of every group spread evenly, so that each group is centred.
     slots = sorted(((index + 0.5) / count, order, name, index)
-                   for order, (name, (count, nets)) in enumerate(units.items())
+                   for order, (name, (count, nets)) in enumerate(groups.items())
                    for index in range(count))
-    dummy = f"tm dummy {kind} {w} {l} 1 " + ("VDD VDD VDD" if kind == "pmos" else "VSS VSS VSS")
-    lines = [dummy]
-    for _, _, name, index in slots:
-        lines.append(f"tm {name}{index + 1} {kind} {w} {l} 1 {units[name][1]}")
-    return "\n".join(lines + [dummy]) + "\n"
+    return [f"tm {name}{index + 1} {kind} {w} {l} 1 {groups[name][1]}" for _, _, name, index in slots]
 
 
-# The ramp source sits in the middle of the PMOS mirror, with the ramp
-# release and comparator loads in pairs of equal size on either side of it.
+def dummy(kind, w, l):
+    rail = "VDD" if kind == "pmos" else "VSS"
+    return f"tm dummy {kind} {w} {l} 1 {rail} {rail} {rail}"
+
+
+# PMOS mirror: the ramp source in the middle, the ramp release and comparator
+# loads in pairs of equal size on either side of it, a dummy at each end.
 PMOS_UNITS = interleave("pmos", 1, 0.16, {
-    "xdiode": (4, "rbl rbl VDD"), "xfeed": (4, "ng rbl VDD"), "xsrcup": (1, "up rbl VDD")}).splitlines()
-PMOS_MIRROR = "\n".join(PMOS_UNITS[:5] + """
-tm xloadb pmos 0.8 0.13 1 db db VDD
-tm xrwlinvp pmos 0.6 0.13 1 rwlb RWL VDD
-""".strip().splitlines() + PMOS_UNITS[5:6] + """
-tm xdnrst pmos 0.6 0.13 1 dn RWL VDD
-tm xloada pmos 0.8 0.13 1 co db VDD
-""".strip().splitlines() + PMOS_UNITS[6:]) + "\n"
+    "xdiode": (4, "rbl rbl VDD"), "xfeed": (4, "ng rbl VDD"), "xsrcup": (1, "up rbl VDD")})
+PMOS_MIRROR = "\n".join([dummy("pmos", 1, 0.16)] + PMOS_UNITS[:4] + [
+    "tm xloadb pmos 0.8 0.13 1 db db VDD",
+    "tm xrwlinvp pmos 0.6 0.13 1 rwlb RWL VDD",
+    PMOS_UNITS[4],
+    "tm xdnrst pmos 0.6 0.13 1 dn RWL VDD",
+    "tm xloada pmos 0.8 0.13 1 co db VDD",
+] + PMOS_UNITS[5:] + [dummy("pmos", 1, 0.16)])
 
-# The comparator sits in the middle of the NMOS mirror, by the sink, so that
-# the ramps stay short.
-NMOS_DIODES = interleave("nmos", 0.4, 0.3, {"xndiode": (4, "ng ng VSS")}).splitlines()
-NMOS_MIRROR = "\n".join(NMOS_DIODES[:3] + """
-tm xuprst nmos 0.3 0.13 1 up rwlb VSS
-tm xina nmos 2 0.2 1 co up cs
-tm xsinkdn nmos 0.4 0.3 1 dn ng VSS
-tm xinb nmos 2 0.2 1 db dn cs
-tm xtail nmos 1 0.3 1 cs RWL VSS
-""".strip().splitlines() + NMOS_DIODES[3:]) + "\n"
+# NMOS mirror: the comparator in the middle, by the sink, so that the ramps
+# stay short.
+NMOS_UNITS = interleave("nmos", 0.4, 0.3, {"xndiode": (4, "ng ng VSS")})
+NMOS_MIRROR = "\n".join([dummy("nmos", 0.4, 0.3)] + NMOS_UNITS[:2] + [
+    "tm xuprst nmos 0.3 0.13 1 up rwlb VSS",
+    "tm xina nmos 2 0.2 1 co up cs",
+    "tm xsinkdn nmos 0.4 0.3 1 dn ng VSS",
+    "tm xinb nmos 2 0.2 1 db dn cs",
+    "tm xtail nmos 1 0.3 1 cs RWL VSS",
+] + NMOS_UNITS[2:] + [dummy("nmos", 0.4, 0.3)])
 
 # Row 0: the input pair as a common-centroid quad, each side's device in two
 # halves, between the cross-coupled pair; two replica cells.

@@ -38,6 +38,10 @@ test: check-generated pytest
 	@status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
+# each block's shortest bench at the crossings outside the five corners
+crossings: build
+	$(PYTHON) scripts/run_crossings.py
+
 # LU.b and wide-metal spacing, measured on the drawn core
 layout-rules: layout
 	$(PYTHON) scripts/check_rules.py build/gds/core.gds --top core

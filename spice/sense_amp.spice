@@ -10,8 +10,8 @@ xtail cs SAE VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xinl sl BL cs VSS sg13_lv_nmos w=12u l=0.15u ng=2
 xinr sr BLB cs VSS sg13_lv_nmos w=12u l=0.15u ng=2
 
-* cross-coupled pair; 12 mV at the input per 10 mV on an NMOS, so those are
-* large, while the PMOS weigh in at a sixth of that
+* cross-coupled pair. A threshold error on an NMOS here reaches the input
+* almost whole, so those are large, while the PMOS weigh far less.
 xnl outl outr sl VSS sg13_lv_nmos w=3u l=0.5u ng=2
 xnr outr outl sr VSS sg13_lv_nmos w=3u l=0.5u ng=2
 xpl outl outr VDD VDD sg13_lv_pmos w=1u l=0.3u ng=1

@@ -64,7 +64,7 @@ xina co up cs VSS sg13_lv_nmos w=2u l=0.2u ng=1
 xinb db dn cs VSS sg13_lv_nmos w=2u l=0.2u ng=1
 * Tail switched by RWL rather than mirrored from NG, so NG carries only the
 * mirror and settles sooner. The comparator only needs to be fast.
-xtail cs RWL VSS VSS sg13_lv_nmos w=1u l=0.3u ng=1
+xtail cs RWL VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
 xloadb db db VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1
 xloada co db VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1
 

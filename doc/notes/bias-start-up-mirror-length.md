@@ -9,5 +9,6 @@ Fix: the diode, mirror and feed devices went to L = 0.13 um, in four parallel
 units each, so that the node settles within the decoder delay. The mirror's
 matching is then set by its area across the four units, not by the length.
 
-Seen in plain ngspice runs of the timer block in the first session, before
-the benches were under signoff; those runs were not kept.
+Seen in plain ngspice runs of the timer block before the benches were under
+signoff; those runs were not kept. The units have since grown to 1u/0.16u for
+matching, with a longer WLEN delay (see the note on the timer repair).

@@ -13,8 +13,8 @@ Fix: the bench decides on which StrongARM output fell, reads it 3.9 ns after
 SAE (SAE stays high until the falling clock edge in a read, about as long), and
 calls a run unresolved only when the outputs are less than 0.1 VDD apart. The
 search range is -40 to +41 mV, so no step lands on exactly zero, where a run
-without mismatch has no answer. This bench was new in this session and had
-given no figure before the change.
+without mismatch has no answer. The bench had given no figure before the
+change.
 
 Runs: `signoff sim signoff/glowread.toml offset --corner tt`, 30 samples and
 without mismatch, schematic.

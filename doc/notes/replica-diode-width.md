@@ -5,8 +5,8 @@ With 0.5 um PMOS diode units the four replica cells pulled RBL down to about
 no longer matched a cell reading a bitline near VDD, and the ramp sources lost
 their headroom.
 
-Fix: the diode units were widened to 0.7 um, which holds RBL near 0.52 V at tt.
+Fix: the diode units were widened to 0.7 um.
 
-Seen in plain ngspice runs of the timer block in the first session; those
-runs were not kept. The 0.52 V is read from the bias bench at tt
-(`signoff sim signoff/glowread.toml bias --corner tt`, schematic).
+Seen in plain ngspice runs of the timer block before the benches were under
+signoff; those runs were not kept. The units are now 1u/0.16u (see the note
+on the timer repair).

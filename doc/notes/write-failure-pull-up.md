@@ -9,5 +9,5 @@ Fix: the pull-ups were lengthened to 0.15u/0.5u. The cell still holds its data,
 since the pull-up only has to beat leakage, and the access device now overwrites
 it at every corner that was run at the time.
 
-Seen in plain ngspice runs of the cell in the first session, before the
-benches were under signoff; those runs were not kept.
+Seen in plain ngspice runs of the cell before the benches were under
+signoff; those runs were not kept.

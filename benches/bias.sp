@@ -1,7 +1,7 @@
 glowread replica bias start-up
 * control, row decoder and core together. Three reads of row 0 after idle times of
 * 0, 10 and 30 ns; the post script takes the smallest lead of the bias over RWL.
-* Only node voltages are probed, so the deck runs on the drawn core as well.
+* Only node voltages are probed, named as in the extracted core.
 .include $ROOT/spice/core.spice
 vdd vdd 0 {vdd}
 vbench vddb 0 {vdd}
@@ -52,11 +52,11 @@ xload dout_load dout vddb 0 sg13g2_inv_1
 .tran 2p 52n
 .control
 set num_threads=1
-save v(clk) v(rwl) v(done) v(xcore.xtimer.rbl) v(xcore.xtimer.ng) v(xcore.xtimer.up) v(xcore.xtimer.dn)
+save v(clk) v(rwl) v(done) v(xcore.xtimer_rbl) v(xcore.xtimer_ng) v(xcore.xtimer_up) v(xcore.xtimer_dn)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata bias.txt v(clk) v(rwl) v(done) v(xcore.xtimer.rbl) v(xcore.xtimer.ng) v(xcore.xtimer.up)
-+ v(xcore.xtimer.dn)
+wrdata bias.txt v(clk) v(rwl) v(done) v(xcore.xtimer_rbl) v(xcore.xtimer_ng) v(xcore.xtimer_up)
++ v(xcore.xtimer_dn)
 .endc
 .end

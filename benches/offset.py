@@ -27,7 +27,6 @@ glowread sense-amplifier offset decision
 .include {header}
 .include {netlist}
 .include {stdcells}
-.include {root}/spice/core.spice
 .param vd={vd_mv}m
 .param vcm={{vdd - 0.05}}
 
@@ -54,14 +53,14 @@ xdrwl rwl 0 vddb 0 sg13g2_buf_1
 
 xcore bl blb preb sae dout biasen rwl rst stby done vdd 0 core
 xload dout_load dout vddb 0 sg13g2_inv_1
-.ic v(xcore.xsa.q)=0 v(xcore.xsa.qb)={{vdd}}
+.ic v(xcore.{sa}q)=0 v(xcore.{sa}qb)={{vdd}}
 
 .tran 2p 6n
 .control
 set num_threads=1
 run
-meas tran outl_v find v(xcore.xsa.outl) at=5.9n
-meas tran outr_v find v(xcore.xsa.outr) at=5.9n
+meas tran outl_v find v(xcore.{sa}outl) at=5.9n
+meas tran outr_v find v(xcore.{sa}outr) at=5.9n
 .endc
 .end
 """
@@ -74,13 +73,16 @@ class DecisionError(RuntimeError):
 def decide_factory(folder, header, netlist, root, vdd):
     stdcells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     count = 0
+    # The extracted core names the sense amplifier's nets xsa_NET, the
+    # schematic xsa.NET.
+    sa = "xsa_" if "xsa_outl" in Path(netlist).read_text() else "xsa."
 
     def decide(vd_mv):
         nonlocal count
         count += 1
         deck = folder / f"decision{count}.sp"
         log = folder / f"decision{count}.log"
-        deck.write_text(DECK.format(header=header, netlist=netlist, stdcells=stdcells, root=root, vd_mv=f"{vd_mv:.6f}"))
+        deck.write_text(DECK.format(header=header, netlist=netlist, stdcells=stdcells, sa=sa, vd_mv=f"{vd_mv:.6f}"))
         done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
         log.write_text(done.stdout + done.stderr)
         if done.returncode != 0:

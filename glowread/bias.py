@@ -9,8 +9,8 @@ from glowread.edges import MeasureError, first_crossing, sample
 from glowread.waves import WaveError, read_waves
 
 SETTLED_V = 0.010
-MIRROR_GATES = ("xcore.xtimer.rbl", "xcore.xtimer.ng")
-RAMPS = ("xcore.xtimer.up", "xcore.xtimer.dn")
+MIRROR_GATES = ("xcore.xtimer_rbl", "xcore.xtimer_ng")
+RAMPS = ("xcore.xtimer_up", "xcore.xtimer_dn")
 
 
 def settle_time(time, values, start, stop):

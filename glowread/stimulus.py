@@ -87,8 +87,9 @@ def initial_conditions(cycles):
         lines.append("* sense latches start opposite to the first read")
         for column in range(BITS):
             bit = (first >> column & 1) ^ 1
-            latch = "xtop.xcore.xsa" if column == BITS - 1 else f"xtop.xcol{column}.xsa"
-            lines.append(f".ic v({latch}.q)={spice_level(bit)} v({latch}.qb)={spice_level(1 - bit)}")
+            # column 15's latch is in the drawn core, whose extracted nets are flat
+            latch = "xtop.xcore.xsa_" if column == BITS - 1 else f"xtop.xcol{column}.xsa."
+            lines.append(f".ic v({latch}q)={spice_level(bit)} v({latch}qb)={spice_level(1 - bit)}")
     return lines
 
 

@@ -18,9 +18,9 @@ SPINE_PITCH = 0.6
 GATE_Y = -0.38      # gate contact centre below the device origin
 ROW_GAP = 1.2       # last track to the next row's origin
 
-# nets packed first, on the tracks nearest their devices
-QUIET = {"tm.up", "tm.dn", "tm.rbl", "tm.ng", "tm.co", "tm.cs", "tm.db",
-         "BL", "BLB", "sa.sl", "sa.sr", "sa.outl", "sa.outr"}
+# nets packed first, in this order, on the tracks nearest their devices
+QUIET = ["tm.rbl", "tm.ng", "tm.up", "tm.co", "tm.dn", "tm.db", "tm.cs",
+         "BL", "BLB", "sa.sl", "sa.sr", "sa.outl", "sa.outr"]
 
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -85,20 +85,24 @@ def boxes(cell, layer):
 # A pin is (net, x, y, layer): Metal1 for source and drain strips, Metal3 for
 # gates and the spine joints of a block's ports, Metal4 for plates.
 
-def mos(cell, x0, kind, w, l, ng, d, g, s):
+def mos(cell, x0, kind, w, l, ng, d, g, s, joined=False):
     device = pcell(kind, w=f"{w}u", l=f"{l}u", ng=ng)
     place(cell, device, x0, 0)
     gates = boxes(device, "poly")
     pins = [(s if index % 2 == 0 else d, x0 + (strip[0] + strip[2]) / 2, strip[1], "m1")
             for index, strip in enumerate(boxes(device, "m1"))]
 
-    # gates joined by a poly bar below the active, one contact at the first gate
+    # Gates joined by a poly bar below the active, one contact at the first
+    # gate. A joined device's bar runs on into its neighbour's on the left
+    # and has no contact of its own, so a mirror's units share one.
     x_gate = x0 + (gates[0][0] + gates[0][2]) / 2
     for gate in gates:
         rect(cell, "poly", x0 + gate[0], GATE_Y - 0.15, x0 + gate[2], gate[1])
-    rect(cell, "poly", x0 + gates[0][0], GATE_Y - 0.15, x0 + gates[-1][2], GATE_Y + 0.15)
-    via(cell, x_gate, GATE_Y, "poly", "m3")
-    pins.append((g, x_gate, GATE_Y, "m3"))
+    left = x0 - 1.0 if joined else x0 + gates[0][0]
+    rect(cell, "poly", left, GATE_Y - 0.15, x0 + gates[-1][2], GATE_Y + 0.15)
+    if not joined:
+        via(cell, x_gate, GATE_Y, "poly", "m3")
+        pins.append((g, x_gate, GATE_Y, "m3"))
     width = max(b[2] for b in boxes(device, "activ"))
     return width, max(b[3] for b in gates), pins
 
@@ -154,7 +158,8 @@ def parse(line):
 
     if kind in ("nmos", "pmos"):
         w, l, ng, d, g, s = args
-        return (mos, kind, float(w), float(l), int(ng), net(d), net(g), net(s))
+        joined = g.startswith("=")
+        return (mos, kind, float(w), float(l), int(ng), net(d), net(g.lstrip("=")), net(s), joined)
     if kind in ("ptap1", "ntap1"):
         return (tap, kind, net(args[0]))
     if kind == "cmim":
@@ -256,7 +261,8 @@ def build(name, rows, ports=()):
     for index, port in enumerate(ports):
         spines[port] = right + 0.5 + SPINE_PITCH * index
         taken.append((spines[port], (0, len(rows))))
-    for net, (low, high) in sorted(spans.items(), key=lambda item: item[0] not in QUIET):
+    for net, (low, high) in sorted(spans.items(), key=lambda item: (
+            QUIET.index(item[0]) if item[0] in QUIET else len(QUIET))):
         if net not in spines and high > low:
             pins_x = [x for _, _, pins, _ in rows for pn, x, _, _ in pins if pn == net]
             spines[net] = spine_x(net, rows, (low, high), pins_x, taken)
@@ -272,7 +278,8 @@ def build(name, rows, ports=()):
             spans_x.setdefault(net, []).append(x)
         ends, track_of = [], {}
         order = sorted(spans_x.items(), key=lambda item: (
-            item[0] not in QUIET, min(item[1] + [spines.get(item[0], 1e9)])))
+            QUIET.index(item[0]) if item[0] in QUIET else len(QUIET),
+            min(item[1] + [spines.get(item[0], 1e9)])))
         for net, xs in order:
             xs = xs + ([spines[net]] if net in spines else [])
             slot = next((t for t, end in enumerate(ends) if end + 1.0 <= min(xs)), len(ends))
@@ -338,7 +345,11 @@ def interleave(kind, w, l, groups):
     slots = sorted(((index + 0.5) / count, order, name, index)
                    for order, (name, (count, nets)) in enumerate(groups.items())
                    for index in range(count))
-    return [f"tm {name}{index + 1} {kind} {w} {l} 1 {groups[name][1]}" for _, _, name, index in slots]
+    lines = []
+    for _, _, name, index in slots:
+        drain, gate, source = groups[name][1].split()
+        lines.append(f"tm {name}{index + 1} {kind} {w} {l} 1 {drain} {'=' if lines else ''}{gate} {source}")
+    return lines
 
 
 def dummy(kind, w, l):
@@ -346,33 +357,20 @@ def dummy(kind, w, l):
     return f"tm dummy {kind} {w} {l} 1 {rail} {rail} {rail}"
 
 
-# PMOS mirror: the ramp source in the middle, the ramp release and comparator
-# loads in pairs of equal size on either side of it, a dummy at each end.
-PMOS_UNITS = interleave("pmos", 1, 0.16, {
+# Mirrors: every unit of one gate side by side on a shared gate, each
+# group centred, a dummy at each end.
+PMOS_MIRROR = "\n".join([dummy("pmos", 1, 0.16)] + interleave("pmos", 1, 0.16, {
     "xdiode": (4, "rbl rbl VDD"), "xfeed": (4, "ng rbl VDD"), "xsrcup": (1, "up rbl VDD")})
-PMOS_MIRROR = "\n".join([dummy("pmos", 1, 0.16)] + PMOS_UNITS[:4] + [
-    "tm xloadb pmos 0.8 0.13 1 db db VDD",
-    "tm xrwlinvp pmos 0.6 0.13 1 rwlb RWL VDD",
-    PMOS_UNITS[4],
-    "tm xdnrst pmos 0.6 0.13 1 dn RWL VDD",
-    "tm xloada pmos 0.8 0.13 1 co db VDD",
-] + PMOS_UNITS[5:] + [dummy("pmos", 1, 0.16)])
+    + [dummy("pmos", 1, 0.16)])
+NMOS_MIRROR = "\n".join([dummy("nmos", 0.4, 0.3)] + interleave("nmos", 0.4, 0.3, {
+    "xndiode": (4, "ng ng VSS"), "xsinkdn": (1, "dn ng VSS")}) + [dummy("nmos", 0.4, 0.3)])
 
-# NMOS mirror: the comparator in the middle, by the sink, so that the ramps
-# stay short.
-NMOS_UNITS = interleave("nmos", 0.4, 0.3, {"xndiode": (4, "ng ng VSS")})
-NMOS_MIRROR = "\n".join([dummy("nmos", 0.4, 0.3)] + NMOS_UNITS[:2] + [
-    "tm xuprst nmos 0.3 0.13 1 up rwlb VSS",
-    "tm xina nmos 2 0.2 1 co up cs",
-    "tm xsinkdn nmos 0.4 0.3 1 dn ng VSS",
-    "tm xinb nmos 2 0.2 1 db dn cs",
-    "tm xtail nmos 1 0.3 1 cs RWL VSS",
-] + NMOS_UNITS[2:] + [dummy("nmos", 0.4, 0.3)])
-
-# Row 0: the input pair as a common-centroid quad, each side's device in two
-# halves, between the cross-coupled pair; two replica cells.
-ROW0 = """
+# Sense amplifier and precharge, rows from the bottom: the input pair as a
+# common-centroid quad, each side's device in two halves, between the
+# cross-coupled pair; precharge and tail; PMOS; output NMOS.
+SENSE_AMP = ["""
 - tap ptap1 VSS
+- gap to 2.73
 sa xnl nmos 3 0.5 2 outl outr sl
 sa dummy nmos 6 0.15 1 VSS VSS VSS
 sa xinl_a nmos 6 0.15 1 sl BL cs
@@ -381,50 +379,65 @@ sa xinr_b nmos 6 0.15 1 sr BLB cs
 sa xinl_b nmos 6 0.15 1 sl BL cs
 sa dummy nmos 6 0.15 1 VSS VSS VSS
 sa xnr nmos 3 0.5 2 outr outl sr
-- gap to 25
 - tap ptap1 VSS
-tm xrep1 replica_cell BIASEN VDD VSS rbl
-tm xrep2 *replica_cell BIASEN VDD VSS rbl
-- tap ptap1 VSS
-"""
-
-# Row 1: precharge and the sense amplifier's tail; two replica cells.
-ROW1 = """
+""", """
 - tap ntap1 VDD
 pc xpull pmos 0.5 0.13 1 BL PREB VDD
 pc xeq pmos 0.3 0.13 1 BL PREB BLB
 pc xpullb pmos 0.5 0.13 1 BLB PREB VDD
 - tap ptap1 VSS
 sa xtail nmos 0.5 0.13 1 cs SAE VSS
-- gap to 25
 - tap ptap1 VSS
-tm xrep3 replica_cell BIASEN VDD VSS rbl
-tm xrep4 *replica_cell BIASEN VDD VSS rbl
-- tap ptap1 VSS
-"""
-
-# Row 2: the sense amplifier's PMOS; the timer's PMOS mirror with the ramp
-# release and comparator loads, then its logic.
-ROW2 = """
+""", """
 - tap ntap1 VDD
 sa xrstsl pmos 0.3 0.13 1 sl SAE VDD
 sa xrstl pmos 0.5 0.13 1 outl SAE VDD
 sa xpl pmos 1 0.3 1 outl outr VDD
+sa xbuflp pmos 0.3 0.13 1 setl outl VDD
+sa xbufrp pmos 0.3 0.13 1 resr outr VDD
 sa xpr pmos 1 0.3 1 outr outl VDD
 sa xrstr pmos 0.5 0.13 1 outr SAE VDD
 sa xrstsr pmos 0.3 0.13 1 sr SAE VDD
-sa xbuflp pmos 0.3 0.13 1 setl outl VDD
-sa xbufrp pmos 0.3 0.13 1 resr outr VDD
 sa xqbp1 pmos 0.8 0.13 1 qbm setl VDD
 sa xqbp2 pmos 0.8 0.13 1 qb q qbm
 sa xqp1 pmos 0.8 0.13 1 qm resr VDD
 sa xqp2 pmos 0.8 0.13 1 q qb qm
 sa xoutp pmos 1.2 0.13 1 DOUT qb VDD
 - tap ntap1 VDD
-- gap to 25
+""", """
+- tap ptap1 VSS
+sa xbufln nmos 0.6 0.13 1 setl outl VSS
+sa xbufrn nmos 0.6 0.13 1 resr outr VSS
+sa xqbn1 nmos 0.3 0.13 1 qb setl VSS
+sa xqbn2 nmos 0.3 0.13 1 qb q VSS
+sa xqn1 nmos 0.3 0.13 1 q resr VSS
+sa xqn2 nmos 0.3 0.13 1 q qb VSS
+sa xoutn nmos 0.6 0.13 1 DOUT qb VSS
+- tap ptap1 VSS
+"""]
+
+# Sense timer, a block of its own so that its rows stay as low as its own
+# devices: the four replica cells right under the PMOS mirror, so that RBL
+# stays short, then the NMOS mirror with the comparator, then the ramp
+# capacitors above the comparator, wired down to a channel of their own.
+TIMER = ["""
+- tap ptap1 VSS
+tm xrep1 replica_cell BIASEN VDD VSS rbl
+tm xrep2 *replica_cell BIASEN VDD VSS rbl
+- tap ptap1 VSS
+""", """
+- tap ptap1 VSS
+tm xrep3 replica_cell BIASEN VDD VSS rbl
+tm xrep4 *replica_cell BIASEN VDD VSS rbl
+- tap ptap1 VSS
+""", """
 - tap ntap1 VDD
 tm xrblrst pmos 0.3 0.13 1 rbl resetb VDD
 """ + PMOS_MIRROR + """
+tm xdnrst pmos 0.6 0.13 1 dn RWL VDD
+tm xloada pmos 0.8 0.13 1 co db VDD
+tm xloadb pmos 0.8 0.13 1 db db VDD
+tm xrwlinvp pmos 0.6 0.13 1 rwlb RWL VDD
 tm xbiasinvp pmos 0.6 0.13 1 biasenb BIASEN VDD
 tm xcorst pmos 0.3 0.13 1 co resetb VDD
 tm xcinvp pmos 1.2 0.13 1 cmp co VDD
@@ -438,25 +451,15 @@ tm xholdp2 pmos 0.3 0.13 1 hold resetb VDD
 tm xrnor4 pmos 0.6 0.13 1 resetb STBY rmid
 tm xrnor3 pmos 0.6 0.13 1 rmid RST VDD
 - tap ntap1 VDD
-"""
-
-# Row 3: the sense amplifier's output NMOS; the timer's NMOS mirror with the
-# comparator pair, then its logic, each gate's NMOS below its PMOS.
-ROW3 = """
+""", """
 - tap ptap1 VSS
-sa xbufln nmos 0.6 0.13 1 setl outl VSS
-sa xbufrn nmos 0.6 0.13 1 resr outr VSS
-sa xqbn1 nmos 0.3 0.13 1 qb setl VSS
-sa xqbn2 nmos 0.3 0.13 1 qb q VSS
-sa xqn1 nmos 0.3 0.13 1 q resr VSS
-sa xqn2 nmos 0.3 0.13 1 q qb VSS
-sa xoutn nmos 0.6 0.13 1 DOUT qb VSS
-- tap ptap1 VSS
-- gap to 29
-- tap ptap1 VSS
-tm xrwlinvn nmos 0.3 0.13 1 rwlb RWL VSS
-""" + NMOS_MIRROR + """
 tm xngrst nmos 0.3 0.13 1 ng biasenb VSS
+""" + NMOS_MIRROR + """
+tm xinb nmos 2 0.2 1 db dn cs
+tm xtail nmos 1 0.3 1 cs RWL VSS
+tm xina nmos 2 0.2 1 co up cs
+tm xuprst nmos 0.3 0.13 1 up rwlb VSS
+tm xrwlinvn nmos 0.6 0.13 1 rwlb RWL VSS
 tm xbiasinvn nmos 0.3 0.13 1 biasenb BIASEN VSS
 tm xcinvn nmos 0.3 0.13 1 cmp co VSS
 tm xsetn1 nmos 1 0.13 1 setb cmp smid
@@ -469,19 +472,26 @@ tm xholdn2 nmos 0.3 0.13 1 hmid resetb VSS
 tm xrnor2 nmos 0.3 0.13 1 resetb STBY VSS
 tm xrnor1 nmos 0.3 0.13 1 resetb RST VSS
 - tap ptap1 VSS
-"""
-
-# Row 4: the ramp capacitors, above the comparator, wired down to a channel
-# of their own, clear of the comparator's gate stubs.
-ROW4 = ("below", """
-- gap to 38
-tm xcup cmim 1.2 1.2 up VSS
+""", "", ("below", """
+- gap to 10
 tm xcdn cmim 4.3 4.3 dn VSS
-""")
+tm xcup cmim 1.2 1.2 up VSS
+""")]
 
 PORTS = "BL BLB PREB SAE DOUT BIASEN RWL RST STBY DONE VDD VSS".split()
+# The bitlines' spines sit between supply spines, so that neither couples to
+# PREB or SAE more than the other.
+SA_PORTS = ["PREB", "SAE", "DOUT", "VDD", "BL", "VSS", "BLB"]
+TIMER_PORTS = ["BIASEN", "RWL", "RST", "STBY", "DONE", "VDD", "VSS"]
 
-core, _, _, _, tracks = build("core", [ROW0, ROW1, ROW2, ROW3, "", ROW4])
+BLOCKS["sense_amp"] = build("sense_amp", SENSE_AMP, SA_PORTS)[:4]
+BLOCKS["sense_timer"] = build("sense_timer", TIMER, TIMER_PORTS)[:4]
+TOP = """
+- xsa sense_amp PREB SAE DOUT VDD BL VSS BLB
+- xtimer sense_timer BIASEN RWL RST STBY DONE VDD VSS
+"""
+
+core, _, _, _, tracks = build("core", [TOP])
 for port in PORTS:
     _, x, y = next(track for track in tracks if track[0] == port)
     label(core, "m2", port, x, y)

@@ -49,7 +49,8 @@ xngrst ng biasenb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 xsinkdn dn ng VSS VSS sg13_lv_nmos w=0.4u l=0.3u ng=1
 
 * ramp release by RWL
-xrwlinvn rwlb RWL VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+* wide pull-down, because the rising ramp waits for rwlb to fall
+xrwlinvn rwlb RWL VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
 xrwlinvp rwlb RWL VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 xuprst up rwlb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 xdnrst dn RWL VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
@@ -64,7 +65,7 @@ xina co up cs VSS sg13_lv_nmos w=2u l=0.2u ng=1
 xinb db dn cs VSS sg13_lv_nmos w=2u l=0.2u ng=1
 * Tail switched by RWL rather than mirrored from NG, so NG carries only the
 * mirror and settles sooner. The comparator only needs to be fast.
-xtail cs RWL VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
+xtail cs RWL VSS VSS sg13_lv_nmos w=1u l=0.3u ng=1
 xloadb db db VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1
 xloada co db VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1
 

@@ -22,13 +22,13 @@ def write_bench(path, ng_settle=0.2e-9, rbl_settle=0.1e-9, drop=(), stuck_up=Fal
         "v(clk)": edge(time, clock, 0, VDD),
         "v(rwl)": edge(time, rwl, 0, VDD),
         "v(done)": edge(time, cross + 150e-12, 0, VDD),
-        "v(xcore.xtimer.rbl)": np.where(time > clock + rbl_settle, 0.52, VDD),
-        "v(xcore.xtimer.ng)": np.where(time > clock + ng_settle, 0.72, 0.0),
-        "v(xcore.xtimer.up)": np.minimum(up, VDD),
-        "v(xcore.xtimer.dn)": np.maximum(down, 0.0),
+        "v(xcore.xtimer_rbl)": np.where(time > clock + rbl_settle, 0.52, VDD),
+        "v(xcore.xtimer_ng)": np.where(time > clock + ng_settle, 0.72, 0.0),
+        "v(xcore.xtimer_up)": np.minimum(up, VDD),
+        "v(xcore.xtimer_dn)": np.maximum(down, 0.0),
     }
     if stuck_up:
-        vectors["v(xcore.xtimer.up)"] = np.zeros_like(time)
+        vectors["v(xcore.xtimer_up)"] = np.zeros_like(time)
     for name in drop:
         del vectors[name]
     write_waves(path, time, vectors)
@@ -55,7 +55,7 @@ def test_lead_takes_the_later_gate_in_either_order(tmp_path, capsys):
 
 
 def test_missing_ramp_vector_fails(tmp_path):
-    path = write_bench(tmp_path / "bias.txt", drop=("v(xcore.xtimer.dn)",))
+    path = write_bench(tmp_path / "bias.txt", drop=("v(xcore.xtimer_dn)",))
     assert bias.main([str(path), "--vdd", str(VDD)]) == 1
 
 

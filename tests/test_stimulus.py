@@ -97,9 +97,9 @@ def test_cells_and_latches_start_opposite(name):
 
     first_read = reads(cycles)[0].data
     for column in range(BITS):
-        latch = "xtop.xcore.xsa" if column == 15 else f"xtop.xcol{column}.xsa"
-        assert ic[f"{latch}.q"] == VDD * (1 - (first_read >> column & 1))
-        assert ic[f"{latch}.qb"] == VDD - ic[f"{latch}.q"]
+        latch = "xtop.xcore.xsa_" if column == 15 else f"xtop.xcol{column}.xsa."
+        assert ic[f"{latch}q"] == VDD * (1 - (first_read >> column & 1))
+        assert ic[f"{latch}qb"] == VDD - ic[f"{latch}q"]
 
 
 def test_split_initial_state_example():
@@ -109,7 +109,7 @@ def test_split_initial_state_example():
     assert ic["xtop.xarray.xcell_r15_c0.q"] == VDD
     assert ic["xtop.xarray.xcell_r15_c15.q"] == 0
     assert ic["xtop.xcol0.xsa.q"] == 0
-    assert ic["xtop.xcore.xsa.q"] == VDD
+    assert ic["xtop.xcore.xsa_q"] == VDD
 
 
 @pytest.mark.parametrize("name, cycles", [("rw", 70), ("split", 9), ("energy", 9), ("standby", 7)])

@@ -1,9 +1,9 @@
 * read and write control
 .subckt control CLK WE STBY DONE PREB WLEN REN BIASEN WEN SAE RST VDD VSS
 
-* clock buffer
-xck1n clkb CLK VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-xck1p clkb CLK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+* clock buffer, its first stage wide for the BIASEN pull-up
+xck1n clkb CLK VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xck1p clkb CLK VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 xck2n clki clkb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xck2p clki clkb VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 
@@ -16,8 +16,8 @@ xwep web WE VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 xdonen doneb DONE VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
 xdonep doneb DONE VDD VDD sg13_lv_pmos w=1.6u l=0.13u ng=1
 
-* Clock to WLEN delayed by eight inverters, so the replica bias settles before
-* the wordlines open. The NMOS mirror gate settles last, at ff_hot.
+* Clock to WLEN delayed by eight inverters and an RC stage, so the replica
+* bias settles before the wordlines open. The NMOS mirror gate settles last, at ff_hot.
 xdl1n dl1 clki VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 xdl1p dl1 clki VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 xdl2n dl2 dl1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
@@ -32,8 +32,13 @@ xdl6n dl6 dl5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 xdl6p dl6 dl5 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 xdl7n dl7 dl6 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 xdl7p dl7 dl6 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-xdl8n clkd dl7 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-xdl8p clkd dl7 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
+* RC stage of a poly resistor and a MIM capacitor. Its delay hardly moves
+* with the transistor corner, so the lead at ff_hot grows without slowing
+* ss_cold by as much again.
+xrdl dl7 dlr VSS rppd w=0.5u l=18u
+xcdl dlr VSS cap_cmim w=3.6u l=3.6u
+xdl8n clkd dlr VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+xdl8p clkd dlr VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
 
 * WLEN = CLK and not STBY and not DONE, for 17 driver inputs and wire. The
 * DONE pull-up and the WLEN pull-down are wide because DONE closes the wordline.
@@ -47,7 +52,7 @@ xwlen WLEN wlenb VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1
 xwlep WLEN wlenb VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1
 
 * BIASEN = CLK and not (STBY or DONE or WE). It is a NOR from the first clock
-* stage, ten gates ahead of WLEN, so the bias settles during the WLEN delay and
+* stage, ten gates and an RC stage ahead of WLEN, so the bias settles during the WLEN delay and
 * the decoder.
 xbd1 bdis stbyb bdm1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
 xbd2 bdm1 doneb bdm2 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
@@ -55,8 +60,10 @@ xbd3 bdm2 web VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
 xbd4 bdis stbyb VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1
 xbd5 bdis doneb VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1
 xbd6 bdis web VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1
-xbi1 bim clkb VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
-xbi2 BIASEN bdis bim VDD sg13_lv_pmos w=2u l=0.13u ng=1
+* wide series pull-up, so that BIASEN rises sharply into the replica cells
+* and the bias start-up counts from a clean edge
+xbi1 bim clkb VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
+xbi2 BIASEN bdis bim VDD sg13_lv_pmos w=4u l=0.13u ng=1
 xbi3 BIASEN clkb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xbi4 BIASEN bdis VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 

@@ -474,7 +474,7 @@ tm xrnor1 nmos 0.3 0.13 1 resetb RST VSS
 - tap ptap1 VSS
 """, "", ("below", """
 - gap to 10
-tm xcdn cmim 4.3 4.3 dn VSS
+tm xcdn cmim 4.6 4.6 dn VSS
 tm xcup cmim 1.2 1.2 up VSS
 """)]
 

@@ -55,10 +55,12 @@ xrwlinvp rwlb RWL VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 xuprst up rwlb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 xdnrst dn RWL VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 
-* ramp capacitors, near 11 and 27 fF with their parasitics and the comparator's
-* gates, so the ramps cross near 0.7 VDD
+* Ramp capacitors. With the comparator's gates and the devices' junctions the
+* schematic ramps hold at least 8 and 24 fF at every corner, and the drawn
+* core's wiring adds about 6 fF to each. The falling ramp is the larger, so
+* the ramps cross near 0.7 VDD.
 xcup up VSS cap_cmim w=1.2u l=1.2u
-xcdn dn VSS cap_cmim w=4.3u l=4.3u
+xcdn dn VSS cap_cmim w=4.6u l=4.6u
 
 * comparator, NMOS pair at the top end of the ramps, 0.4 um2 each for matching
 xina co up cs VSS sg13_lv_nmos w=2u l=0.2u ng=1

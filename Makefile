@@ -48,7 +48,7 @@ test: check-generated pytest
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # each block's shortest bench at the crossings outside the five corners
-crossings: build
+crossings: build layout
 	$(PYTHON) scripts/run_crossings.py
 
 # LU.b and wide-metal spacing, measured on the drawn core

@@ -4,9 +4,8 @@ SIGNOFF ?= signoff
 CONFIG := signoff/glowread.toml
 export PDK_ROOT ?= /opt/pdk
 
-SEQUENCES := rw split energy standby
+SEQUENCES := rw_checkerboard rw_inverse split energy standby
 GENERATED := spice/array.spice benches/pins.inc $(SEQUENCES:%=benches/%_stimulus.inc)
-RW_WAVES := build/signoff/glowread.sim.rw/spec/rw/tt/rw.txt
 
 .PHONY: all build check-generated rw pytest signoff test crossings clean
 
@@ -26,7 +25,6 @@ check-generated: build
 
 rw: build
 	$(SIGNOFF) sim $(CONFIG) rw --corner tt
-	$(PYTHON) -m glowread.rw $(RW_WAVES) --vdd 1.2 --sequence rw
 
 pytest:
 	$(PYTHON) -m pytest -q

@@ -54,7 +54,9 @@ vcellbl cellbl 0 {vdd}
 xcell cellbl vdd rwl vdd 0 bitcell
 .ic v(xcell.q)=0 v(xcell.qb)={vdd}
 
-.tran 2p 52n
+* Steps of at most 5 ps. The post script integrates the sampled ramp currents, and
+* with 20 ps steps the ramp capacitances come out 5 % low.
+.tran 2p 52n 0 5p
 .control
 set num_threads=1
 save v(clk) v(rwl) v(done) v(xcore.xtimer.rbl) v(xcore.xtimer.ng) i(vcellbl)

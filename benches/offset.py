@@ -56,7 +56,8 @@ xcore bl blb preb sae dout biasen rwl rst stby done vdd 0 core
 xload dout_load dout vddb 0 sg13g2_inv_1
 .ic v(xcore.xsa.q)=0 v(xcore.xsa.qb)={{vdd}}
 
-.tran 2p 6n
+* 10 ps steps make the same decisions as 2 ps steps, in a quarter of the time
+.tran 2p 6n 0 10p
 .control
 set num_threads=1
 run

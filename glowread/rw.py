@@ -33,22 +33,30 @@ def clock_edge(waves, cycle, vdd):
     return edge
 
 
-def count_errors(waves, cycles, vdd, report):
+def wrong_bits(waves, cycle, vdd):
+    """Messages for the DOUT bits of a read that are wrong at the read sample."""
+    at = t_rise(cycle.index) + READ_SAMPLE
+    messages = []
+    for bit in range(BITS):
+        want = cycle.data >> bit & 1
+        voltage = float(sample(waves.time, waves[dout(bit)], at))
+        if not level_ok(voltage, want, vdd):
+            messages.append(f"dout{bit} is {voltage:.3f} V at {at * 1e9:.2f} ns, expected {want}")
+    return messages
+
+
+def count_errors(waves, cycles, vdd, report, held=None):
+    """Wrong DOUT bits at every read, and bits that lose the held word (from the start when held is given)."""
     errors = 0
-    held = None
     hold_times = np.arange(round(PERIOD / HOLD_STEP)) * HOLD_STEP
 
     for cycle in cycles:
         start = t_rise(cycle.index)
 
         if cycle.op == "read":
-            at = start + READ_SAMPLE
-            for bit in range(BITS):
-                want = cycle.data >> bit & 1
-                voltage = float(sample(waves.time, waves[dout(bit)], at))
-                if not level_ok(voltage, want, vdd):
-                    errors += 1
-                    report(f"{cycle.describe()}: dout{bit} is {voltage:.3f} V at {at * 1e9:.2f} ns, expected {want}")
+            for message in wrong_bits(waves, cycle, vdd):
+                errors += 1
+                report(f"{cycle.describe()}: {message}")
             held = cycle.data
 
         elif held is not None:
@@ -77,16 +85,24 @@ def access_times(waves, cycles, vdd):
 
         latest = clock
         for bit in range(BITS):
-            rising = bool(cycle.data >> bit & 1)
-            edge = first_crossing(waves.time, waves[dout(bit)], vdd / 2, rising, clock, clock + ACCESS_WINDOW)
+            edge = output_edge(waves, cycle, bit, clock, vdd)
             if edge is None:
-                direction = "rising" if rising else "falling"
                 raise MeasureError(
-                    f"{cycle.describe()}: dout{bit} has no {direction} edge within 10 ns of the clock"
+                    f"{cycle.describe()}: dout{bit} has no {direction(cycle, bit)} edge within 10 ns of the clock"
                 )
             latest = max(latest, edge)
         times[cycle.index] = latest - clock
     return times
+
+
+def direction(cycle, bit):
+    return "rising" if cycle.data >> bit & 1 else "falling"
+
+
+def output_edge(waves, cycle, bit, clock, vdd):
+    """First edge of one DOUT bit toward the read data within 10 ns of the clock, or None."""
+    rising = bool(cycle.data >> bit & 1)
+    return first_crossing(waves.time, waves[dout(bit)], vdd / 2, rising, clock, clock + ACCESS_WINDOW)
 
 
 def main(argv=None):

@@ -122,6 +122,21 @@ def _rw():
     return operations
 
 
+# The rw bench runs its sequence as two decks side by side, cut at the first inverse
+# write. The first half keeps that write, so the turn from a read to a write stays in
+# it. The second half starts in standby from the state that the first half leaves:
+# cells in checkerboard and DOUT holding row 0's data.
+RW_CUT = 38
+
+
+def _rw_checkerboard():
+    return _rw()[:RW_CUT + 1]
+
+
+def _rw_inverse():
+    return [standby()] + _rw()[RW_CUT:]
+
+
 def _split():
     return [
         standby(),
@@ -140,7 +155,10 @@ def _standby():
     return [standby(), write(0, 0x5555), read(0)] + [standby()] * 4
 
 
-SEQUENCES = {"rw": _rw, "split": _split, "energy": _energy, "standby": _standby}
+SEQUENCES = {
+    "rw": _rw, "rw_checkerboard": _rw_checkerboard, "rw_inverse": _rw_inverse,
+    "split": _split, "energy": _energy, "standby": _standby,
+}
 
 
 def sequence(name):
@@ -151,6 +169,12 @@ def sequence(name):
 
 def reads(cycles):
     return [cycle for cycle in cycles if cycle.op == "read"]
+
+
+def initial_dout(cycles):
+    """DOUT word that the sense latches start with: the opposite of the first read."""
+    read_cycles = reads(cycles)
+    return read_cycles[0].dout_before if read_cycles else None
 
 
 def end_time(cycles):

@@ -1,20 +1,38 @@
-"""Split bench post script: column 15 bitline split at sense enable."""
+"""Split bench post script: column 15 bitline split at sense enable, and DONE to wordline close."""
 
 import sys
 
 from .edges import MeasureError, first_crossing, sample
 from .rw import clock_edge
-from .sequence import BITS, SequenceError, parse_wave_arguments, reads, sequence
+from .sequence import BITS, PERIOD, SequenceError, parse_wave_arguments, reads, sequence
 from .waves import WaveError, read_waves
 
 SENSE_WINDOW = 5e-9
 COLUMN = BITS - 1
 PROBED_ROWS = (0, 15)
-VECTORS = ["v(clk)", "v(xtop.sae)", "v(xtop.bl15)", "v(xtop.blb15)", "v(xtop.wl0)", "v(xtop.wl15)"]
+VECTORS = ["v(clk)", "v(xtop.sae)", "v(xtop.done)", "v(xtop.bl15)", "v(xtop.blb15)", "v(xtop.wl0)", "v(xtop.wl15)"]
+
+
+def wordline_close(waves, cycle, vdd, clock, opened):
+    """Time (s) from DONE rising to the open wordline falling."""
+    half = vdd / 2
+    done = first_crossing(waves.time, waves["v(xtop.done)"], half, True, clock, clock + SENSE_WINDOW)
+    if done is None:
+        raise MeasureError(f"{cycle.describe()}: done does not rise within 5 ns of the clock")
+
+    # The wordline must close before the next rising clock edge, so the search ends there.
+    close = first_crossing(waves.time, waves[f"v(xtop.wl{cycle.row})"], half, False, opened, clock + PERIOD)
+    if close is None:
+        raise MeasureError(f"{cycle.describe()}: wl{cycle.row} does not fall within one period of the clock")
+    if close < done:
+        raise MeasureError(
+            f"{cycle.describe()}: wl{cycle.row} falls at {close * 1e9:.4f} ns, before done rises at {done * 1e9:.4f} ns"
+        )
+    return close - done
 
 
 def measure_read(waves, cycle, vdd):
-    """Signed split (V) and wordline-to-sense delay (s) of one read."""
+    """Signed split (V), wordline-to-sense delay (s) and DONE-to-close delay (s) of one read."""
     clock = clock_edge(waves, cycle, vdd)
     stop = clock + SENSE_WINDOW
 
@@ -28,7 +46,7 @@ def measure_read(waves, cycle, vdd):
     difference = float(sample(waves.time, waves["v(xtop.bl15)"], sense)
                        - sample(waves.time, waves["v(xtop.blb15)"], sense))
     sign = 1 if cycle.data >> COLUMN & 1 else -1
-    return sign * difference, sense - wordline
+    return sign * difference, sense - wordline, wordline_close(waves, cycle, vdd, clock, wordline)
 
 
 def measure(waves, cycles, vdd):
@@ -52,12 +70,14 @@ def main(argv=None):
         print(f"split: {error}", file=sys.stderr)
         return 1
 
-    for cycle, split, delay in results:
+    for cycle, split, delay, close in results:
         bit = cycle.data >> COLUMN & 1
-        print(f"{cycle.describe()}: bit15 {bit} split {split * 1e3:.2f} mV wl_to_sae {delay * 1e12:.1f} ps")
-    splits = [split for _, split, _ in results]
+        print(f"{cycle.describe()}: bit15 {bit} split {split * 1e3:.2f} mV wl_to_sae {delay * 1e12:.1f} ps "
+              f"done_to_wl_close {close * 1e12:.1f} ps")
+    splits = [split for _, split, _, _ in results]
     print(f"split_min_mv = {min(splits) * 1e3:.2f}")
     print(f"split_max_mv = {max(splits) * 1e3:.2f}")
+    print(f"done_to_wl_close_ps = {max(close for *_, close in results) * 1e12:.1f}")
     return 0
 
 

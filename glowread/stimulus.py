@@ -4,7 +4,7 @@ import argparse
 import sys
 
 from .sequence import (
-    ADDRESS_BITS, BITS, EDGE, MASK, WORDS, SequenceError, end_time, reads,
+    ADDRESS_BITS, BITS, EDGE, MASK, WORDS, SequenceError, end_time, initial_dout,
     sequence, t_fall, t_input, t_rise,
 )
 
@@ -81,12 +81,11 @@ def initial_conditions(cycles):
             cell = f"xtop.xarray.xcell_r{row}_c{column}"
             lines.append(f".ic v({cell}.q)={spice_level(bit)} v({cell}.qb)={spice_level(1 - bit)}")
 
-    read_cycles = reads(cycles)
-    if read_cycles:
-        first = read_cycles[0].data
+    start = initial_dout(cycles)
+    if start is not None:
         lines.append("* sense latches start opposite to the first read")
         for column in range(BITS):
-            bit = (first >> column & 1) ^ 1
+            bit = start >> column & 1
             latch = "xtop.xcore.xsa" if column == BITS - 1 else f"xtop.xcol{column}.xsa"
             lines.append(f".ic v({latch}.q)={spice_level(bit)} v({latch}.qb)={spice_level(1 - bit)}")
     return lines

@@ -8,6 +8,8 @@ from glowread.waves import write_waves
 VDD = 1.2
 CLOCK_DELAY = 80e-12
 WORDLINE_DELAY = 400e-12
+DONE_LEAD = 120e-12
+CLOSE_DELAYS = (250e-12, 410e-12, 705e-12, 330e-12)
 
 
 def ramp(points, time, start, stop, width=100e-12):
@@ -15,10 +17,11 @@ def ramp(points, time, start, stop, width=100e-12):
 
 
 def write_bench(path, splits_mv, sense_delays=(300e-12, 450e-12, 350e-12, 500e-12), name="split",
-                skip_sense=(), skip_wordline=(), vdd=VDD, drop=()):
-    """Clock, wordlines, sae and column 15 bitlines; splits_mv is the signed split of each read."""
+                skip_sense=(), skip_wordline=(), vdd=VDD, drop=(), close_delays=CLOSE_DELAYS,
+                skip_done=(), late_close=()):
+    """Clock, wordlines, sae, done and column 15 bitlines; splits_mv is the signed split of each read."""
     cycles = sequence(name)
-    signals = {name: [(0.0, 0.0)] for name in ["v(clk)", "v(xtop.sae)", "v(xtop.wl0)", "v(xtop.wl15)"]}
+    signals = {name: [(0.0, 0.0)] for name in ["v(clk)", "v(xtop.sae)", "v(xtop.done)", "v(xtop.wl0)", "v(xtop.wl15)"]}
     signals["v(xtop.bl15)"] = [(0.0, vdd)]
     signals["v(xtop.blb15)"] = [(0.0, vdd)]
 
@@ -33,9 +36,18 @@ def write_bench(path, splits_mv, sense_delays=(300e-12, 450e-12, 350e-12, 500e-1
         wordline = clock + WORDLINE_DELAY
         sense = wordline + sense_delays[number]
         close = t_fall(cycle.index)
+
+        # DONE fires SAE and closes the wordline; both reset at the falling clock edge
+        done = sense - DONE_LEAD
+        shut = done + close_delays[number]
+        if number in late_close:
+            shut = clock + 10.37e-9
         if number not in skip_wordline:
             ramp(signals[f"v(xtop.wl{cycle.row})"], wordline, 0, vdd)
-            ramp(signals[f"v(xtop.wl{cycle.row})"], close, vdd, 0)
+            ramp(signals[f"v(xtop.wl{cycle.row})"], shut, vdd, 0)
+        if number not in skip_done:
+            ramp(signals["v(xtop.done)"], done, 0, vdd)
+            ramp(signals["v(xtop.done)"], close, vdd, 0)
         if number not in skip_sense:
             ramp(signals["v(xtop.sae)"], sense, 0, vdd)
             ramp(signals["v(xtop.sae)"], close, vdd, 0)
@@ -47,8 +59,9 @@ def write_bench(path, splits_mv, sense_delays=(300e-12, 450e-12, 350e-12, 500e-1
         signals[falling] += [(wordline, vdd), (sense + 200e-12, vdd - slope * (sense + 200e-12 - wordline)),
                              (close - 1e-9, vdd)]
 
-    time = np.unique(np.concatenate([[t for t, _ in points] for points in signals.values()]
-                                    + [[end_time(cycles)]]))
+    # Round to 1 fs so that breakpoints of different signals that meet stay one row of the file.
+    time = np.unique(np.round(np.concatenate([[t for t, _ in points] for points in signals.values()]
+                                             + [[end_time(cycles)]]), 15))
     vectors = {name: np.interp(time, *zip(*sorted(points))) for name, points in signals.items()
                if name not in drop}
     write_waves(path, time, vectors)
@@ -72,7 +85,7 @@ def run(path, capsys, *extra, vdd=VDD):
 def test_split_extremes(tmp_path, capsys, splits_mv, low, high):
     code, figures, lines, _ = run(write_bench(tmp_path / "split.txt", splits_mv), capsys)
     assert code == 0
-    assert figures == {"split_min_mv": low, "split_max_mv": high}
+    assert figures == {"split_min_mv": low, "split_max_mv": high, "done_to_wl_close_ps": "705.0"}
     info = [line for line in lines if " = " not in line]
     assert len(info) == 4
 
@@ -81,10 +94,10 @@ def test_info_lines(tmp_path, capsys):
     code, _, lines, _ = run(write_bench(tmp_path / "split.txt", [40.0, 50.0, 60.0, 70.0]), capsys)
     assert code == 0
     assert lines[:4] == [
-        "cycle 3 read row 0 data 0x5555: bit15 0 split 40.00 mV wl_to_sae 300.0 ps",
-        "cycle 4 read row 15 data 0xaaaa: bit15 1 split 50.00 mV wl_to_sae 450.0 ps",
-        "cycle 7 read row 0 data 0xaaaa: bit15 1 split 60.00 mV wl_to_sae 350.0 ps",
-        "cycle 8 read row 15 data 0x5555: bit15 0 split 70.00 mV wl_to_sae 500.0 ps",
+        "cycle 3 read row 0 data 0x5555: bit15 0 split 40.00 mV wl_to_sae 300.0 ps done_to_wl_close 250.0 ps",
+        "cycle 4 read row 15 data 0xaaaa: bit15 1 split 50.00 mV wl_to_sae 450.0 ps done_to_wl_close 410.0 ps",
+        "cycle 7 read row 0 data 0xaaaa: bit15 1 split 60.00 mV wl_to_sae 350.0 ps done_to_wl_close 705.0 ps",
+        "cycle 8 read row 15 data 0x5555: bit15 0 split 70.00 mV wl_to_sae 500.0 ps done_to_wl_close 330.0 ps",
     ]
 
 
@@ -92,7 +105,7 @@ def test_other_supply(tmp_path, capsys):
     path = write_bench(tmp_path / "split.txt", [40.0, 50.0, 60.0, 70.0], vdd=1.32)
     code, figures, _, _ = run(path, capsys, vdd=1.32)
     assert code == 0
-    assert figures == {"split_min_mv": "40.00", "split_max_mv": "70.00"}
+    assert figures == {"split_min_mv": "40.00", "split_max_mv": "70.00", "done_to_wl_close_ps": "705.0"}
 
 
 @pytest.mark.parametrize("option, message", [
@@ -101,6 +114,33 @@ def test_other_supply(tmp_path, capsys):
     ({"sense_delays": (300e-12, 450e-12, 350e-12, 4.7e-9)}, "sae"),
 ])
 def test_missing_edges_are_rejected(tmp_path, capsys, option, message):
+    code, figures, _, err = run(write_bench(tmp_path / "split.txt", [40.0, 50.0, 60.0, 70.0], **option), capsys)
+    assert code != 0
+    assert figures == {}
+    assert message in err
+
+
+@pytest.mark.parametrize("close_delays, worst", [
+    ((250e-12, 410e-12, 705e-12, 330e-12), "705.0"),
+    ((813.7e-12, 100e-12, 100e-12, 100e-12), "813.7"),
+    ((60e-12, 90e-12, 75e-12, 1450e-12), "1450.0"),
+])
+def test_done_to_wordline_close(tmp_path, capsys, close_delays, worst):
+    path = write_bench(tmp_path / "split.txt", [40.0, 50.0, 60.0, 70.0], close_delays=close_delays)
+    code, figures, lines, _ = run(path, capsys)
+    assert code == 0
+    assert figures["done_to_wl_close_ps"] == worst
+    per_read = [line.split("done_to_wl_close ")[1] for line in lines if "done_to_wl_close " in line]
+    assert per_read == [f"{delay * 1e12:.1f} ps" for delay in close_delays]
+
+
+@pytest.mark.parametrize("option, message", [
+    ({"close_delays": (250e-12, -80e-12, 700e-12, 330e-12)}, "before done rises"),
+    ({"skip_done": {3}}, "done does not rise"),
+    ({"late_close": {0}}, "wl0 does not fall"),
+    ({"drop": {"v(xtop.done)"}}, "xtop.done"),
+])
+def test_done_to_wordline_close_is_rejected(tmp_path, capsys, option, message):
     code, figures, _, err = run(write_bench(tmp_path / "split.txt", [40.0, 50.0, 60.0, 70.0], **option), capsys)
     assert code != 0
     assert figures == {}

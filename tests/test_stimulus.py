@@ -8,7 +8,8 @@ from glowread import stimulus
 from glowread.sequence import BITS, WORDS, reads, sequence, t_input, t_rise
 
 BENCHES = Path(__file__).parent.parent / "benches"
-SEQUENCE_NAMES = ["rw", "split", "energy", "standby"]
+BENCH_SEQUENCES = ["rw_checkerboard", "rw_inverse", "split", "energy", "standby"]
+SEQUENCE_NAMES = ["rw"] + BENCH_SEQUENCES
 VDD = 1.2
 
 
@@ -112,7 +113,9 @@ def test_split_initial_state_example():
     assert ic["xtop.xcore.xsa.q"] == VDD
 
 
-@pytest.mark.parametrize("name, cycles", [("rw", 70), ("split", 9), ("energy", 9), ("standby", 7)])
+@pytest.mark.parametrize("name, cycles", [
+    ("rw", 70), ("rw_checkerboard", 39), ("rw_inverse", 33), ("split", 9), ("energy", 9), ("standby", 7),
+])
 def test_stop_time(name, cycles):
     match = re.search(r"^\.param tstop=(\S+)$", stimulus.stimulus(name), re.M)
     assert float(match.group(1)) == pytest.approx(cycles * 10e-9 + 5e-9)
@@ -132,6 +135,6 @@ def test_unknown_sequence(capsys):
     assert "march" in capsys.readouterr().err
 
 
-@pytest.mark.parametrize("name", SEQUENCE_NAMES)
+@pytest.mark.parametrize("name", BENCH_SEQUENCES)
 def test_bench_includes_are_current(name):
     assert (BENCHES / f"{name}_stimulus.inc").read_text() == stimulus.stimulus(name)

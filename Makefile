@@ -7,7 +7,7 @@ export PDK_ROOT ?= /opt/pdk
 SEQUENCES := rw_checkerboard rw_inverse split energy standby
 GENERATED := spice/array.spice benches/pins.inc $(SEQUENCES:%=benches/%_stimulus.inc)
 
-.PHONY: all build check-generated rw pytest signoff test crossings clean
+.PHONY: all build check-generated rw pytest signoff test crossings layout-rules clean
 
 # read-write sequence at typical, every read printed
 all: rw
@@ -35,6 +35,14 @@ signoff: build
 test: check-generated pytest
 	@status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+# each block's shortest bench at the crossings outside the five corners
+crossings: build
+	$(PYTHON) scripts/run_crossings.py
+
+# LU.b and wide-metal spacing, measured on the drawn core
+layout-rules: layout
+	$(PYTHON) scripts/check_rules.py build/gds/core.gds --top core
 
 clean:
 	rm -rf build

@@ -6,6 +6,7 @@ export PDK_ROOT ?= /opt/pdk
 
 SEQUENCES := rw_checkerboard rw_inverse split energy standby
 GENERATED := spice/array.spice benches/pins.inc $(SEQUENCES:%=benches/%_stimulus.inc)
+RW_LOG := build/signoff/glowread.sim.rw/spec/rw/tt/command.log
 
 .PHONY: all build check-generated rw pytest signoff test crossings layout-rules clean
 
@@ -25,6 +26,7 @@ check-generated: build
 
 rw: build
 	$(SIGNOFF) sim $(CONFIG) rw --corner tt
+	cat $(RW_LOG)
 
 pytest:
 	$(PYTHON) -m pytest -q

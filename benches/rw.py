@@ -1,12 +1,8 @@
 #!/usr/bin/env python3
-"""Read-write sequence of the whole top level, run as two decks side by side.
-
-The sequence is cut at the first inverse write (glowread.sequence, RW_CUT), and the
-figures cover both halves as one sequence: errors is their sum and access_ns the worst
-timed read of either.
-"""
+"""Read-write sequence of the whole top level, as two decks run side by side."""
 
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -49,7 +45,7 @@ wrdata {half}.txt {vectors}
 """
 
 # lines of an ngspice log that void its run
-FATAL = ("error", "fatal", "timestep too small", "aborted", "no such vector")
+FATAL = re.compile(r"^\s*(error|fatal)\b|timestep too small|aborted|no such vector", re.I)
 
 
 class RunError(RuntimeError):
@@ -75,7 +71,7 @@ def finish(folder, half, process, log):
     if code != 0:
         raise RunError(f"ngspice exited {code} on {half}; see {path}")
     for line in path.read_text().splitlines():
-        if any(word in line.lower() for word in FATAL):
+        if FATAL.search(line):
             raise RunError(f"{half}: {line.strip()}; see {path}")
 
 

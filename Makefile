@@ -5,9 +5,9 @@ CONFIG := signoff/glowread.toml
 export PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-SEQUENCES := rw split energy standby
+SEQUENCES := rw_checkerboard rw_inverse split energy standby
 GENERATED := spice/array.spice benches/pins.inc $(SEQUENCES:%=benches/%_stimulus.inc)
-RW_WAVES := build/signoff/glowread.sim.rw/spec/rw/tt/rw.txt
+RW_LOG := build/signoff/glowread.sim.rw/spec/rw/tt/command.log
 
 .PHONY: all build check-generated rw pytest signoff test crossings layout layout-image layout-rules clean
 
@@ -27,7 +27,7 @@ check-generated: build
 
 rw: build
 	$(SIGNOFF) sim $(CONFIG) rw --corner tt
-	$(PYTHON) -m glowread.rw $(RW_WAVES) --vdd 1.2 --sequence rw
+	cat $(RW_LOG)
 
 # drawn core
 layout:

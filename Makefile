@@ -11,8 +11,10 @@ RW_LOG := build/signoff/glowread.sim.rw/spec/rw/tt/command.log
 
 .PHONY: all build check-generated rw pytest signoff test crossings layout layout-image layout-rules clean
 
-# read-write sequence at typical, every read printed
-all: rw
+CONFIGS := $(filter-out %.limits.toml,$(sort $(wildcard signoff/*.toml)))
+
+# generated netlists and stimuli, and the drawn core's GDS
+all: build layout
 
 build:
 	$(PYTHON) scripts/gen_array.py > spice/array.spice
@@ -25,7 +27,8 @@ build:
 check-generated: build
 	git diff --exit-code -- $(GENERATED)
 
-rw: build
+# read-write sequence at typical, every read printed
+rw: build layout
 	$(SIGNOFF) sim $(CONFIG) rw --corner tt
 	cat $(RW_LOG)
 
@@ -40,11 +43,15 @@ layout-image: layout
 pytest:
 	$(PYTHON) -m pytest -q
 
-signoff: build
+signoff: build layout
 	$(SIGNOFF) run $(CONFIG)
 
-test: check-generated pytest
-	@status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
+# Every configuration in signoff/ and the layout rules are run, whatever
+# fails first, so that the log shows all of them.
+test: check-generated pytest layout
+	@status=0; \
+	$(PYTHON) scripts/check_rules.py build/gds/core.gds --top core || status=1; \
+	for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # each block's shortest bench at the crossings outside the five corners

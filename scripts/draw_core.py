@@ -360,10 +360,10 @@ def dummy(kind, w, l):
 # Mirrors: every unit of one gate side by side on a shared gate, each
 # group centred, a dummy at each end.
 PMOS_MIRROR = "\n".join([dummy("pmos", 1, 0.16)] + interleave("pmos", 1, 0.16, {
-    "xdiode": (4, "rbl rbl VDD"), "xfeed": (4, "ng rbl VDD"), "xsrcup": (1, "up rbl VDD")})
+    "xdiode": (4, "rbl rbl VDD"), "xfeed": (2, "ng rbl VDD"), "xsrcup": (1, "up rbl VDD")})
     + [dummy("pmos", 1, 0.16)])
 NMOS_MIRROR = "\n".join([dummy("nmos", 0.4, 0.3)] + interleave("nmos", 0.4, 0.3, {
-    "xndiode": (4, "ng ng VSS"), "xsinkdn": (1, "dn ng VSS")}) + [dummy("nmos", 0.4, 0.3)])
+    "xndiode": (2, "ng ng VSS"), "xsinkdn": (1, "dn ng VSS")}) + [dummy("nmos", 0.4, 0.3)])
 
 # Sense amplifier and precharge, rows from the bottom: the input pair as a
 # common-centroid quad, each side's device in two halves, between the
@@ -456,7 +456,8 @@ tm xrnor3 pmos 0.6 0.13 1 rmid RST VDD
 tm xngrst nmos 0.3 0.13 1 ng biasenb VSS
 """ + NMOS_MIRROR + """
 tm xinb nmos 2 0.2 1 db dn cs
-tm xtail nmos 1 0.3 1 cs RWL VSS
+tm xtail nmos 1 0.3 1 cs RWL tail
+tm xtailoff nmos 1 0.13 1 tail hold VSS
 tm xina nmos 2 0.2 1 co up cs
 tm xuprst nmos 0.3 0.13 1 up rwlb VSS
 tm xrwlinvn nmos 0.6 0.13 1 rwlb RWL VSS

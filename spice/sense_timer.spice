@@ -28,15 +28,12 @@ xrblrst rbl resetb VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 * rising ramp source, one unit: the 4:1 mirror gives one cell current
 xsrcup up rbl VDD VDD sg13_lv_pmos w=1u l=0.16u ng=1
 
-* NMOS mirror feed, four units into four diode units
+* NMOS mirror feed, two units into two diode units, so the falling ramp's
+* sink still carries a quarter of the replica current at half the feed current
 xfeed1 ng rbl VDD VDD sg13_lv_pmos w=1u l=0.16u ng=1
 xfeed2 ng rbl VDD VDD sg13_lv_pmos w=1u l=0.16u ng=1
-xfeed3 ng rbl VDD VDD sg13_lv_pmos w=1u l=0.16u ng=1
-xfeed4 ng rbl VDD VDD sg13_lv_pmos w=1u l=0.16u ng=1
 xndiode1 ng ng VSS VSS sg13_lv_nmos w=0.4u l=0.3u ng=1
 xndiode2 ng ng VSS VSS sg13_lv_nmos w=0.4u l=0.3u ng=1
-xndiode3 ng ng VSS VSS sg13_lv_nmos w=0.4u l=0.3u ng=1
-xndiode4 ng ng VSS VSS sg13_lv_nmos w=0.4u l=0.3u ng=1
 
 * NG parked at VSS while BIASEN is low. Released by BIASEN itself rather than
 * RST, which comes two gates later, so NG starts to rise with RBL.
@@ -66,8 +63,11 @@ xcdn dn VSS cap_cmim w=4.6u l=4.6u
 xina co up cs VSS sg13_lv_nmos w=2u l=0.2u ng=1
 xinb db dn cs VSS sg13_lv_nmos w=2u l=0.2u ng=1
 * Tail switched by RWL rather than mirrored from NG, so NG carries only the
-* mirror and settles sooner. The comparator only needs to be fast.
-xtail cs RWL VSS VSS sg13_lv_nmos w=1u l=0.3u ng=1
+* mirror and settles sooner. The comparator only needs to be fast. It is cut
+* by hold as soon as DONE is set, rather than when RWL falls, to save its
+* current for the wordline's close.
+xtail cs RWL tail VSS sg13_lv_nmos w=1u l=0.3u ng=1
+xtailoff tail hold VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xloadb db db VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1
 xloada co db VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1
 

@@ -390,14 +390,12 @@ sa xtail nmos 0.5 0.13 1 cs SAE VSS
 - tap ptap1 VSS
 """, """
 - tap ntap1 VDD
-sa xrstsl pmos 0.3 0.13 1 sl SAE VDD
 sa xrstl pmos 0.5 0.13 1 outl SAE VDD
 sa xpl pmos 1 0.3 1 outl outr VDD
 sa xbuflp pmos 0.3 0.13 1 setl outl VDD
 sa xbufrp pmos 0.3 0.13 1 resr outr VDD
 sa xpr pmos 1 0.3 1 outr outl VDD
 sa xrstr pmos 0.5 0.13 1 outr SAE VDD
-sa xrstsr pmos 0.3 0.13 1 sr SAE VDD
 sa xqbp1 pmos 0.8 0.13 1 qbm setl VDD
 sa xqbp2 pmos 0.8 0.13 1 qb q qbm
 sa xqp1 pmos 0.8 0.13 1 qm resr VDD

@@ -17,11 +17,12 @@ xnr outr outl sr VSS sg13_lv_nmos w=3u l=0.5u ng=2
 xpl outl outr VDD VDD sg13_lv_pmos w=1u l=0.3u ng=1
 xpr outr outl VDD VDD sg13_lv_pmos w=1u l=0.3u ng=1
 
-* reset while SAE is low
+* Outputs reset while SAE is low. sl and sr have no reset devices: the
+* cross-coupled NMOS pull them up to a threshold below VDD during the reset,
+* which takes less charge a read, and the drawn core's wiring between the
+* outputs and sl and sr then shifts the offset far less.
 xrstl outl SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 xrstr outr SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-xrstsl sl SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-xrstsr sr SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 * output inverters, equal loads on outl and outr whatever the latch holds; the
 * low trip point keeps both low while the outputs pass mid-rail together

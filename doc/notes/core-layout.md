@@ -9,82 +9,55 @@ PCells, and `make layout` writes build/gds/core.gds with top cell `core`.
 ## How it is drawn
 
 Every device is a PCell of its own, placed in rows that the script lists line
-by line. The sense amplifier and precharge take the left of the rows, and the
-timer takes them from x = 25 um on. A gate is contacted on a poly bar below its active
-area, and its Metal3 stub runs up over the device. Sources and drains run up
-on Metal1 from their contact strips. Above each row lies a channel of 0.2 um
-Metal2 tracks, one for each net of the row, packed left to right so that nets
-far apart share a track height. A net that reaches more than one channel gets a
-Metal4 spine placed near its pins, clear of the Metal3 stubs where it joins a
-track. The timer's ramp and comparator nets are packed first, so they take the
-tracks nearest their devices.
+by line. The sense amplifier with its precharge and the sense timer are two
+blocks, each built from its own rows, placed side by side and joined by a
+channel above them that carries the core's pins. A gate is contacted on a poly
+bar below its active area, and its Metal3 stub runs up over the device.
+Sources and drains run up on Metal1 from their contact strips. Above each row
+lies a channel of 0.2 um Metal2 tracks, one for each net of the row, packed
+left to right so that nets far apart share a track height. A net that reaches
+more than one channel gets a Metal4 spine placed near its pins, clear of the
+Metal3 stubs where it joins a track. A block's pins leave on Metal4 spines at
+its right. The timer's bias nets (RBL and the NMOS mirror gate), then its ramp
+and comparator nets, are packed first, so they take the tracks nearest their
+devices.
 
-| row | sense amplifier side | timer side |
-| --- | --- | --- |
-| 0 | input quad and cross-coupled pair | replica cells 1 and 2 |
-| 1 | precharge, StrongARM tail | replica cells 3 and 4 |
-| 2 | StrongARM PMOS, output latch PMOS | PMOS mirror, comparator loads, DONE latch and reset PMOS |
-| 3 | output latch NMOS | NMOS mirror with the comparator, DONE latch and reset NMOS |
-| 4 | | channel for the ramp capacitors only |
-| 5 | | ramp capacitors, wired down to row 4's channel |
+| block | rows, bottom to top |
+| --- | --- |
+| sense amplifier | input quad and cross-coupled NMOS; precharge and StrongARM tail; StrongARM and latch PMOS; latch NMOS |
+| sense timer | replica cells 1 and 2; replica cells 3 and 4; PMOS mirror, comparator loads, DONE latch and reset PMOS; NMOS mirror, comparator, DONE latch and reset NMOS; a channel of its own for the ramp capacitors; the ramp capacitors |
 
-Each n-well holds a run of PMOS with an ntap1 at its ends (1 um wide for
-NBL.a), and ptap1 cells close every run of NMOS.
+The timer is a block of its own so that its rows are only as tall as its own
+devices; in one set of rows with the sense amplifier, the 6 um input devices
+set the height of every row and RBL had to cross them. Each n-well holds a run
+of PMOS with an ntap1 at its ends (1 um wide for NBL.a), and ptap1 cells close
+every run of NMOS.
 
 ## Matching
 
 The StrongARM input pair is a common-centroid quad (xinl, xinr, xinr, xinl),
 each side's 12u device drawn as two 6u halves, with a shorted dummy at each
 end. LVS merges the halves, so the schematic keeps one ng=2 instance a side.
+The PMOS row of the sense amplifier is mirrored about the same centre line:
+reset, cross-coupled PMOS and output inverter of the left side, then those of
+the right side in the opposite order, so that outl and outr get tracks of equal
+length. The bitline spines sit between supply spines.
 
-The PMOS mirror has its four diode and four feed units interleaved, with the
-ramp source in the middle. The ramp release and the comparator loads sit in
-pairs of equal size on either side of the source, so every unit group stays
-centred. The NMOS mirror keeps its four diode units two on each side of the
-sink, and the comparator pair, its tail and the ramp reset sit between them,
-so that the ramps are short. Both mirrors end in shorted dummies, which LVS
-drops.
+Each mirror is one run of units on a shared gate: the poly bar under the units
+is continuous, and only the run's first unit has a gate contact, so RBL and
+the NMOS mirror gate carry one gate stub each instead of one a unit. The PMOS
+mirror interleaves its four diode and two feed units with the ramp source in
+the middle; the NMOS mirror has its two diode units on either side of the
+sink. Both mirrors end in shorted dummies, which LVS drops.
 
 The four replica cells are one cell, `replica_cell`, drawn with the bitcell's
-devices under logic rules and placed as two back-to-back pairs, so that each
-pair's RBL pins face each other.
+devices under logic rules and placed as two back-to-back pairs, one pair a
+row, right under the PMOS mirror, so that each pair's RBL pins face each other
+and RBL stays short.
 
 ## Results
 
-From `signoff run signoff/core.toml -j 2` on commit 965c760 (drc, lvs, pex,
-spec and faults pass), with the read bench benches/core_read.sp:
-
-| figure | ff_hot | tt | ss_cold |
-| --- | --- | --- | --- |
-| RWL to DONE (ps) | 915 | 1074 | 1658 |
-| split at SAE, SAE 120 ps after RWL (mV) | 31.7 | 28.2 | 18.7 |
-| wrong DOUT bits over three reads | 0 | 0 | 0 |
-
-The core measures 4072 um2 and carries 282 fF of wiring (core.area_um2 and
-core.wiring_fF of that run). `make layout-rules` gives 13.2 um as the largest
-distance to a substrate tie (LU.b allows 20 um) and no wide-metal spacing
-violation.
-
-The drawn timer is about twice as slow as its schematic, which reaches DONE
-549.9 ps after RWL at tt (`signoff sim signoff/core.toml read --corner tt
---schematic`). The wiring of the timer's inner nets is well above the
-estimates that the schematic carried until it was drawn (commit 52e1a1a):
-
-| net | wiring in the layout (fF) | schematic estimate (fF) |
-| --- | --- | --- |
-| up | 5.9 | 2 |
-| dn | 7.9 | 2 |
-| co | 11.0 | 2 |
-| rbl | 20.1 | 4 |
-| ng | 12.3 | 4 |
-| DONE | 7.7 | 5 |
-
-These are the capacitances of each net summed over
-build/signoff/core/netlists/core.spice of the same run. We reran the tt read
-deck of that run with ngspice on the netlist with its wiring removed, which
-reaches DONE after 464 ps, and then with one net's wiring kept at a time. The
-wiring of up alone adds about 290 ps, because its ramp capacitor is only
-1.2 um square.
+RESULTS_TABLE
 
 ## Failures met
 
@@ -135,3 +108,26 @@ ramp capacitor, the extracted timer reached DONE 1379 ps after RWL at tt
 mirror and comparator nets first, placing the comparator in the middle of the
 NMOS mirror under the ramp source, and giving the capacitors their own channel
 brought it to 1074 ps.
+
+**A bitline coupled to PREB.** With the sense amplifier's pins leaving in the
+order BL, BLB, PREB, the BLB spine ran next to PREB's for the block's full
+height, 3.8 fF against 0.2 fF on BL. PREB rising at the start of each read
+lifted BLB by about 50 mV, so in the core read bench the read that pulls BLB
+saw a split of the wrong sign and the small-split row failed at ff_hot
+(`signoff run signoff/core.toml`). The pins now leave in the order PREB, SAE,
+DOUT, VDD, BL, VSS, BLB.
+
+**Unequal latch outputs.** In the same run outl carried 11.6 fF of wiring and
+outr 13.2 fF, and the sense amplifier still read the smaller split wrongly at
+ff_hot. Mirroring the PMOS row about the input quad's centre brought them to
+13.5 and 12.4 fF, and the row passed at all three corners.
+
+**Slow ramps and a late bias.** The extracted timer first reached DONE
+1162 ps after RWL at tt in the core read bench, against 731 ps for the
+schematic with its wire estimates. Rerunning that deck with ngspice on the
+extracted netlist with one net's wiring removed at a time showed the rising
+ramp (6 fF of wiring on about 6 fF of its own) and RBL as the main causes, and
+RBL had not settled when RWL rose. The mirrors on shared gates took RBL from
+about 24 to 17 fF and the NMOS mirror gate from 17 to 9 fF. The bias start-up
+is treated in its own note. A smaller rising-ramp capacitor was not an option,
+since the schematic ramp rows of the main configuration must hold.

@@ -2,18 +2,21 @@
 .subckt sense_amp BL BLB SAE DOUT VDD VSS
 
 * tail, weak so that the input pair stays in saturation while the outputs fall
-xtail cs SAE VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xtail cs SAE VSS VSS sg13_lv_nmos w=0.35u l=0.13u ng=1
 
-* input pair, 1.8 um2 each for about 4 mV of offset, short and wide for a low
-* overdrive and high gain over the cross pair; one instance a side so each
-* draws its own mismatch, two fingers to halve the switching drain area
-xinl sl BL cs VSS sg13_lv_nmos w=12u l=0.15u ng=2
-xinr sr BLB cs VSS sg13_lv_nmos w=12u l=0.15u ng=2
+* input pair, 1.65 um2 each, just above the 1.6 um2 that the offset budget
+* asks of it. Short and wide for a low overdrive and high gain over the cross
+* pair, and one instance a side so each draws its own mismatch. Four fingers
+* put the small inner diffusions on SL and SR and cut the source diffusion on
+* the tail node, which swings on every read.
+xinl sl BL cs VSS sg13_lv_nmos w=11u l=0.15u ng=4
+xinr sr BLB cs VSS sg13_lv_nmos w=11u l=0.15u ng=4
 
 * cross-coupled pair. A threshold error on an NMOS here reaches the input
-* almost whole, so those are large, while the PMOS weigh far less.
-xnl outl outr sl VSS sg13_lv_nmos w=3u l=0.5u ng=2
-xnr outr outl sr VSS sg13_lv_nmos w=3u l=0.5u ng=2
+* almost whole, so those are large, while the PMOS weigh far less. Four
+* fingers on the NMOS shrink their source diffusion on SL and SR.
+xnl outl outr sl VSS sg13_lv_nmos w=3u l=0.5u ng=4
+xnr outr outl sr VSS sg13_lv_nmos w=3u l=0.5u ng=4
 xpl outl outr VDD VDD sg13_lv_pmos w=1u l=0.3u ng=1
 xpr outr outl VDD VDD sg13_lv_pmos w=1u l=0.3u ng=1
 
@@ -33,15 +36,15 @@ xbufrp resr outr VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 * NOR SR latch: outl falling (BL above BLB) sets q
 xqbn1 qb setl VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 xqbn2 qb q VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-xqbp1 qbm setl VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1
-xqbp2 qb q qbm VDD sg13_lv_pmos w=0.8u l=0.13u ng=1
+xqbp1 qbm setl VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+xqbp2 qb q qbm VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 xqn1 q resr VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 xqn2 q qb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-xqp1 qm resr VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1
-xqp2 q qb qm VDD sg13_lv_pmos w=0.8u l=0.13u ng=1
+xqp1 qm resr VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+xqp2 q qb qm VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 
-* output buffer, DOUT follows q
-xoutn DOUT qb VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-xoutp DOUT qb VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
+* output buffer, DOUT follows q, for one gate load and wire
+xoutn DOUT qb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+xoutp DOUT qb VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 
 .ends sense_amp

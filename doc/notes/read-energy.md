@@ -1,14 +1,110 @@
-# Read energy over the limit
+# Read energy
 
-With the sense amplifier at 12u/0.15u inputs in one finger, 3u/0.5u cross NMOS
-and 2u/0.5u cross PMOS, a read took 3.62 pJ at tt, over the 3.5 pJ row. Most
-of it is the sense amplifiers, whose inner nodes all swing on every read, and
-the 80 fF bitlines.
+The energy bench reads rows 0 and 1 in turn, so every read flips all 16
+outputs, and integrates the IP's own supply over four reads at tt. The
+specification allows 3.5 pJ a read. We hold the schematic to 3.2 pJ, because
+the drawn core (column 15's precharge and sense amplifier and the timer) will
+add wiring.
 
-Fix: the input and cross NMOS devices were split into two fingers, which
-halves their drain areas on the switching nodes, and the cross PMOS, whose
-offset weight is small (0.15 of its threshold shift reaches the input), went
-to 1u/0.3u. A read now takes 3.27 pJ, and the offset sigma stays at 7.07 mV.
+## Where the energy goes
 
-Runs: `signoff sim signoff/glowread.toml energy --corner tt` and the offset
-bench at tt (30 samples), schematic.
+We split the supply of a copy of the energy deck, one 0 V source per block
+and per group of devices, and integrated each over the same four reads.
+
+| block | fJ a read, at 80038d0 |
+| --- | --- |
+| 16 sense amplifiers | 1874 |
+| 16 precharges (bitline restore) | 364 |
+| control | 573 |
+| row decoder | 192 |
+| sense timer | 457 |
+| total | 3459 |
+
+Every read pulls both inner nodes of each StrongARM (SL and SR) and its tail
+node to ground, and one output with them, and the reset charges them back.
+The reset devices on SL and SR alone drew 916 fJ over the 16 amplifiers.
+The input pair's gates tie these nodes to the bitlines. On a one-column slice
+the kickback pulls both bitlines of a column down by about 250 mV once SL and
+SR fall, and the reset gives the charge back, so it costs energy only through
+the inner nodes. In control, SAE (191 fJ) and WLEN (130 fJ) are the largest
+nets, then PREB (83 fJ).
+
+## Sense amplifier
+
+| device | was | now |
+| --- | --- | --- |
+| input pair xinl, xinr | 12u/0.15u, 2 fingers | 11u/0.15u, 4 fingers |
+| cross NMOS xnl, xnr | 3u/0.5u, 2 fingers | 3u/0.5u, 4 fingers |
+| tail xtail | 0.5u/0.13u | 0.35u/0.13u |
+| latch PMOS xqbp1, xqbp2, xqp1, xqp2 | 0.8u/0.13u | 0.5u/0.13u |
+| output buffer xoutn, xoutp | 0.6u and 1.2u | 0.3u and 0.6u |
+
+Four fingers keep the small inner diffusions on SL and SR and shrink the
+outer ones, which sit on the tail node for the input pair and on SL and SR
+for the cross NMOS. The input pair keeps 1.65 um2 a device, just above the
+1.6 um2 of the offset budget. The narrower tail costs about 60 ps of access
+time at tt, and in a screen over the same ten mismatch draws it lowered the
+offset from 5.57 to 5.36 mV.
+
+On the one-column slice (16 cells, the precharge and the write driver, SAE,
+PREB and the wordlines from kit buffers at the timing of a tt read) the sense
+amplifier's own energy went as follows.
+
+| step | sense amplifier, fJ a read |
+| --- | --- |
+| at 80038d0 | 121.9 |
+| latch PMOS and output buffer | 117.5 |
+| tail 0.35u | 115.6 |
+| input pair and cross NMOS in four fingers | 110.1 |
+| input pair 11u | 106.2 |
+
+On the whole circuit at tt:
+
+| | at 80038d0 | sense amplifier changed |
+| --- | --- | --- |
+| read_energy_pj | 3.460 | 3.216 |
+| split_min_mv, split_max_mv | 189.5, 190.5 | 193.9, 194.9 |
+| offset sigma, 30 samples | 7.07 mV | 6.55 mV |
+| access at tt (energy bench waves) | 2.22 ns | 2.27 ns |
+
+The split grows by 4 mV because the smaller input gates leave less
+capacitance on the bitlines.
+
+## Options not taken
+
+Dropping the reset devices on SL and SR saved 8 fJ a column on the slice and
+gave 6.06 mV of offset. The inner nodes then rest at about 0.9 V, set by the
+cross NMOS, and in operation they start each read 25 mV apart depending on
+the previous decision. The offset bench fires once from a settled state, so
+it cannot see that, and we kept the reset.
+
+Smaller reset devices (0.3u on the outputs, 0.15u on SL and SR), a 0.5u cross
+PMOS and the latch and buffer changes above saved 144 fJ on the whole circuit
+(3.317 pJ), but raised the offset to 8.04 mV, and to 7.55 mV with the cross
+PMOS left at 1u. The input pair at 11u costs far less: 6.37 mV before it and
+6.55 mV after, for about 4 fJ a column on the slice. Input devices below
+1.6 um2 are ruled out by the offset budget, which tests/test_cells.py checks.
+
+## Earlier fix
+
+With 12u/0.15u inputs in one finger, 3u/0.5u cross NMOS and 2u/0.5u cross
+PMOS, a read took 3.62 pJ at tt. The input and cross NMOS went to two
+fingers, which halved their drain areas on the switching nodes, and the cross
+PMOS, whose offset weight is small (0.15 of its threshold shift reaches the
+input), went to 1u/0.3u. That gave 3.27 pJ with an offset sigma of 7.07 mV.
+Later timer changes brought the same amplifier to 3.46 pJ.
+
+## Runs
+
+All figures are from the schematic at tt.
+
+- Read energy: `signoff sim signoff/glowread.toml energy --corner tt`. Errors
+  and access time from its waves with `python3 -m glowread.rw energy.txt
+  --vdd 1.2 --sequence energy` (no errors in any run listed here).
+- Split: `signoff sim signoff/glowread.toml split --corner tt`.
+- Offset: `signoff sim signoff/glowread.toml offset --corner tt` (30 samples,
+  fixed seed), and `--samples 10` for the screen.
+- Breakdown: a copy of the energy deck written by `signoff sim`, with a 0 V
+  source in series with each group's supply, run with plain ngspice outside
+  the repository.
+- Slice: a one-column deck outside the repository, as described above.

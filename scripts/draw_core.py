@@ -371,14 +371,14 @@ NMOS_MIRROR = "\n".join([dummy("nmos", 0.4, 0.3)] + interleave("nmos", 0.4, 0.3,
 SENSE_AMP = ["""
 - tap ptap1 VSS
 - gap to 2.73
-sa xnl nmos 3 0.5 2 outl outr sl
-sa dummy nmos 6 0.15 1 VSS VSS VSS
-sa xinl_a nmos 6 0.15 1 sl BL cs
-sa xinr_a nmos 6 0.15 1 sr BLB cs
-sa xinr_b nmos 6 0.15 1 sr BLB cs
-sa xinl_b nmos 6 0.15 1 sl BL cs
-sa dummy nmos 6 0.15 1 VSS VSS VSS
-sa xnr nmos 3 0.5 2 outr outl sr
+sa xnl nmos 3 0.5 4 outl outr sl
+sa dummy nmos 5.5 0.15 2 VSS VSS VSS
+sa xinl_a nmos 5.5 0.15 2 sl BL cs
+sa xinr_a nmos 5.5 0.15 2 sr BLB cs
+sa xinr_b nmos 5.5 0.15 2 sr BLB cs
+sa xinl_b nmos 5.5 0.15 2 sl BL cs
+sa dummy nmos 5.5 0.15 2 VSS VSS VSS
+sa xnr nmos 3 0.5 4 outr outl sr
 - tap ptap1 VSS
 """, """
 - tap ntap1 VDD
@@ -386,7 +386,7 @@ pc xpull pmos 0.5 0.13 1 BL PREB VDD
 pc xeq pmos 0.3 0.13 1 BL PREB BLB
 pc xpullb pmos 0.5 0.13 1 BLB PREB VDD
 - tap ptap1 VSS
-sa xtail nmos 0.5 0.13 1 cs SAE VSS
+sa xtail nmos 0.35 0.13 1 cs SAE VSS
 - tap ptap1 VSS
 """, """
 - tap ntap1 VDD
@@ -396,11 +396,11 @@ sa xbuflp pmos 0.3 0.13 1 setl outl VDD
 sa xbufrp pmos 0.3 0.13 1 resr outr VDD
 sa xpr pmos 1 0.3 1 outr outl VDD
 sa xrstr pmos 0.5 0.13 1 outr SAE VDD
-sa xqbp1 pmos 0.8 0.13 1 qbm setl VDD
-sa xqbp2 pmos 0.8 0.13 1 qb q qbm
-sa xqp1 pmos 0.8 0.13 1 qm resr VDD
-sa xqp2 pmos 0.8 0.13 1 q qb qm
-sa xoutp pmos 1.2 0.13 1 DOUT qb VDD
+sa xqbp1 pmos 0.5 0.13 1 qbm setl VDD
+sa xqbp2 pmos 0.5 0.13 1 qb q qbm
+sa xqp1 pmos 0.5 0.13 1 qm resr VDD
+sa xqp2 pmos 0.5 0.13 1 q qb qm
+sa xoutp pmos 0.6 0.13 1 DOUT qb VDD
 - tap ntap1 VDD
 """, """
 - tap ptap1 VSS
@@ -410,7 +410,7 @@ sa xqbn1 nmos 0.3 0.13 1 qb setl VSS
 sa xqbn2 nmos 0.3 0.13 1 qb q VSS
 sa xqn1 nmos 0.3 0.13 1 q resr VSS
 sa xqn2 nmos 0.3 0.13 1 q qb VSS
-sa xoutn nmos 0.6 0.13 1 DOUT qb VSS
+sa xoutn nmos 0.3 0.13 1 DOUT qb VSS
 - tap ptap1 VSS
 """]
 

@@ -36,8 +36,8 @@ every run of NMOS.
 ## Matching
 
 The StrongARM input pair is a common-centroid quad (xinl, xinr, xinr, xinl),
-each side's 12u device drawn as two 6u halves, with a shorted dummy at each
-end. LVS merges the halves, so the schematic keeps one ng=2 instance a side.
+each side's 11u device drawn as two 5.5u halves of two fingers, with a shorted dummy at each
+end. LVS merges the halves, so the schematic keeps one ng=4 instance a side.
 The PMOS row of the sense amplifier is mirrored about the same centre line:
 reset, cross-coupled PMOS and output inverter of the left side, then those of
 the right side in the opposite order, so that outl and outr get tracks of equal

@@ -382,9 +382,9 @@ sa xnr nmos 3 0.5 4 outr outl sr
 - tap ptap1 VSS
 """, """
 - tap ntap1 VDD
-pc xpull pmos 0.5 0.13 1 BL PREB VDD
-pc xeq pmos 0.3 0.13 1 BL PREB BLB
-pc xpullb pmos 0.5 0.13 1 BLB PREB VDD
+pc xpull pmos 0.4 0.13 1 BL PREB VDD
+pc xeq pmos 0.2 0.13 1 BL PREB BLB
+pc xpullb pmos 0.4 0.13 1 BLB PREB VDD
 - tap ptap1 VSS
 sa xtail nmos 0.35 0.13 1 cs SAE VSS
 - tap ptap1 VSS

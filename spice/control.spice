@@ -85,10 +85,11 @@ xwe6 wenb stbyb VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1
 xwenn WEN wenb VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xwenp WEN wenb VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
 
-* SAE from DONE, tapered for 16 tails and wire
+* SAE from DONE, tapered for 16 tails and wire. Only the rising edge is timed,
+* so the devices that lower SAE at the end of the cycle are small.
 xsa1n saeb DONE VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
-xsa1p saeb DONE VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1
-xsa2n SAE saeb VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1
+xsa1p saeb DONE VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1
+xsa2n SAE saeb VSS VSS sg13_lv_nmos w=2.5u l=0.13u ng=1
 xsa2p SAE saeb VDD VDD sg13_lv_pmos w=10u l=0.13u ng=1
 
 * RST = not CLK or STBY
@@ -98,7 +99,7 @@ xrs3 RST clki VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xrs4 RST stbyb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 
 * PREB, low while RST is high; 48 precharge gates and wire
-xpren PREB RST VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
-xprep PREB RST VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1
+xpren PREB RST VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xprep PREB RST VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 
 .ends control

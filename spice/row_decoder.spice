@@ -2,9 +2,11 @@
 
 * wordline driver: NAND3 and an inverter for 32 access gates and 10 fF of wire.
 * The enable sits next to the output because it arrives last. The enable PMOS
-* and the output NMOS are wide so the wordline closes soon after DONE.
+* and the output NMOS are wide so the wordline closes soon after DONE. The
+* enable NMOS is narrower than the rest of the stack because WLEN drives 17 of
+* them, and the wordlines and RWL rise through the same gates whatever its size.
 .subckt wordline_driver EN P1 P2 WL VDD VSS
-xn1 db EN m1 VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xn1 db EN m1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
 xn2 m1 P1 m2 VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xn3 m2 P2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xp1 db EN VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1

@@ -3,25 +3,30 @@
 The top-level benches (rw, split, energy, standby) simulate the whole macro,
 about 2100 PSP transistors, so almost all of CI's time goes into them. In a
 transient run of the whole top level nearly all of the time is spent
-evaluating the transistor models: a copy of the split deck at tt spent 245 s
-of its 296 s of analysis loading the matrix, for 16634 Newton iterations at
-5892 timepoints. The cost of a run therefore follows its iteration count, and
+evaluating the transistor models: a copy of the split deck at tt (commit
+44d8eb0) spent 245 s of its 296 s of analysis loading the matrix, for 16634
+Newton iterations at 5892 timepoints. The cost of a run therefore follows its iteration count, and
 the solver and factorisation hardly matter once KLU is on.
 
 With gear and a 20 ps maximum step, three quarters of the accepted steps sat at
-that maximum, so the step limit and not the accuracy set most of the timepoints. Larger steps
-under gear brought many rejected steps and more iterations a step. The
-trapezoidal rule reaches the same answers with larger steps, and is what the
-top-level benches now use.
+that maximum, so the step limit and not the accuracy set most of the
+timepoints. Larger steps under gear brought many rejected steps and more
+iterations a step. The trapezoidal rule reaches the same answers with larger
+steps, and is what the split, energy and rw benches now use. The standby bench
+keeps gear at 20 ps, because it runs only at ff_hot and was not compared.
 
-## Split deck
+CI must stay within 160 CPU-minutes and 35 minutes of wall time on 8 cores.
+
+## Choosing the method on the split deck
 
 Each row below is a copy of the deck that `signoff sim signoff/glowread.toml
 split --corner tt` writes, with the method, reltol and maximum step changed,
 run with plain ngspice 45 (one thread, `rusage all`) outside the repository on
-this 8-core machine. Other simulations shared the machine, so the CPU time per
-iteration varied from 18 to 22 ms, and the iteration count is the steadier
-figure. The changes are the largest over the four reads against the first row.
+this 8-core machine. These runs were made on the circuit of commit 44d8eb0,
+before the sense timer was rebuilt. Other simulations shared the machine, so
+the CPU time per iteration varied from 18 to 22 ms, and the iteration count is
+the steadier figure. The changes are the largest over the four reads against
+the first row.
 
 | method, reltol | max step | timepoints (rejected) | iterations | CPU (s) | split (mV) | change of split, wordline to SAE, DONE to close | kept |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -37,7 +42,9 @@ figure. The changes are the largest over the four reads against the first row.
 
 We kept the trapezoidal rule with reltol at 1e-4 and steps of up to 200 ps,
 which halves the iterations. Looser reltol moves the split by about 1 mV and,
-under the trapezoidal rule, DONE to the wordline's close by 39 ps.
+under the trapezoidal rule, DONE to the wordline's close by 39 ps. A setting
+is kept for a deck only where its figures at tt stay within 1 mV and 5 ps of
+gear at 20 ps.
 
 The kit's models are known to stop with "timestep too small" at some corners,
 which gear with reltol 1e-4 had cured, so the kept setting was also run on a
@@ -51,39 +58,53 @@ wordline's close (703 ps).
 
 signoff's `[spice] options` (gear, reltol 1e-4) go into the header at the top
 of every run, and a deck's own `.option` line comes after them. In ngspice the
-later `.option` wins: a small RC and diode deck with two `.option` lines ran exactly as
-with the later line alone, whichever came first. The split deck run through
-signoff with `.option klu method=trap` gave the split of the copy above
-(139.37 to 139.50 mV), so the decks set the method for themselves and the
-global gear stays for the block benches.
+later `.option` wins. A small RC and diode deck with two `.option` lines ran
+exactly as with the later line alone, whichever came first, and the split deck
+run through signoff with `.option klu method=trap` gave the split of its copy
+above (139.37 to 139.50 mV). The top-level decks therefore set the method for
+themselves, and the global gear stays for the block benches.
 
-## Changes and their effect
+## Effect on the current circuit
 
-Each "before" and "after" figure is from `signoff sim signoff/glowread.toml
-BENCH --corner tt` on this machine, schematic, with other simulations running
-beside it; CPU includes ngspice.
+The "before" figures come from copies of the deck that signoff wrote for the
+"after" run, with the deck's own lines set back to `.option klu` and a 20 ps
+maximum step, run with `ngspice -b` under `/usr/bin/time`. For rw the copy is
+the single deck of the whole sequence (benches/rw.sp of commit 44d8eb0) on the
+header and netlist of the rw run. The "after" figures come from
+`signoff sim signoff/glowread.toml BENCH --corner tt --out build/h_BENCH`,
+also timed with `/usr/bin/time`. Everything is schematic, at the circuit of
+this note's commit, and other simulations shared the machine (up to eleven
+ngspice runs on the 8 cores), so the CPU times are somewhat high.
 
-| bench | change | before | after |
+| bench | change | before (gear, 20 ps) | after (trap, 200 ps) | largest change of a figure |
+| --- | --- | --- | --- | --- |
+| split | trap, steps up to 200 ps | 189.47 to 190.49 mV, wordline to SAE 873.5 to 875.2 ps, DONE to close 276.3 to 276.5 ps, 6.0 CPU-min | 189.54 to 191.14 mV, wordline to SAE 873.9 to 878.1 ps, DONE to close 275.4 to 275.7 ps, 4.0 CPU-min | 0.65 mV, 2.9 ps, 0.9 ps |
+| energy | trap, steps up to 200 ps | 3.4603 pJ, last DOUT edge 2.1868 to 2.1870 ns, 5.9 CPU-min | 3.4700 pJ, last DOUT edge 2.1854 to 2.1867 ns, 4.1 CPU-min | 0.010 pJ (0.3 %), 1.6 ps |
+| rw | trap, steps up to 200 ps, two decks side by side | errors 0, access 2.2201 ns, 40.6 min wall, 40.5 CPU-min | errors 0, access 2.2150 ns, 13.8 min wall, 24.9 CPU-min | 5.1 ps |
+
+The changes are the largest over the reads (33 in rw) against the "before"
+run. On the circuit of commit 44d8eb0 the same change took the signoff run of
+split from 5.2 to 3.2 CPU-minutes, and energy took 6.2 CPU-minutes and rw 39.9
+before it.
+
+rw's access time moved by 5.1 ps, at cycle 17, the first read after the 16
+writes. Its other reads moved by 4.5 ps at most. Since 5.1 ps is just over the
+limit above, we ran the first 186 ns of rw_checkerboard (through cycle 17) with
+four settings. These are copies of rw_checkerboard.sp as the rw run above wrote
+it, with the method, the maximum step and the stop time changed, run with
+`ngspice -b`:
+
+| method | max step | access of cycle 17 | CPU (s) |
 | --- | --- | --- | --- |
-| split | trap, steps up to 200 ps | 139.30 to 139.58 mV, 5.2 CPU-min | 139.37 to 139.50 mV, DONE to close 444.2 ps, 3.2 CPU-min |
-| energy | trap, steps up to 200 ps | 3.2676 pJ, access 1.8107 ns, 6.2 CPU-min | ENERGY_AFTER |
-| rw | trap, steps up to 200 ps, two decks side by side | errors 0, access 1.8158 ns, 40.0 min wall, 39.9 CPU-min | RW_AFTER |
-| bias | steps up to 5 ps in place of 2 ps | lead 81.5 ps, k 1.822, ramps 15.59 and 40.52 fF, 2.7 CPU-min | BIAS_AFTER |
-| offset | steps up to 10 ps in place of 2 ps | see below | |
+| gear | 5 ps | 2.2102 ns | 1387 |
+| gear | 20 ps | 2.2201 ns | 573 |
+| trap | 20 ps | 2.2164 ns | 495 |
+| trap | 200 ps | 2.2150 ns | 286 |
 
-The bias bench stays on gear. Its post script integrates the sampled ramp
-currents, and coarser sampling lowers the ramp capacitances: a copy of the
-deck with 20 ps steps gave 14.74 and 38.55 fF and a lead 3.7 ps longer, and
-the trapezoidal rule with 10 ps steps gave 14.97 and 38.93 fF. With 5 ps steps
-under gear the copy gave 15.47 and 40.19 fF, lead 82.5 ps and k 1.819, in
-56 s of CPU (the signoff run with 2 ps steps took 160 s).
-
-A decision deck of the offset bench at tt without mismatch ran 3014 timepoints
-over 6 ns with 2 ps steps, in 7.2 s. With steps of up to 10 ps a decision takes 1.8 s, and the bisection gave
-exactly the same offset for six mismatch seeds (3, 5, 11, 17, 23 and 29, from
--10.732 to 5.088 mV) as with 2 ps steps. With 20 ps steps two of those seeds
-moved by one bisection step (0.32 mV). These runs used the decision deck of
-benches/offset.py with the tt mismatch models, outside the repository.
+The shortened runs give exactly the access of the whole runs at 20 ps (gear)
+and 200 ps (trap). Gear at 20 ps is itself 9.9 ps away from gear at 5 ps on
+this read, and the trapezoidal rule at 200 ps is closer to it (4.8 ps), so rw
+keeps the trapezoidal rule as well.
 
 ## The rw bench as two decks
 
@@ -99,17 +120,22 @@ write:
 
 Both decks start with CLK low, STBY high and `.ic` on every cell and sense
 latch opposite to the first data it sees. For rw_inverse that is exactly the
-state the first half leaves behind: every cell holds the checkerboard and
-DOUT holds row 0's 0x5555. The first half keeps the one turn from a read to a
+state the first half leaves behind: every cell holds the checkerboard and DOUT
+holds row 0's 0x5555. The first half keeps the one turn from a read to a
 write, and the second half checks that DOUT holds 0x5555 from its first cycle,
 through standby and the inverse writes, as the whole sequence did. Every read
 keeps its data and the DOUT before it, so the same 33 reads are timed and each
 flips all 16 outputs. errors is the sum over both halves and access_ns the
-slowest timed read of either; a timed read without an edge rejects the bench.
-What the cut gives up is the continuity of the analog nodes between cycle 38
-and 39, which RST and the precharge reset at every falling clock edge anyway.
+slowest timed read of either. A timed read without an edge rejects the bench,
+and so does an ngspice run that exits non-zero or logs an error. What the cut
+gives up is the continuity of the analog nodes between cycle 38 and 39, which
+RST and the precharge reset at every falling clock edge anyway.
 
-## CI
+In the run above rw_checkerboard took 829 s and rw_inverse 757 s.
 
-`.ci/run` prints the wall and CPU time of the whole test command, children
-included, as its last line before the exit (`CI time: wall 1234 s, CPU 5678 s`).
+## CI time
+
+`.ci/run` prints the wall and CPU time of the whole run as its last line, also
+when a step fails, in the form `CI time: wall W min, CPU C min, N cores`.
+The CPU time is that of every child the script waited for, so the ngspice runs
+under signoff are in it.

@@ -3,15 +3,18 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/glowread.toml
 export PDK_ROOT ?= /opt/pdk
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 SEQUENCES := rw_checkerboard rw_inverse split energy standby
 GENERATED := spice/array.spice benches/pins.inc $(SEQUENCES:%=benches/%_stimulus.inc)
 RW_LOG := build/signoff/glowread.sim.rw/spec/rw/tt/command.log
 
-.PHONY: all build check-generated rw pytest signoff test crossings layout-rules clean
+.PHONY: all build check-generated rw pytest signoff test crossings layout layout-image layout-rules clean
 
-# read-write sequence at typical, every read printed
-all: rw
+CONFIGS := $(filter-out %.limits.toml,$(sort $(wildcard signoff/*.toml)))
+
+# generated netlists and stimuli, and the drawn core's GDS
+all: build layout
 
 build:
 	$(PYTHON) scripts/gen_array.py > spice/array.spice
@@ -24,22 +27,35 @@ build:
 check-generated: build
 	git diff --exit-code -- $(GENERATED)
 
-rw: build
+# read-write sequence at typical, every read printed
+rw: build layout
 	$(SIGNOFF) sim $(CONFIG) rw --corner tt
 	cat $(RW_LOG)
+
+# drawn core
+layout:
+	rm -f build/gds/core.gds
+	$(KLAYOUT) -r scripts/draw_core.py
+
+layout-image: layout
+	$(KLAYOUT) -r scripts/plot_layout.py
 
 pytest:
 	$(PYTHON) -m pytest -q
 
-signoff: build
+signoff: build layout
 	$(SIGNOFF) run $(CONFIG)
 
-test: check-generated pytest
-	@status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
+# Every configuration in signoff/ and the layout rules are run, whatever
+# fails first, so that the log shows all of them.
+test: check-generated pytest layout
+	@status=0; \
+	$(PYTHON) scripts/check_rules.py build/gds/core.gds --top core || status=1; \
+	for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # each block's shortest bench at the crossings outside the five corners
-crossings: build
+crossings: build layout
 	$(PYTHON) scripts/run_crossings.py
 
 # LU.b and wide-metal spacing, measured on the drawn core

@@ -27,7 +27,6 @@ glowread read-write sequence, {half}
 .include {root}/benches/pins.inc
 .include {root}/spice/array.spice
 .include {root}/spice/column.spice
-.include {root}/spice/core.spice
 .include {root}/spice/glowread.spice
 
 * KLU and the trapezoidal rule with steps of up to 200 ps, as in split.sp

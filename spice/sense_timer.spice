@@ -49,22 +49,25 @@ xngrst ng biasenb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 xsinkdn dn ng VSS VSS sg13_lv_nmos w=0.4u l=0.3u ng=1
 
 * ramp release by RWL
-xrwlinvn rwlb RWL VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+* wide pull-down, because the rising ramp waits for rwlb to fall
+xrwlinvn rwlb RWL VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
 xrwlinvp rwlb RWL VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 xuprst up rwlb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 xdnrst dn RWL VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 
-* ramp capacitors, near 11 and 27 fF with their parasitics and the comparator's
-* gates, so the ramps cross near 0.7 VDD
+* Ramp capacitors. With the comparator's gates and the devices' junctions the
+* schematic ramps hold at least 8 and 24 fF at every corner, and the drawn
+* core's wiring adds about 6 fF to each. The falling ramp is the larger, so
+* the ramps cross near 0.7 VDD.
 xcup up VSS cap_cmim w=1.2u l=1.2u
-xcdn dn VSS cap_cmim w=4.3u l=4.3u
+xcdn dn VSS cap_cmim w=4.6u l=4.6u
 
 * comparator, NMOS pair at the top end of the ramps, 0.4 um2 each for matching
 xina co up cs VSS sg13_lv_nmos w=2u l=0.2u ng=1
 xinb db dn cs VSS sg13_lv_nmos w=2u l=0.2u ng=1
 * Tail switched by RWL rather than mirrored from NG, so NG carries only the
 * mirror and settles sooner. The comparator only needs to be fast.
-xtail cs RWL VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
+xtail cs RWL VSS VSS sg13_lv_nmos w=1u l=0.3u ng=1
 xloadb db db VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1
 xloada co db VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1
 
@@ -89,13 +92,5 @@ xholdn1 hold DONE hmid VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 xholdn2 hmid resetb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 xholdp1 hold DONE VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 xholdp2 hold resetb VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-
-* wire estimates, until the timer is drawn
-xcwrbl rbl VSS cparasitic c=4f
-xcwng ng VSS cparasitic c=4f
-xcwup up VSS cparasitic c=2f
-xcwdn dn VSS cparasitic c=2f
-xcwco co VSS cparasitic c=2f
-xcwdone DONE VSS cparasitic c=5f
 
 .ends sense_timer

@@ -49,8 +49,8 @@ def test_second_half_starts_where_the_first_ends():
         for column in range(16):
             assert ic[f"xtop.xarray.xcell_r{row}_c{column}.q"] == VDD * (memory[row] >> column & 1)
     for column in range(16):
-        latch = "xtop.xcore.xsa" if column == 15 else f"xtop.xcol{column}.xsa"
-        assert ic[f"{latch}.q"] == VDD * (dout >> column & 1)
+        latch = "xtop.xcore.xsa_" if column == 15 else f"xtop.xcol{column}.xsa."
+        assert ic[f"{latch}q"] == VDD * (dout >> column & 1)
     assert initial_dout(sequence("rw_inverse")) == dout == 0x5555
     assert reads(sequence("rw_inverse"))[0].data == dout ^ MASK
 

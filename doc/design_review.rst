@@ -1,13 +1,14 @@
 Design review
 =============
 
-The plan went through one design review before any circuit was drawn (findings
-R1 to R12), and a second reading of the plan added one case (S1). This table
-records how the circuit answers each of them and which run covers it. A run
-that does not exist yet is marked as not run. Every figure here
-comes from the CI run (``.ci/run`` on a clean clone of commit c9f07db,
-schematic, all five corners, 2026-12-25); unmet rows are listed in
-signoff/pending.
+The design went through a review before any circuit was drawn (findings R1 to
+R12, and case S1 on the ramp capacitance), and through a second review of the
+built schematic circuit (findings R13 to R18). This table records how the
+circuit answers each finding and which run covers it. A run that does not
+exist yet is marked as not run. Unless a row says otherwise, every figure
+comes from the CI run of commit c029aaf (``make test``; extracted core in the
+whole-circuit, bias and offset benches, schematic timer in the timer bench,
+all five corners); unmet rows are listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -23,22 +24,23 @@ signoff/pending.
        bitlines have started to fall, adding split that depends on the idle
        time.
      - serious
-     - BIASEN is a NOR of the first clock stage with the slow enables, so it
-       rises two gates ahead of WLEN, and WLEN comes from a clock delayed by
-       four inverters. RST parks RBL at VDD and the NMOS mirror gate at VSS.
-       Lead of the settled mirror gate over RWL at tt is 81.5 ps, equal within
-       5 ps after idle times of 0, 10 and 30 ns, and 41 to 144.5 ps over the
+     - BIASEN is a NOR of the first clock stage with the slow enables, pulled
+       up by two 4 um PMOS, and WLEN comes from the clock delayed by eight
+       inverters and an RC stage. RST parks RBL at VDD, and the NMOS mirror
+       gate is held at VSS while BIASEN is low. The lead of the settled
+       mirror gates over RWL, the smallest after idle times of 0, 10 and
+       30 ns, is 207.5 ps at tt and 76.5 (ff_hot) to 463.1 (ss_cold) ps over the
        corners.
      - bias bench, bias_startup row at every corner; split bench
    * - R2
      - Equal ramps cross at mid-rail, where the comparator has no gate drive
        at 1.08 V and -40 C.
      - serious
-     - Ramp capacitors of about 16 and 41 fF (parasitics included) with equal
-       ramp currents make the ramps cross at 0.83 V at tt, and the comparator
-       uses an NMOS pair at that end.
-     - bias bench prints the crossing voltage per read; the timer block run at
-       sf_cold and ss_cold is not run yet (crossings key in signoff/pending)
+     - The falling ramp's capacitor is the larger (4.6 um against 1.2 um
+       square), so the ramps cross near 0.7 VDD (0.89 V at tt in the
+       timer bench), and the comparator uses an NMOS pair at that end.
+     - timer bench at every corner (cross_v); crossings run (timer bench at
+       ss 1.08 V 125 C and the other crossings)
    * - R3
      - A comparator output left at "crossed" sets DONE at the next clock edge.
      - serious
@@ -51,25 +53,29 @@ signoff/pending.
        well below VDD.
      - serious
      - The ratio k of ramp current to one cell's read current is measured at
-       each corner by the bias bench (1.82 at tt with two ramp units). The
+       each corner by the timer bench (0.95 at tt for the rising ramp). The
        model that carries k into the split is not built yet.
-     - bias bench (k_ratio); model bench not run yet (model key in
-       signoff/pending)
+     - timer bench (k_ratio, k_sink_ratio); model bench not run yet (model
+       key in signoff/pending)
    * - R5
      - The split was budgeted at DONE, not at the SAE crossing.
      - serious
      - The split bench takes column 15's split at its SAE crossing and prints
-       the wordline-to-SAE time of each read: 139.3 to 139.6 mV and 654 to
-       656 ps at tt, 127.5 to 144.2 mV over the corners.
+       the wordline-to-SAE time of each read: 207.0 to 215.3 mV at tt, 192.7 (sf_cold)
+       to 215.3 (tt) mV over the corners.
      - split bench, split_min and split_max at every corner
    * - R6
      - The offset budget counted threshold mismatch only.
      - minor
-     - Input devices of 12u/0.15u (1.8 um2) in two fingers, each its own
-       instance, and cross-coupled devices sized from a sensitivity run. The
-       30-sample mismatch run gives a sigma of 7.07 mV at tt, inside the
-       10 mV row and above the 6 mV stretch row.
-     - offset bench, 30 samples at tt
+     - Input devices of 11u/0.15u (1.65 um2) in four fingers, each side its
+       own instance, and cross-coupled NMOS of 3u/0.5u. The 30-sample
+       mismatch run on the extracted core gives a sigma of 5.93 mV
+       at tt, inside the 10 mV row and the 6 mV stretch row. Its mean,
+       -9.87 mV, is the drawn core's systematic offset. Without
+       resets on sl and sr, their starting levels depend on the previous
+       decision, which the offset bench does not see (sense_amp_history in
+       signoff/pending).
+     - offset bench, 30 samples at tt, extracted core
    * - R7
      - Reads that change no output let a dead sense amplifier pass.
      - serious
@@ -80,9 +86,9 @@ signoff/pending.
    * - R8
      - The DC operating point leaves cells and latches at mid-rail.
      - serious
-     - Every top-level bench starts with CLK low and STBY high, with .ic on
+     - Every top-level deck starts with CLK low and STBY high, with .ic on
        each cell and each sense-amplifier latch opposite to the first data it
-       will see.
+       will see (column 15's latch under its extracted net names).
      - rw, split, energy and standby benches
    * - R9
      - The weakest cell is never combined with the largest offset.
@@ -93,9 +99,12 @@ signoff/pending.
    * - R10
      - A planted mirror fault is caught by no row.
      - serious
-     - The planted faults are not written yet. The circuit fault that moves a
-       model figure will be one that fails a split row, as the plan says.
-     - not run yet (faults key in signoff/pending)
+     - Two planted faults stand: WLEN taken from the undelayed clock (caught
+       by bias_startup) and the second half of the left input device drawn
+       on BLB (caught by lvs of the core). The circuit fault that moves a
+       model figure comes with the model.
+     - faults of both configurations; the model's fault not run yet
+       (model_fault key in signoff/pending)
    * - R11
      - RWL is lighter than a real wordline and leads it.
      - minor
@@ -106,16 +115,74 @@ signoff/pending.
    * - R12
      - Crossings outside the five corners are not run.
      - serious
-     - The crossings are listed in the plan and on the pending list.
-     - not run yet (crossings key in signoff/pending)
+     - ``make crossings`` runs snm, timer, offset, bias and split once at
+       ss 1.08 V 125 C, ff 1.32 V -40 C, ff 1.08 V 125 C, and ss and ff
+       transistors with wiring at bcs and wcs, and writes
+       crossings/results.md. The run on commit 299709a had not finished its split runs when this table was written, so no results file is committed yet.
+     - crossings run (crossings key in signoff/pending)
    * - S1
      - A ramp capacitance of about 2 fF is smaller than its own node's
        parasitics, so the drawn timer would run late.
      - serious
-     - Each bitline carries a 6u by 6u MIM capacitor (C_BL near 80 fF), each
-       ramp has two mirror units, and the ramp capacitors are 2.6u and 4.9u
-       squares. The bias bench measures the charge that each ramp's sources
-       deliver over its swing: 15.6 and 40.5 fF at tt. Two rows of our own
-       configuration (ramp_up_cap at least 8 fF, ramp_dn_cap at least 24 fF)
-       keep the case.
-     - bias bench, ramp_up_cap and ramp_dn_cap at every corner
+     - Each bitline carries a 6u by 6u MIM capacitor (C_BL near 80 fF), and
+       the ramp capacitors are 1.2 and 4.6 um squares. The timer bench
+       measures the charge that each ramp's source delivers over its swing on
+       the schematic timer: at least 8.47 and 26.36 fF over
+       the corners, against the project's own rows of 8 and 24 fF. The drawn
+       core adds about 6 fF of wiring to each ramp.
+     - timer bench, ramp_up_cap and ramp_dn_cap at every corner
+   * - R13
+     - The timer's inner nets carry no wire load. With 4 fF on ng and on rbl
+       the bias lead at ff_hot falls below zero.
+     - serious
+     - The schematic carried wire estimates on rbl, ng, up, dn, the
+       comparator output and DONE until the core was drawn; the comparator
+       tail is switched by RWL, off the NMOS mirror gate. With the extracted
+       core the lead first fell to -162.7 ps at tt and -182.5 ps at ff_hot,
+       since the drawn RBL carries about 17 fF. Fixes: mirror units on shared
+       gates, replica pairs under the PMOS mirror, a sharp BIASEN edge and an
+       RC stage in the WLEN delay (the note on the bias start-up with the
+       drawn core).
+     - bias bench at every corner with the extracted core
+   * - R14
+     - The mirror is 2:1, not the specification's 4:1.
+     - serious
+     - Four diode units and one source unit a ramp, so each ramp carries one
+       cell current; the falling ramp's sink is fed through a 2:2 NMOS
+       mirror from two feed units. k is 0.95 at tt. The bias is switched
+       off by DONE, the event that closes the wordline, which is how we read
+       the specification's "turns off once the wordline closes". The split's
+       spread over the corners, max over min, is 1.12.
+     - timer bench (k, ramp rows); split bench (split rows)
+   * - R15
+     - Timer mismatch is in no run.
+     - moderate
+     - Mirror units of 1u/0.16u (PMOS) and 0.4u/0.3u (NMOS). The timer
+       bench's 30-sample mismatch run at tt gives a sigma of RWL to DONE of
+       18.87 ps, kept as the project's row timer_sigma (at most
+       30 ps). The model will add it to sigma_split.
+     - timer bench, 30 samples at tt
+   * - R16
+     - The energy bench passes with dead sense amplifiers.
+     - serious
+     - The post script glowread/energy.py fails the bench unless all 16
+       outputs flip to the right data on each of the four integrated reads.
+     - energy bench; pytest cases in tests/test_energy.py
+   * - R17
+     - CI needs more than 160 CPU-minutes.
+     - serious
+     - Trapezoidal rule with steps of up to 200 ps in the top-level decks and
+       rw as two decks run side by side (the note on bench run time). The CI
+       log's last line prints wall and CPU time: 45.1 minutes and 243.3
+       CPU-minutes on 8 cores for commit c029aaf, with other simulations
+       sharing the machine. The drawn core and the planted faults took the
+       run back over the budget, so the finding stays open (ci_budget in
+       signoff/pending).
+     - the CI log
+   * - R18
+     - The wordline stays open long after DONE.
+     - minor
+     - A wider DONE inverter, WLEN pull-down and wordline driver enable. The
+       split bench prints DONE to the wordline's close: 274.8 ps at tt,
+       at most 436.5 (ss_cold) ps over the corners.
+     - split bench at every corner

@@ -22,8 +22,7 @@ xpr outr outl VDD VDD sg13_lv_pmos w=1u l=0.3u ng=1
 
 * Outputs reset while SAE is low. sl and sr have no reset devices: the
 * cross-coupled NMOS pull them up to a threshold below VDD during the reset,
-* which takes less charge a read, and the drawn core's wiring between the
-* outputs and sl and sr then shifts the offset far less.
+* which takes less charge a read.
 xrstl outl SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 xrstr outr SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 

@@ -22,80 +22,106 @@ process, supply and temperature.
  core = sense_timer + precharge and sense_amp of column 15, the column farthest from the decoder
 ```
 
+The core is drawn (doc/notes/core-layout.md) and its extracted netlist stands
+in every whole-circuit bench; the other blocks are schematics with estimated
+wire loads.
+
+## Pins
+
+| pin | direction | active | function |
+| --- | --- | --- | --- |
+| CLK | input | rising edge | starts a read or a write; the high phase is the access, the low phase precharges the bitlines and resets the timer |
+| A0..A3 | input | high | row address, A0 the least significant bit |
+| WE | input | high | write the word on DIN0..DIN15 into the addressed row; low reads it |
+| STBY | input | high | standby: no access, the replica bias held off, the wordlines low |
+| DIN0..DIN15 | input | high | write data |
+| DOUT0..DOUT15 | output | high | read data, valid an access time after the rising clock edge and held until the next read |
+| VDD, VSS | supply | | 1.2 V and ground |
+
+## Timing
+
+| parameter | value | note |
+| --- | --- | --- |
+| clock period | 10 ns | 100 MHz, high and low phases of 5 ns each |
+| set-up of A, WE, STBY and DIN to the rising clock edge | 2.5 ns | as every bench applies them |
+| hold of A, WE, STBY and DIN after the rising clock edge | 7.5 ns | as every bench holds them, until 2.5 ns after the falling edge |
+| access time, rising clock edge to DOUT | at most 4 ns (specification) | 3.54 ns at tt, 5.59 ns at ss_cold, which misses the limit (signoff/pending) |
+
+The benches change every input a quarter period before the rising edge and
+keep it for a whole period, so these set-up and hold times are the ones the
+design is signed off with. Shorter ones have not been characterised.
+
 ## Results
 
-All figures come from the schematic, since no block is drawn yet, and were
-printed by the CI run (`.ci/run` on a clean clone of commit c9f07db, all five
-corners) on 2026-12-25. The one exception is standby leakage at tt, which the
-CI run does not simulate; it comes from `signoff sim signoff/glowread.toml
-standby --corner tt` on the same circuit. Rows not met stand in signoff/pending
-with their best figure.
+Every figure below comes from the CI run (`.ci/run` on a clean clone of commit
+c029aaf, 8 cores), unless its row says otherwise. Whole-circuit
+figures (rw, split, energy, standby), the bias lead and the offset come from
+the extracted core; the timer rows from the schematic timer; read SNM from the
+schematic bitcell. Rows not met stand in signoff/pending with their best
+figure.
 
-| row | bench | limit | tt | over the corners (CI run) |
+| row | bench | limit | tt | over the corners |
 | --- | --- | --- | --- | --- |
 | function_typical, function | rw | errors = 0 | 0 | 0 at every corner |
-| access_time | rw | at most 4 ns | 1.82 ns | 1.42 to 2.91 ns (ss_cold) |
-| split_min, split_max | split | 60 to 240 mV | 139.3 to 139.6 mV, wordline to SAE 654 to 656 ps | 127.5 (fs_hot) to 144.2 mV (ss_cold) |
-| bias_startup | bias | lead at least 0 | 81.5 ps, k = 1.82 | 41 (ff_hot) to 144.5 ps |
-| ramp_up_cap, ramp_dn_cap | bias | at least 8 and 24 fF | 15.6 and 40.5 fF, crossing at 0.83 V | at least 14.0 and 37.5 fF (ff_hot) |
-| offset_sigma | offset | sigma at most 10 mV | 7.07 mV over 30 samples | tt only |
-| offset_sigma_stretch | offset | sigma at most 6 mV | 7.07 mV, missed | tt only |
-| read_snm | snm | at least 120 mV at 1.08 V | 262 (125 C) and 277 mV (-40 C) | 236.9 mV at least (ff_hot, 125 C) |
-| read_energy | energy | at most 3.5 pJ | 3.27 pJ | tt only |
-| standby_leakage (stretch) | standby | at most 1 uA at ff_hot | 0.16 uA | 7.69 uA at ff_hot, missed |
+| access_time | rw | at most 4 ns | 3.54 ns | 2.78 (ff_hot) to 5.59 ns (ss_cold), missed at ss_cold, fs_hot (4.63) and sf_cold (4.37) |
+| split_min, split_max | split | 60 to 240 mV | 207.0 to 215.3 mV | 192.7 (sf_cold) to 215.3 mV (tt), spread 1.12 |
+| bias_startup | bias | lead at least 0 | 207.5 ps | 76.5 (ff_hot) to 463.1 ps (ss_cold) |
+| ramp_up_cap, ramp_dn_cap (own rows) | timer | at least 8 and 24 fF | 8.91 and 28.15 fF | at least 8.47 and 26.36 fF (ff_hot) |
+| timer_sigma (own row) | timer | sigma at most 30 ps | 18.87 ps over 30 samples | tt only |
+| offset_sigma, offset_sigma_stretch | offset | sigma at most 10 and 6 mV | 5.93 mV over 30 samples, mean -9.87 mV | tt only |
+| read_snm | snm | at least 120 mV at 1.08 V | | 236.9 (ff_hot, 125 C) to 288.3 mV (sf_cold, -40 C) |
+| read_energy | energy | at most 3.5 pJ | 3.647 pJ, missed | tt only |
+| standby_leakage (stretch) | standby | at most 1 uA at ff_hot | | 7.61 uA at ff_hot, missed |
 | model_split | model | error at most 15 % | not run, the model is not built yet | |
 
-The split stays within 17 mV over the five corners because the replica
-current sets the ramp part and the fixed part is short. The ramp rows are the
-project's own, added for the second plan review's case on ramp capacitance
-(doc/design_review.rst).
+glowread has no synthesised logic, so there is no logic bench, logic flow or
+logic fault.
 
 ## Use
 
-Two commands set the project up and run it, from the project's root with the
-kit in `$PDK_ROOT` (default /opt/pdk):
+From the project's root, with the kit in `$PDK_ROOT` (default /opt/pdk), the
+`signoff` command on the path, and KLayout, ngspice, Python 3 with numpy,
+pytest and the klayout module installed (`.ci/run` installs what is missing):
 
 ```
-make        # read-write sequence at tt, every read printed
-make test   # the test command: generated files, pytest, signoff run, pending list
+make        # generated netlists and stimuli, and the drawn core's GDS (build/gds/core.gds)
+make rw     # read-write sequence at tt, every read printed
+make test   # the test command
 ```
 
 `make test` regenerates the array netlist, the pin file and the stimulus files
-and checks that they match the committed ones, runs pytest, runs
-`signoff run signoff/glowread.toml` over every bench and corner, and prints
-signoff/pending. CI calls it through `.ci/run`, which installs what it uses.
+and checks that they match the committed ones, runs pytest, draws the core,
+measures LU.b and the wide-metal spacing rules on its GDS
+(scripts/check_rules.py), and runs `signoff run` on every configuration in
+signoff/ (core.toml, the drawn core alone with drc, lvs and pex; glowread.toml,
+every bench and corner). It prints signoff/pending last. CI calls it through
+`.ci/run`, whose last line gives the wall and CPU time of the whole run.
+`make crossings` runs each block's shortest bench at the crossings outside the
+five corners and writes crossings/results.md.
 
-The project needs the `signoff` command, which is this machine's sign-off tool.
+The project needs the `signoff` command, the sign-off tool of this machine.
 The last line of `signoff run` gives the verdict, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is on the pending
-list, which is where the project stands until the core is drawn and the model
-is built.
+list.
+
+## Layout rules of our own
+
+scripts/check_rules.py measures, on the core's GDS, the latch-up rule LU.b
+(every N+ and P+ area within 20 um of a substrate or well tie) and the spacing
+of wide metal lines (Metal1 to Metal5 and TopMetal2). It exits 1 on a
+violation and 2 when it cannot run. tests/test_rules.py checks it on small
+layouts in tests/cases/rule_layouts.txt: a clean layout passes, each rule
+broken fails, and a missing or unreadable GDS fails.
 
 ## Layout of the repository
 
 | folder | contents |
 | --- | --- |
 | spice/ | one leaf block a file (bitcell, replica_cell, row_decoder, precharge, sense_amp, write_driver, sense_timer, control) and the levels above (array, generated by scripts/gen_array.py; column; core; glowread) |
-| benches/ | ngspice decks, the offset search, and the generated pin and stimulus files |
-| glowread/ | Python measurement code: waves, edges, sequences, stimulus, error count and access time, split, bias, offset search, read SNM |
-| signoff/ | the locked limits, the configuration with its benches and the pending list |
-| doc/ | the design review table and a note on each design failure met |
-
-## Run times
-
-CPU and wall time of each bench at tt on this machine (8 cores), from this
-session's `signoff sim signoff/glowread.toml BENCH --corner tt` runs; split and
-energy are rounded, since other simulations shared the machine then. The last
-row is the CI run named above. On 2 cores the CI run would need about 115 minutes, close to
-CI's 120.
-
-| bench | wall | CPU |
-| --- | --- | --- |
-| rw | 33.6 min | 33.6 min |
-| split | 5 min | 5 min |
-| energy | 5 min | 5 min |
-| standby | 2.9 min | 2.9 min |
-| bias | 2 min | 2 min |
-| offset (30 samples, 8 in parallel) | 2.6 min | 17.5 min |
-| snm | 1 s | 2 s |
-| whole CI run (`.ci/run`, all corners, 8 cores) | 34.0 min | 226 min |
+| scripts/ | array and pin generators, the core's layout script and image, the layout rule script, the crossings run |
+| benches/ | ngspice decks, the rw and offset command benches, and the generated pin and stimulus files |
+| glowread/ | Python measurement code: waves, edges, sequences, stimulus, error count and access time, split, bias, timer, energy, offset search, read SNM |
+| signoff/ | the locked limits, the two configurations and the pending list |
+| crossings/ | the crossings configuration and its results |
+| tests/ | pytest cases, their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| doc/ | the design review table, a note on each design failure, and the core's layout image |

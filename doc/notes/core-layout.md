@@ -57,7 +57,42 @@ and RBL stays short.
 
 ## Results
 
-RESULTS_TABLE
+From the run of `make test` in CI on commit c029aaf (`signoff run
+signoff/core.toml`: drc, lvs, pex, spec and faults pass), with the read bench
+benches/core_read.sp, which raises BIASEN 300 ps ahead of RWL and fires SAE a
+fixed 120 ps after RWL:
+
+| figure | ff_hot | tt | ss_cold |
+| --- | --- | --- | --- |
+| RWL to DONE (ps) | 927 | 1093 | 1690 |
+| split at SAE (mV, smallest of three reads) | 28.2 | 26.1 | 18.3 |
+| wrong DOUT bits over three reads | 0 | 0 | 0 |
+
+The core measures 4212 um2 and carries 319 fF of wiring (core.area_um2 and
+core.wiring_fF of that run). In the same CI run the layout rule script gave
+12.36 um as the largest distance to a substrate tie (LU.b allows 20 um) and
+no wide-metal spacing violation.
+
+The drawn wiring on the timer's nets, summed over the run's extracted netlist,
+against the estimates that the schematic carried until it was drawn:
+
+| net | drawn (fF) | schematic estimate (fF) |
+| --- | --- | --- |
+| up | 6.5 | 2 |
+| dn | 6.4 | 2 |
+| co | 5.6 | 2 |
+| rbl | 16.7 | 4 |
+| ng | 5.8 | 4 |
+| DONE | 14.5 | 5 |
+
+The offset run on the extracted core (30 samples at tt, `signoff sim
+signoff/glowread.toml offset --corner tt` on commit 0efdd5e) has a mean of
+-9.3 mV, where the schematic's is within its sampling error of zero. That is
+the drawn sense amplifier's systematic offset. Rerunning one sample's decision
+decks on the extracted netlist with the couplings between outl or outr and sl
+or sr removed moved that sample's offset by about 13 mV, so these couplings
+are its main cause; a first attempt to order the tracks symmetrically made it
+worse and was not kept.
 
 ## Failures met
 

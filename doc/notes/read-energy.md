@@ -140,7 +140,20 @@ the ones above it, extracted core.
 | no reset devices on sl and sr of the sense amplifiers | 3.951 pJ | yes; offset sigma 7.49 mV with a mean of 0.30 mV over 30 samples, against 7.70 and -9.68 mV with the resets |
 | both of the two rows above | | no: the small-split read failed again |
 
-The sl and sr resets were the surprise. Without them the cross-coupled NMOS
-pull sl and sr up to a threshold below VDD during the reset, so each read
-takes less charge from them, and the coupling of the drawn outl and outr
-wiring into sl and sr no longer shifts the offset by about -10 mV.
+Without the sl and sr resets the cross-coupled NMOS pull sl and sr up to a
+threshold below VDD during the reset, so each read takes less charge from
+them. With the earlier sense amplifier this also removed the drawn core's
+systematic offset, but with the four-finger sense amplifier that followed the
+mean came back to -9.33 mV, with a sigma of 5.92 mV (`signoff sim
+signoff/glowread.toml offset --corner tt`, 30 samples, commit 0efdd5e). The
+starting levels of sl and sr now depend on the previous decision, which the
+offset bench, firing once from rest, does not see; that stays open in
+signoff/pending.
+
+The lower-energy periphery (narrower precharge and PREB driver, a small SAE
+pull-down, a narrower wordline enable NMOS) was taken from a schematic study
+of the sense amplifier and periphery; the first part of this note gives its
+figures on the schematic core. With the drawn core the energy bench gave
+3.719 pJ before those periphery changes (`signoff sim signoff/glowread.toml
+energy --corner tt` on commit 0efdd5e), still over the 3.5 pJ row, which
+stays open.

@@ -118,7 +118,7 @@ all five corners); unmet rows are listed in signoff/pending.
      - ``make crossings`` runs snm, timer, offset, bias and split once at
        ss 1.08 V 125 C, ff 1.32 V -40 C, ff 1.08 V 125 C, and ss and ff
        transistors with wiring at bcs and wcs, and writes
-       crossings/results.md. The run on commit 299709a had not finished its split runs when this table was written, so no results file is committed yet.
+       crossings/results.md. The run on commit 299709a met the split rows at all five crossings, timed out on bias at three of them (its runs had been lowered in priority while CI ran), and gave a timer sigma of 39.2 ps at ss 1.08 V 125 C, over the 30 ps of the project's row.
      - crossings run (crossings key in signoff/pending)
    * - S1
      - A ramp capacitance of about 2 fF is smaller than its own node's

@@ -137,18 +137,21 @@ def space_to(cell, x0, x):
     return max(0.0, x - x0), 0.0, []
 
 
-def block(cell, x0, sub, nets, mirrored):
+def block(cell, x0, sub, nets, mirrored, raised=0.0):
+    # A raised block sits higher in its row, so that its ports reach the
+    # channel above on short stubs.
     child, ports, width, top = sub
     if mirrored:
         cell.insert(pya.CellInstArray(child.cell_index(), pya.Trans(pya.Trans.M90, round((x0 + width) * UM), 0)))
         return width, top, [(nets[port], x0 + width - x, y, "m3") for port, (x, y) in ports.items()]
-    place(cell, child, x0, 0)
-    return width, top, [(nets[port], x0 + x, y, "m3") for port, (x, y) in ports.items()]
+    place(cell, child, x0, raised)
+    return width, top + raised, [(nets[port], x0 + x, y + raised, "m3") for port, (x, y) in ports.items()]
 
 
 # Rows: one line an item, "prefix name kind args"; lower-case nets take the
-# prefix, a block kind with a leading * is mirrored, and "- gap to X" moves on
-# to x = X. Transistors of one well class sit 0.6 um apart, other items 1 um.
+# prefix, a block kind with a leading * is mirrored, one with a trailing ^Y is
+# raised by Y um, and "- gap to X" moves on to x = X. Transistors of one well
+# class sit 0.6 um apart, other items 1 um.
 
 def parse(line):
     prefix, name, kind, *args = line.split()
@@ -166,8 +169,10 @@ def parse(line):
         return (cmim, float(args[0]), float(args[1]), net(args[2]), net(args[3]))
     if kind == "to":
         return (space_to, float(args[0]))
+    kind, _, raised = kind.partition("^")
     sub = BLOCKS[kind.lstrip("*")]
-    return (block, sub, {port: net(token) for port, token in zip(sub[1], args)}, kind[0] == "*")
+    return (block, sub, {port: net(token) for port, token in zip(sub[1], args)}, kind[0] == "*",
+            float(raised or 0))
 
 
 def well_class(item):
@@ -386,31 +391,31 @@ pc xpull pmos 0.4 0.13 1 BL PREB VDD
 pc xeq pmos 0.2 0.13 1 BL PREB BLB
 pc xpullb pmos 0.4 0.13 1 BLB PREB VDD
 - tap ptap1 VSS
-sa xtail nmos 0.35 0.13 1 cs SAE VSS
+sa xtail nmos 1.5 0.13 1 cs SAE VSS
 - tap ptap1 VSS
 """, """
 - tap ntap1 VDD
 sa xrstl pmos 0.5 0.13 1 outl SAE VDD
 sa xpl pmos 1 0.3 1 outl outr VDD
-sa xbuflp pmos 0.3 0.13 1 setl outl VDD
-sa xbufrp pmos 0.3 0.13 1 resr outr VDD
+sa xbuflp pmos 0.6 0.13 1 setl outl VDD
+sa xbufrp pmos 0.6 0.13 1 resr outr VDD
 sa xpr pmos 1 0.3 1 outr outl VDD
 sa xrstr pmos 0.5 0.13 1 outr SAE VDD
-sa xqbp1 pmos 0.5 0.13 1 qbm setl VDD
-sa xqbp2 pmos 0.5 0.13 1 qb q qbm
-sa xqp1 pmos 0.5 0.13 1 qm resr VDD
-sa xqp2 pmos 0.5 0.13 1 q qb qm
-sa xoutp pmos 0.6 0.13 1 DOUT qb VDD
+sa xqbp1 pmos 1 0.13 1 qbm setl VDD
+sa xqbp2 pmos 1 0.13 1 qb q qbm
+sa xqp1 pmos 1 0.13 1 qm resr VDD
+sa xqp2 pmos 1 0.13 1 q qb qm
+sa xoutp pmos 2 0.13 1 DOUT qb VDD
 - tap ntap1 VDD
 """, """
 - tap ptap1 VSS
-sa xbufln nmos 0.6 0.13 1 setl outl VSS
-sa xbufrn nmos 0.6 0.13 1 resr outr VSS
-sa xqbn1 nmos 0.3 0.13 1 qb setl VSS
+sa xbufln nmos 1 0.13 1 setl outl VSS
+sa xbufrn nmos 1 0.13 1 resr outr VSS
+sa xqbn1 nmos 0.5 0.13 1 qb setl VSS
 sa xqbn2 nmos 0.3 0.13 1 qb q VSS
-sa xqn1 nmos 0.3 0.13 1 q resr VSS
+sa xqn1 nmos 0.5 0.13 1 q resr VSS
 sa xqn2 nmos 0.3 0.13 1 q qb VSS
-sa xoutn nmos 0.3 0.13 1 DOUT qb VSS
+sa xoutn nmos 1 0.13 1 DOUT qb VSS
 - tap ptap1 VSS
 """]
 
@@ -485,8 +490,11 @@ TIMER_PORTS = ["BIASEN", "RWL", "RST", "STBY", "DONE", "VDD", "VSS"]
 
 BLOCKS["sense_amp"] = build("sense_amp", SENSE_AMP, SA_PORTS)[:4]
 BLOCKS["sense_timer"] = build("sense_timer", TIMER, TIMER_PORTS)[:4]
-TOP = """
-- xsa sense_amp PREB SAE DOUT VDD BL VSS BLB
+# The sense amplifier is raised to the timer's top, so that DOUT, SAE, PREB
+# and the bitlines leave it on short wires, as they would under the array.
+RAISE = BLOCKS["sense_timer"][3] - BLOCKS["sense_amp"][3]
+TOP = f"""
+- xsa sense_amp^{RAISE:.2f} PREB SAE DOUT VDD BL VSS BLB
 - xtimer sense_timer BIASEN RWL RST STBY DONE VDD VSS
 """
 

@@ -42,14 +42,16 @@ xdl8p clkd dlr VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
 
 * WLEN = CLK and not STBY and not DONE, for 17 driver inputs and wire. The
 * DONE pull-up and the WLEN pull-down are wide because DONE closes the wordline.
-xwl1 wlenb clkd wm1 VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
-xwl2 wm1 stbyb wm2 VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
-xwl3 wm2 doneb VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
+xwl1 wlenb clkd wm1 VSS sg13_lv_nmos w=2u l=0.13u ng=1
+xwl2 wm1 stbyb wm2 VSS sg13_lv_nmos w=2u l=0.13u ng=1
+xwl3 wm2 doneb VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xwl4 wlenb clkd VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1
 xwl5 wlenb stbyb VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1
 xwl6 wlenb doneb VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
-xwlen WLEN wlenb VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1
-xwlep WLEN wlenb VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1
+* WLEN's rising edge is on the read path: 6u of PMOS for about 30 fF of
+* enable gates and 10 fF of wire
+xwlen WLEN wlenb VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
+xwlep WLEN wlenb VDD VDD sg13_lv_pmos w=6u l=0.13u ng=1
 
 * BIASEN = CLK and not (STBY or DONE or WE). It is a NOR from the first clock
 * stage, ten gates and an RC stage ahead of WLEN, so the bias settles during the WLEN delay and

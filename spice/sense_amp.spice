@@ -1,8 +1,9 @@
 * StrongARM sense amplifier with NOR SR latch and output buffer
 .subckt sense_amp BL BLB SAE DOUT VDD VSS
 
-* tail, weak so that the input pair stays in saturation while the outputs fall
-xtail cs SAE VSS VSS sg13_lv_nmos w=0.35u l=0.13u ng=1
+* tail, wide for a quick decision at ss_cold, where the latch's time after SAE
+* is a large part of the access time (note on access time)
+xtail cs SAE VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
 
 * input pair, 1.65 um2 each, just above the 1.6 um2 that the offset budget
 * asks of it. Short and wide for a low overdrive and high gain over the cross
@@ -28,23 +29,26 @@ xrstr outr SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 
 * output inverters, equal loads on outl and outr whatever the latch holds; the
 * low trip point keeps both low while the outputs pass mid-rail together
-xbufln setl outl VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-xbuflp setl outl VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-xbufrn resr outr VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-xbufrp resr outr VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+xbufln setl outl VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xbuflp setl outl VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+xbufrn resr outr VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xbufrp resr outr VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 
-* NOR SR latch: outl falling (BL above BLB) sets q
-xqbn1 qb setl VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+* NOR SR latch: outl falling (BL above BLB) sets q. The set and reset inputs
+* pull down; the series PMOS are twice as wide for the rising side, which is
+* on the read path when DOUT falls.
+xqbn1 qb setl VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xqbn2 qb q VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-xqbp1 qbm setl VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-xqbp2 qb q qbm VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-xqn1 q resr VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+xqbp1 qbm setl VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xqbp2 qb q qbm VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xqn1 q resr VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xqn2 q qb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-xqp1 qm resr VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-xqp2 q qb qm VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+xqp1 qm resr VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xqp2 q qb qm VDD sg13_lv_pmos w=1u l=0.13u ng=1
 
-* output buffer, DOUT follows q, for one gate load and wire
-xoutn DOUT qb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-xoutp DOUT qb VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+* output buffer, DOUT follows q, for an output pin: a gate load and 10 to 15 fF
+* of wire
+xoutn DOUT qb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xoutp DOUT qb VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 
 .ends sense_amp

@@ -397,25 +397,27 @@ sa xtail nmos 1.5 0.13 1 cs SAE VSS
 - tap ntap1 VDD
 sa xrstl pmos 0.5 0.13 1 outl SAE VDD
 sa xpl pmos 1 0.3 1 outl outr VDD
-sa xbuflp pmos 0.6 0.13 1 setl outl VDD
-sa xbufrp pmos 0.6 0.13 1 resr outr VDD
+sa xbuflp pmos 1.2 0.13 1 setl outl VDD
+sa xbufrp pmos 1.2 0.13 1 resr outr VDD
 sa xpr pmos 1 0.3 1 outr outl VDD
 sa xrstr pmos 0.5 0.13 1 outr SAE VDD
-sa xqbp1 pmos 1 0.13 1 qbm setl VDD
-sa xqbp2 pmos 1 0.13 1 qb q qbm
-sa xqp1 pmos 1 0.13 1 qm resr VDD
-sa xqp2 pmos 1 0.13 1 q qb qm
-sa xoutp pmos 2 0.13 1 DOUT qb VDD
+sa xqbp1 pmos 0.5 0.13 1 qbm setl VDD
+sa xqbp2 pmos 0.5 0.13 1 qb q qbm
+sa xqp1 pmos 0.5 0.13 1 qm resr VDD
+sa xqp2 pmos 0.5 0.13 1 q qb qm
+sa xoutp pmos 3 0.13 2 dp qb VDD
+sa xoutp2 pmos 3 0.13 2 DOUT resr dp
 - tap ntap1 VDD
 """, """
 - tap ptap1 VSS
 sa xbufln nmos 1 0.13 1 setl outl VSS
 sa xbufrn nmos 1 0.13 1 resr outr VSS
-sa xqbn1 nmos 0.5 0.13 1 qb setl VSS
+sa xqbn1 nmos 0.8 0.13 1 qb setl VSS
 sa xqbn2 nmos 0.3 0.13 1 qb q VSS
-sa xqn1 nmos 0.5 0.13 1 q resr VSS
+sa xqn1 nmos 0.3 0.13 1 q resr VSS
 sa xqn2 nmos 0.3 0.13 1 q qb VSS
-sa xoutn nmos 1 0.13 1 DOUT qb VSS
+sa xoutn nmos 0.3 0.13 1 DOUT qb VSS
+sa xoutn2 nmos 1 0.13 1 DOUT resr VSS
 - tap ptap1 VSS
 """]
 
@@ -443,11 +445,11 @@ tm xloadb pmos 0.8 0.13 1 db db VDD
 tm xrwlinvp pmos 0.6 0.13 1 rwlb RWL VDD
 tm xbiasinvp pmos 0.6 0.13 1 biasenb BIASEN VDD
 tm xcorst pmos 0.3 0.13 1 co resetb VDD
-tm xcinvp pmos 1.2 0.13 1 cmp co VDD
+tm xcinvp pmos 2 0.13 1 cmp co VDD
 tm xsetp1 pmos 0.5 0.13 1 setb cmp VDD
 tm xsetp2 pmos 0.5 0.13 1 setb RWL VDD
 - tap ntap1 VDD
-tm xdonep1 pmos 1.5 0.13 1 DONE setb VDD
+tm xdonep1 pmos 3 0.13 2 DONE setb VDD
 tm xdonep2 pmos 0.5 0.13 1 DONE hold VDD
 tm xholdp1 pmos 0.3 0.13 1 hold DONE VDD
 tm xholdp2 pmos 0.3 0.13 1 hold resetb VDD
@@ -466,8 +468,8 @@ tm xuprst nmos 0.3 0.13 1 up rwlb VSS
 tm xrwlinvn nmos 0.6 0.13 1 rwlb RWL VSS
 tm xbiasinvn nmos 0.3 0.13 1 biasenb BIASEN VSS
 tm xcinvn nmos 0.3 0.13 1 cmp co VSS
-tm xsetn1 nmos 1 0.13 1 setb cmp smid
-tm xsetn2 nmos 1 0.13 1 smid RWL VSS
+tm xsetn1 nmos 1.5 0.13 1 setb cmp smid
+tm xsetn2 nmos 1.5 0.13 1 smid RWL VSS
 - tap ptap1 VSS
 tm xdonen1 nmos 0.5 0.13 1 DONE setb dmid
 tm xdonen2 nmos 0.5 0.13 1 dmid hold VSS

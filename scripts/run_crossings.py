@@ -18,15 +18,26 @@ def run(bench, corner):
     out = Path("build/crossings") / f"{bench}_{corner}"
     done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(out)],
                           capture_output=True, text=True)
-    lines = (done.stdout + done.stderr).splitlines()
+    return (bench, corner) + judge(bench, corner, done.returncode, done.stdout + done.stderr)
+
+
+def judge(bench, corner, returncode, output):
+    """Figures, rows and whether the run failed, from signoff sim's output."""
+    lines = output.splitlines()
+
+    # figure lines, the mismatch benches' "BENCH CORNER mismatch: ..." among them
     figures = [line.split(" ", 1)[1] for line in lines
-               if line.startswith(f"{bench} {corner}") and ": " in line and "mismatch" not in line]
+               if line.startswith(f"{bench} {corner}") and ": " in line]
     rows = [line[4:] for line in lines if line.startswith("row ")]
-    failed = done.returncode != 0 or not figures
+
+    # signoff sim exits non-zero on a missed row too; that is a result, not a failure
+    missed = any("missed" in row for row in rows)
+    unmeasured = any("not measured" in row for row in rows)
+    failed = not figures or not rows or unmeasured or (returncode != 0 and not missed)
     if failed:
         tail = [line for line in lines if line.strip()][-3:]
         rows.append("did not finish: " + " / ".join(tail))
-    return bench, corner, "<br>".join(figures), rows, failed
+    return "<br>".join(figures), rows, failed
 
 
 def commit():

@@ -28,27 +28,30 @@ xrstl outl SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 xrstr outr SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 
 * output inverters, equal loads on outl and outr whatever the latch holds; the
-* low trip point keeps both low while the outputs pass mid-rail together
+* low trip point keeps both low while the outputs pass mid-rail together, and
+* the PMOS are wide for the read path
 xbufln setl outl VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xbuflp setl outl VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+xbuflp setl outl VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
 xbufrn resr outr VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xbufrp resr outr VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+xbufrp resr outr VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
 
-* NOR SR latch: outl falling (BL above BLB) sets q. The set and reset inputs
-* pull down; the series PMOS are twice as wide for the rising side, which is
-* on the read path when DOUT falls.
-xqbn1 qb setl VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+* NOR SR latch: outl falling (BL above BLB) sets q. Only qb falling is on the
+* read path; the latch otherwise just holds DOUT while SAE is low.
+xqbn1 qb setl VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
 xqbn2 qb q VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-xqbp1 qbm setl VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-xqbp2 qb q qbm VDD sg13_lv_pmos w=1u l=0.13u ng=1
-xqn1 q resr VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xqbp1 qbm setl VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+xqbp2 qb q qbm VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+xqn1 q resr VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 xqn2 q qb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-xqp1 qm resr VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-xqp2 q qb qm VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xqp1 qm resr VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+xqp2 q qb qm VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 
-* output buffer, DOUT follows q, for an output pin: a gate load and 10 to 15 fF
-* of wire
-xoutn DOUT qb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xoutp DOUT qb VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+* output driver, DOUT follows q, for an output pin: a gate load and 10 to 15 fF
+* of wire. resr also drives DOUT low directly and cuts its pull-up, so a falling
+* DOUT does not wait for the latch, and xoutn only holds DOUT low.
+xoutn DOUT qb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+xoutn2 DOUT resr VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xoutp dp qb VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2
+xoutp2 DOUT resr dp VDD sg13_lv_pmos w=3u l=0.13u ng=2
 
 .ends sense_amp

@@ -75,17 +75,17 @@ xloada co db VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1
 xcorst co resetb VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 xcinvn cmp co VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-xcinvp cmp co VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
+xcinvp cmp co VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 
 * DONE latch, armed only while RWL is high
-xsetn1 setb cmp smid VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xsetn2 smid RWL VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xsetn1 setb cmp smid VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
+xsetn2 smid RWL VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
 xsetp1 setb cmp VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 xsetp2 setb RWL VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 
 xdonen1 DONE setb dmid VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xdonen2 dmid hold VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-xdonep1 DONE setb VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1
+xdonep1 DONE setb VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2
 xdonep2 DONE hold VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 
 xholdn1 hold DONE hmid VSS sg13_lv_nmos w=0.3u l=0.13u ng=1

@@ -1,0 +1,85 @@
+# Access time with the drawn core
+
+The specification allows 4 ns from the clock edge to valid data at the worst
+corner, with the extracted core. The CI run of commit c029aaf missed it at
+three corners: 5.59 ns at ss_cold, 4.63 ns at fs_hot and 4.37 ns at sf_cold
+(3.54 ns at tt). Column 15, the drawn one, was the slowest output every time.
+
+## Where the time went
+
+We copied the split deck that `signoff sim signoff/glowread.toml split
+--corner ss_cold` wrote on commit c029aaf, saved every node instead of the
+seven the bench keeps, and ran it with plain ngspice. The read of row 0 at
+35 ns (data 0x5555) gave these times from the clock edge.
+
+| step | column 0 (schematic) | column 15 (drawn) |
+| --- | --- | --- |
+| clock to WLEN | 1239 ps | |
+| WLEN to wordline 0 | 311 ps | |
+| RWL to DONE | 1485 ps | |
+| DONE to SAE | 192 ps | |
+| SAE to latch output falling | 550 ps | 775 ps |
+| latch output to DOUT | 476 ps (DOUT rising) | 1500 ps (DOUT falling) |
+| clock to DOUT | 4.32 ns | 5.57 ns |
+
+Two things stood out. The sense amplifier's tail (0.35u, chosen for energy)
+left the latch slow to decide, and the drawn column's output path, sized for
+the schematic's loads, drove 5 to 15 fF of wire on every node. DOUT alone
+carried 13 fF, most of it on the long port wire from the sense amplifier up
+to the core's top edge beside the timer.
+
+## Changes
+
+Each step below was measured the same way, on a copy of the split deck that
+signoff wrote for the circuit of that step, at ss_cold.
+
+| step | change | column 15, clock to DOUT |
+| --- | --- | --- |
+| 1 | tail 1.5u; latch, buffers and output driver about twice as wide; WLEN driver 6u; sense amplifier raised to the timer's top in the drawn core (commit abd09ce) | 4.27 ns |
+| 2 | resr drives DOUT low directly and cuts its pull-up, so a falling DOUT skips the latch | 3.94 to 4.00 ns |
+| 3 | buffer PMOS 1.2u; comparator inverter, DONE NAND and DONE driver widened, which also shortens DONE to the wordline's close | 3.76 ns |
+| 4 | latch PMOS back to 0.5u, xqn1 0.3u and xoutn 0.3u, which step 2 took off the read path | 3.76 ns |
+
+With step 2 in, a copy of the rw_checkerboard deck (the cells of that step,
+stopped after 195 ns) gave 4.01 ns at cycle 17, the first read after the
+writes, and 3.94 ns at cycle 18. The first read was no longer the much slower
+one it had been.
+
+Raising the drawn sense amplifier cut DOUT from 13 to 8 fF and the bitlines'
+wire from 18 to 14 fF. That raises column 15's split a little (207 to 211 mV
+at ss_cold after step 1, against 198 to 205 mV before).
+
+## What was tried and not kept
+
+- A wider wordline driver (NAND stack 1u and 1.5u, output PMOS 4u) brought RWL
+  88 ps sooner at ss_cold, but the bias lead at ff_hot fell to -9.7 ps, so
+  bias_startup failed. The clock-to-RWL delay is held by the lead at ff_hot.
+- Without the RC stage of the WLEN delay, the clock-to-WLEN delay at ff_hot
+  falls from 430 to 238 ps and the lead to -147.4 ps.
+- Moving the latch NMOS under their PMOS in the drawn sense amplifier moved
+  the spines of outl and outr, which then differed by 2 fF. The drawn core
+  then read 1 at every small-split read, so small_split_read failed at all
+  three corners. Equal track extents for outl and outr in every channel
+  did not restore it, so the row order of commit abd09ce stays.
+- A wider SAE driver (first stage 3u and 2u, PMOS 16u) gained about 20 ps for
+  60 fJ a read and was left out.
+
+## Cost in read energy
+
+The energy bench at tt went from 3.647 pJ (CI run of c029aaf) to 4.249 pJ
+with steps 1 to 3 (`signoff sim signoff/glowread.toml energy --corner tt`).
+Copies of that deck with one group set back in the 15 schematic columns gave
+the share of each group.
+
+| set back | read energy |
+| --- | --- |
+| none | 4.249 pJ |
+| tail 1u | 4.184 pJ |
+| latch PMOS 0.5u | 4.184 pJ |
+| output buffers 0.6u and 0.3u | 4.106 pJ |
+| WLEN driver 3u | 4.217 pJ |
+
+Step 4 took 4.249 to 4.151 pJ on the same copy. On the copy of the split deck
+it left the schematic columns 11 to 26 ps faster. Setting the buffer PMOS back
+to 0.6u as well gave 4.078 pJ, but made column 1's falling DOUT 72 ps slower,
+so the buffers stay at 1.2u.

@@ -133,9 +133,141 @@ RST and the precharge reset at every falling clock edge anyway.
 
 In the run above rw_checkerboard took 829 s and rw_inverse 757 s.
 
+## Tolerances of the rw decks on the extracted core
+
+At commit abd09ce, with the extracted core, rw is still the largest part of
+CI. We looked for looser simulator settings for its two decks and would have
+kept one only if it cut rw's CPU time at tt by at least 35 %, left errors at 0
+and moved access_ns by no more than 5 ps against the current setting, at tt and
+at ss_cold. None did, so the decks keep the trapezoidal rule with reltol 1e-4
+(from signoff's options) and steps of up to 200 ps.
+
+The reference runs are `signoff sim signoff/glowread.toml rw --corner tt` and
+`--corner ss_cold` under `/usr/bin/time -v`:
+
+| corner | errors | access_ns | slowest read | CPU (user and system) | wall |
+| --- | --- | --- | --- | --- | --- |
+| tt | 0 | 2.7836 | cycle 17 | 1176 s | 10.3 min |
+| ss_cold | 0 | 4.2770 | cycle 17 | 1140 s | 10.1 min |
+
+Cycle 17 is the first read after the 16 writes. At tt it is 31 ps slower than
+any later read (2.7524 ns at most), and it is also the read that moves most
+with the tolerances.
+
+For the search we ran copies of rw_checkerboard.sp as the tt reference run
+wrote it, with the `.option` line and the maximum step changed, stopped at
+186 ns (just after the read of cycle 17) and with `rusage all` added, using
+`ngspice -b` under `/usr/bin/time`. The change is that of cycle 17's access
+against the whole reference run, which the unchanged copy reproduces exactly.
+Other simulations shared the machine, so the CPU time per iteration varied
+from 14.5 to 17.9 ms, and the iteration count is the steadier figure.
+
+| options after `klu method=trap` | max step | timepoints (rejected) | iterations | CPU (s) | cycle 17 access | change |
+| --- | --- | --- | --- | --- | --- | --- |
+| none (current) | 200 ps | 4522 (1059) | 17455 | 254 | 2.7836 ns | |
+| itl4=20 | 200 ps | 4522 (1059) | 17455 | 269 | 2.7836 ns | 0 |
+| none | 1 ns | 4254 (1110) | 16733 | 253 | 2.7806 ns | -3.0 ps |
+| reltol=1e-3 trtol=0.7 abstol=1e-11 | 200 ps | 4514 (1049) | 16302 | 246 | 2.7833 ns | -0.2 ps |
+| chgtol=2e-14 | 200 ps | 3507 (736) | 13836 | 223 | 2.7829 ns | -0.7 ps |
+| chgtol=3e-14 | 200 ps | 3187 (646) | 12644 | 216 | 2.7980 ns | +14.4 ps |
+| chgtol=4e-14 | 200 ps | 2731 (439) | 11115 | 199 | 2.8100 ns | +26.4 ps |
+| reltol=1e-3 trtol=0.7 abstol=1e-11 chgtol=2e-14 | 1 ns | 3170 (750) | 12123 | 209 | 2.7911 ns | +7.5 ps |
+| reltol=1e-3 trtol=0.7 abstol=1e-11 chgtol=1e-13 | 200 ps | 2120 (273) | 8844 | 151 | 2.8694 ns | +85.9 ps |
+| abstol=1e-10 vntol=1e-4 chgtol=1e-13 | 200 ps | 2120 (273) | 8841 | 159 | 2.8695 ns | +85.9 ps |
+| reltol=1e-3 | 200 ps | 2012 (227) | 8434 | 145 | 2.9623 ns | +178.7 ps |
+
+The timepoints are set by the truncation-error test, not by the step limit or
+by Newton's method. With itl4=20 the run is exactly the same, so no step was
+cut for want of convergence, and a 1 ns limit saves only 4 % of the
+iterations. ngspice scales the test's terms by trtol times reltol, trtol times
+abstol and trtol times reltol times chgtol, so reltol 1e-3 with trtol 0.7 and
+abstol 1e-11 keeps the test of the current setting and only loosens Newton's
+convergence test. That saves 7 % of the iterations. What does save iterations
+is the charge floor (chgtol, 1e-14 C by default), and the reads move with it.
+The two rows with a tenfold floor take exactly the same timepoints although
+their abstol terms differ by a factor of 100, so the floor alone sets the steps
+there. Only 2e-14 C stayed within 5 ps at cycle 17, for 21 % fewer iterations.
+
+We then ran the whole bench with `.option klu method=trap chgtol=2e-14` in
+benches/rw.py, using the same signoff commands (the change was not kept):
+
+| corner | errors | access_ns | change of access_ns | largest change of a read | CPU | wall |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | 0 | 2.7829 | -0.7 ps | +13.5 ps (rw_inverse, cycle 20) | 1045 s (-11 %) | 9.2 min |
+| ss_cold | 0 | 4.3338 | +56.8 ps | +56.8 ps (rw_checkerboard, cycle 17) | 1129 s (-1 %) | 10.4 min |
+
+Neither corner logged a step failure. At ss_cold every read became 29 to 57 ps
+slower, and neither corner saved the fifth that the shortened runs promised,
+so the charge floor stays at its default. Note that the access time at ss_cold
+moves by tens of picoseconds with this tolerance, which matters when its
+margin against the 4 ns limit is read.
+
+## Step of the offset search
+
+The offset bench (benches/offset.py) simulates only the core. An earlier check
+on the schematic core found the same offsets for six seeds with steps of up to
+10 ps. We repeated it on the extracted core with
+`signoff sim signoff/glowread.toml offset --corner tt --samples 6 -j 1`, once
+with the bench's `.tran 2p 6n` and once with `.tran 10p 6n`:
+
+| sample | offset, 2 ps steps | offset, 10 ps steps |
+| --- | --- | --- |
+| 1 | -7.252 mV | -7.568 mV |
+| 2 | 4.771 mV | 4.771 mV |
+| 3 | -12.631 mV | -12.947 mV |
+| 4 | -17.061 mV | -17.377 mV |
+| 5 | -13.896 mV | -13.896 mV |
+| 6 | -24.021 mV | -24.654 mV |
+
+The six samples took 276 s of CPU with 2 ps steps and 93 s with 10 ps. In four
+samples one decision close to the offset came out the other way, and the
+result moved by one or two of the last bisection steps (0.32 to 0.63 mV).
+Since the offsets differ, the search keeps 2 ps steps.
+
 ## CI time
 
 `.ci/run` prints the wall and CPU time of the whole run as its last line, also
 when a step fails, in the form `CI time: wall W min, CPU C min, N cores`.
 The CPU time is that of every child the script waited for, so the ngspice runs
 under signoff are in it.
+
+## CI estimate at commit abd09ce
+
+Each bench was run alone at tt with `/usr/bin/time -v signoff sim
+signoff/glowread.toml BENCH --corner tt` (the timer with `--samples 30 -j 1`,
+the offset with `--samples 30 -j 3`), the core configuration with
+`signoff sim signoff/core.toml read --corner tt` and, whole, with
+`signoff run signoff/core.toml`. CI's figure for a bench is its tt figure times
+the runs that `signoff run` makes of it. This takes every corner to cost what
+tt costs, which held for rw (1140 s at ss_cold against 1176 s at tt). Each
+`signoff sim` extracts the core again, so the figures are a little high for a
+whole run, which extracts it once. Other simulations shared the machine.
+
+| bench | CPU at tt | wall at tt | runs in CI | CI CPU |
+| --- | --- | --- | --- | --- |
+| rw | 1176 s | 10.3 min | 5 corners | 98.0 min |
+| offset | 1360 s (30 samples) | 7.7 min (3 cores) | 30 samples at tt | 22.7 min |
+| bias | 117 s | 1.9 min | 5 corners, then 5 more with the planted fault | 19.5 min |
+| split | 170 s | 2.8 min | 5 corners | 14.2 min |
+| energy | 181 s | 3.0 min | tt | 3.0 min |
+| standby | 182 s | 3.0 min | ff_hot | 3.0 min |
+| timer | 143 s (nominal and 30 samples) | 2.5 min | 30 samples at tt, nominal at 5 corners | 2.7 min |
+| snm | 1.8 s (both temperatures) | 2 s | 5 corners | 0.1 min |
+| read (core.toml) | 20.6 s | 21 s | 3 corners, within the whole core run | |
+| whole core run | 88 s | 40 s | once | 1.5 min |
+| glowread checks other than benches | | | once | 1.5 min |
+| generated files, pytest, layout, layout rules | 15 s | 19 s | once | 0.3 min |
+
+The glowread checks other than benches (lock, extraction, LVS and DRC of the
+core) were not run on their own and are taken to cost what the whole core run
+costs. The estimate comes to 166.5 CPU-minutes, above the 160 allowed. On 8
+otherwise idle cores the glowread run cannot finish in less than its CPU time
+over 8, about 21 minutes, and its longest single run is an rw half of about
+10 minutes, so CI should take about 23 minutes of wall time with the steps
+before it.
+
+The estimate is 6.5 CPU-minutes over the limit. Of the settings above, only
+the doubled charge floor for rw came close to that (131 s a corner at tt), and
+it was not kept because it moved every read at ss_cold by 29 to 57 ps. The
+offset search with 10 ps steps would save about 15 CPU-minutes, but it changes
+the offsets.

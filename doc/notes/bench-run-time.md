@@ -271,3 +271,7 @@ the doubled charge floor for rw came close to that (131 s a corner at tt), and
 it was not kept because it moved every read at ss_cold by 29 to 57 ps. The
 offset search with 10 ps steps would save about 15 CPU-minutes, but it changes
 the offsets.
+
+At commit c44b24c (DOUT straight from the latch's reset input) the same
+commands gave 1159 s for rw at tt (errors 0, access_ns 2.4775) and 169 s for
+split, within 2 % of the figures above, so the estimate stands.

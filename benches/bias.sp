@@ -49,7 +49,8 @@ xcpreb preb 0 cparasitic c=50f
 xcwen wen 0 cparasitic c=40f
 xload dout_load dout vddb 0 sg13g2_inv_1
 
-.tran 2p 52n
+* steps of up to 5 ps move the lead by 1.6 ps at tt against 2 ps (note on bench run time)
+.tran 5p 52n
 .control
 set num_threads=1
 save v(clk) v(rwl) v(done) v(xcore.xtimer_rbl) v(xcore.xtimer_ng) v(xcore.xtimer_up) v(xcore.xtimer_dn)

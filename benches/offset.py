@@ -42,7 +42,7 @@ xcbl bl 0 cap_cmim w=6u l=6u
 xcblb blb 0 cap_cmim w=6u l=6u
 
 * SAE fires once; precharge off, timer held in standby
-vsae sae_src 0 pwl(0 0 1.95n 0 2.05n {{vdd}})
+vsae sae_src 0 pwl(0 0 0.45n 0 0.55n {{vdd}})
 xdsae sae sae_src vddb 0 sg13g2_buf_4
 xcsae sae 0 cparasitic c=65f
 xdpreb preb vddb vddb 0 sg13g2_buf_1
@@ -55,12 +55,12 @@ xcore bl blb preb sae dout biasen rwl rst stby done vdd 0 core
 xload dout_load dout vddb 0 sg13g2_inv_1
 .ic v(xcore.{sa}q)=0 v(xcore.{sa}qb)={{vdd}}
 
-.tran 2p 6n
+.tran 2p 3.5n
 .control
 set num_threads=1
 run
-meas tran outl_v find v(xcore.{sa}outl) at=5.9n
-meas tran outr_v find v(xcore.{sa}outr) at=5.9n
+meas tran outl_v find v(xcore.{sa}outl) at=3.4n
+meas tran outr_v find v(xcore.{sa}outr) at=3.4n
 .endc
 .end
 """
@@ -92,7 +92,7 @@ def decide_factory(folder, header, netlist, root, vdd):
         except ValueError as error:
             raise DecisionError(f"at {vd_mv:.3f} mV: {error}; see {log}") from None
         if abs(figures["outl_v"] - figures["outr_v"]) < 0.1 * vdd:
-            raise DecisionError(f"the latch has not resolved 3.9 ns after SAE at {vd_mv:.3f} mV; see {log}")
+            raise DecisionError(f"the latch has not resolved 2.9 ns after SAE at {vd_mv:.3f} mV; see {log}")
         return figures["outl_v"] < figures["outr_v"]
 
     return decide

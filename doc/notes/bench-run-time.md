@@ -275,3 +275,26 @@ the offsets.
 At commit c44b24c (DOUT straight from the latch's reset input) the same
 commands gave 1159 s for rw at tt (errors 0, access_ns 2.4775) and 169 s for
 split, within 2 % of the figures above, so the estimate stands.
+
+## Offset and bias decks
+
+The offset search fires SAE once from a settled state, so the 2 ns it waited
+before SAE and the 2.5 ns it ran past the decision did nothing for the answer.
+SAE now rises at 0.5 ns and the latch is read 2.9 ns later, which cuts each
+decision from 6 to 3.5 ns of simulated time. Ten mismatch samples (the headers
+of samples 1 to 10 of the CI run of commit c44b24c, run again with
+benches/offset.py on the same extracted netlist) gave exactly the same offsets
+with the short and the long deck.
+
+The bias bench keeps gear, but with steps of up to 5 ps instead of 2 ps.
+Copies of the bias deck of the CI run of c44b24c gave these leads.
+
+| corner | lead, 2 ps steps | lead, 5 ps steps | CPU, 2 ps | CPU, 5 ps |
+| --- | --- | --- | --- | --- |
+| tt | 158.1 ps | 159.7 ps | 112 s | 49 s |
+| ff_hot | 35.2 ps | 37.6 ps | | 50 s |
+
+The ff_hot figure with 2 ps steps is from `signoff sim signoff/glowread.toml
+bias --corner ff_hot` on the same circuit. Steps of 10 ps gave 43.5 ps at
+ff_hot and were not kept. The planted WLEN fault reruns bias at every corner,
+so both the row and the fault gain.

@@ -6,15 +6,16 @@ the previous decision. SAE fires once on a 100 mV input of one sign, falls for
 6 ns as between two reads at 100 MHz, and fires again on the test input.
 """
 
-import os
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from glowread.offset import OffsetRangeError, bisect_offset, parse_figures  # noqa: E402
+from glowread.bench import environment  # noqa: E402
+from glowread.offset import (  # noqa: E402
+    DecisionError, OffsetRangeError, bisect_offset, run_decision, sense_amp_prefix, stdcell_netlist,
+)
 
 LOW_MV = -40.0
 HIGH_MV = 41.0
@@ -67,31 +68,19 @@ meas tran outr_v find v(xcore.{sa}outr) at=12.9n
 """
 
 
-class DecisionError(RuntimeError):
-    pass
-
-
 def decide_factory(folder, header, netlist, vdd, previous_mv):
-    stdcells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-    sa = "xsa_" if "xsa_outl" in Path(netlist).read_text() else "xsa."
+    stdcells = stdcell_netlist()
+    sa = sense_amp_prefix(netlist)
     tag = "after_one" if previous_mv > 0 else "after_zero"
     count = 0
 
     def decide(vd_mv):
         nonlocal count
         count += 1
-        deck = folder / f"{tag}{count}.sp"
-        log = folder / f"{tag}{count}.log"
-        deck.write_text(DECK.format(header=header, netlist=netlist, stdcells=stdcells, sa=sa,
-                                    previous_mv=f"{previous_mv:g}", vd_mv=f"{vd_mv:.6f}"))
-        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
-        log.write_text(done.stdout + done.stderr)
-        if done.returncode != 0:
-            raise DecisionError(f"ngspice exited {done.returncode} at {vd_mv:.3f} mV; see {log}")
-        try:
-            figures = parse_figures(done.stdout, ("first_l", "first_r", "outl_v", "outr_v"))
-        except ValueError as error:
-            raise DecisionError(f"at {vd_mv:.3f} mV: {error}; see {log}") from None
+        text = DECK.format(header=header, netlist=netlist, stdcells=stdcells, sa=sa,
+                           previous_mv=f"{previous_mv:g}", vd_mv=f"{vd_mv:.6f}")
+        figures, log = run_decision(folder, f"{tag}{count}", text, ("first_l", "first_r", "outl_v", "outr_v"),
+                                    f"at {vd_mv:.3f} mV")
 
         # the first decision must have gone the previous input's way
         if (figures["first_l"] < figures["first_r"]) != (previous_mv > 0):
@@ -104,14 +93,10 @@ def decide_factory(folder, header, netlist, vdd, previous_mv):
 
 
 def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as missing:
-        print(f"history: {missing} is not set", file=sys.stderr)
+    given = environment("history")
+    if given is None:
         return 2
+    folder, header, netlist, vdd = given
 
     def search(previous_mv):
         decide = decide_factory(folder, header, netlist, vdd, previous_mv)

@@ -7,14 +7,15 @@ fires once and the latch outputs are read. Each decision is its own ngspice run 
 header, so every run sees the sample's draw.
 """
 
-import os
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from glowread.offset import OffsetRangeError, bisect_offset, parse_figures  # noqa: E402
+from glowread.bench import environment  # noqa: E402
+from glowread.offset import (  # noqa: E402
+    DecisionError, OffsetRangeError, bisect_offset, run_decision, sense_amp_prefix, stdcell_netlist,
+)
 
 # The range is lopsided so that no step lands on exactly zero, where a
 # mismatch-free run has no answer.
@@ -66,31 +67,16 @@ meas tran outr_v find v(xcore.{sa}outr) at=3.4n
 """
 
 
-class DecisionError(RuntimeError):
-    pass
-
-
-def decide_factory(folder, header, netlist, root, vdd):
-    stdcells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+def decide_factory(folder, header, netlist, vdd):
+    stdcells = stdcell_netlist()
+    sa = sense_amp_prefix(netlist)
     count = 0
-    # The extracted core names the sense amplifier's nets xsa_NET, the
-    # schematic xsa.NET.
-    sa = "xsa_" if "xsa_outl" in Path(netlist).read_text() else "xsa."
 
     def decide(vd_mv):
         nonlocal count
         count += 1
-        deck = folder / f"decision{count}.sp"
-        log = folder / f"decision{count}.log"
-        deck.write_text(DECK.format(header=header, netlist=netlist, stdcells=stdcells, sa=sa, vd_mv=f"{vd_mv:.6f}"))
-        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
-        log.write_text(done.stdout + done.stderr)
-        if done.returncode != 0:
-            raise DecisionError(f"ngspice exited {done.returncode} at {vd_mv:.3f} mV; see {log}")
-        try:
-            figures = parse_figures(done.stdout, ("outl_v", "outr_v"))
-        except ValueError as error:
-            raise DecisionError(f"at {vd_mv:.3f} mV: {error}; see {log}") from None
+        text = DECK.format(header=header, netlist=netlist, stdcells=stdcells, sa=sa, vd_mv=f"{vd_mv:.6f}")
+        figures, log = run_decision(folder, f"decision{count}", text, ("outl_v", "outr_v"), f"at {vd_mv:.3f} mV")
         if abs(figures["outl_v"] - figures["outr_v"]) < 0.1 * vdd:
             raise DecisionError(f"the latch has not resolved 2.9 ns after SAE at {vd_mv:.3f} mV; see {log}")
         return figures["outl_v"] < figures["outr_v"]
@@ -99,17 +85,11 @@ def decide_factory(folder, header, netlist, root, vdd):
 
 
 def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as missing:
-        print(f"offset: {missing} is not set", file=sys.stderr)
+    given = environment("offset")
+    if given is None:
         return 2
-    root = Path(__file__).resolve().parent.parent
-
-    decide = decide_factory(folder, header, netlist, root, vdd)
+    folder, header, netlist, vdd = given
+    decide = decide_factory(folder, header, netlist, vdd)
     try:
         offset = bisect_offset(decide, LOW_MV, HIGH_MV, STEPS)
     except (DecisionError, OffsetRangeError) as error:

@@ -10,6 +10,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from glowread import rw  # noqa: E402
+from glowread.bench import environment  # noqa: E402
 from glowread.edges import MeasureError  # noqa: E402
 from glowread.sequence import BITS, SequenceError, end_time, initial_dout, sequence  # noqa: E402
 from glowread.waves import WaveError, read_waves  # noqa: E402
@@ -87,14 +88,10 @@ def evaluate(folder, half, vdd, report):
 
 
 def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as missing:
-        print(f"rw: {missing} is not set", file=sys.stderr)
+    given = environment("rw")
+    if given is None:
         return 2
+    folder, header, netlist, vdd = given
     root = Path(__file__).resolve().parent.parent
 
     runs = [(half, *start(folder, half, header, netlist, root)) for half in HALVES]

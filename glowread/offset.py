@@ -1,13 +1,44 @@
-"""Sense-amplifier offset search and parsing of `name = number` figures."""
+"""Sense-amplifier offset search, its ngspice decisions and parsing of `name = number` figures."""
 
 import math
+import os
 import re
+import subprocess
+from pathlib import Path
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)")
 
 
 class OffsetRangeError(ValueError):
     pass
+
+
+class DecisionError(RuntimeError):
+    pass
+
+
+def stdcell_netlist():
+    return Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+
+def sense_amp_prefix(netlist):
+    """Prefix of the sense amplifier's nets in the core: xsa_ when extracted, xsa. in the schematic."""
+    return "xsa_" if "xsa_outl" in Path(netlist).read_text() else "xsa."
+
+
+def run_decision(folder, name, deck_text, expected, where):
+    """Run one decision deck in folder and return its figures, or raise DecisionError."""
+    deck = Path(folder) / f"{name}.sp"
+    log = Path(folder) / f"{name}.log"
+    deck.write_text(deck_text)
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
+    log.write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise DecisionError(f"ngspice exited {done.returncode} {where}; see {log}")
+    try:
+        return parse_figures(done.stdout, expected), log
+    except ValueError as error:
+        raise DecisionError(f"{where}: {error}; see {log}") from None
 
 
 def bisect_offset(decide, low_mv, high_mv, steps):

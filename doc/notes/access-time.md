@@ -83,3 +83,50 @@ Step 4 took 4.249 to 4.151 pJ on the same copy. On the copy of the split deck
 it left the schematic columns 11 to 26 ps faster. Setting the buffer PMOS back
 to 0.6u as well gave 4.078 pJ, but made column 1's falling DOUT 72 ps slower,
 so the buffers stay at 1.2u.
+
+## Result
+
+The CI run of commit c44b24c (clean clone, other simulations sharing the
+machine) met the row at every corner, with no bit errors.
+
+| corner | access time |
+| --- | --- |
+| tt | 2.478 ns |
+| ss_cold | 3.788 ns |
+| ff_hot | 1.992 ns |
+| sf_cold | 2.982 ns |
+| fs_hot | 3.257 ns |
+
+The split moved to 186.7 to 213.3 mV over the corners (spread 1.14), and DONE
+to the wordline's close to 206 to 438 ps.
+
+## Cost in offset
+
+The same run gave an offset sigma of 9.04 mV over the 30 samples (mean
+-17.65 mV), against 5.93 mV (mean -9.87 mV) at c029aaf. The row's limit of
+10 mV still holds, but the stretch row of 6 mV no longer does. We reran the
+offset search of the first ten samples (their headers from that run, with
+benches/offset.py) on copies of the extracted netlist with one device changed.
+
+| extracted netlist | mean, 10 samples | sigma, 10 samples |
+| --- | --- | --- |
+| as drawn, tail 1.5u | -12.69 mV | 11.69 mV |
+| tail 1u | -11.37 mV | 10.94 mV |
+| tail 0.7u | -10.10 mV | 10.25 mV |
+| tail 0.35u | -7.82 mV | 9.15 mV |
+| tail 1.5u, SL and SR reset devices of 0.3u added | -23.67 mV over 9 samples, the tenth below -40 mV | 7.80 mV over the 9 |
+
+These ten samples run high against the whole 30 (11.69 against 9.04 mV for
+the drawn netlist). The tail accounts for part of the rise only. Reset devices
+on SL and SR move the mean further from zero: the nominal offset from rest
+becomes -23.7 mV at tt, against -18.0 mV without them, which is more than the
+18 to 30 mV of split that the core's small_split_read row applies. They were
+not added back.
+
+The offset search fires from a settled state. The history bench, which fires
+once on 100 mV and again 6 ns later, gave the same offset after either
+previous decision, but about 15 mV above the settled figure for each of the
+first five samples (for example 17.27 against 1.92 mV for sample 1). The
+sense amplifier's offset therefore depends on how long it has rested, not on
+what it decided last. The first read after a long idle sees the settled
+figure, so the offset row keeps it.

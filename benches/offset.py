@@ -19,8 +19,8 @@ from glowread.offset import (  # noqa: E402
 
 # The range is lopsided so that no step lands on exactly zero, where a
 # mismatch-free run has no answer.
-LOW_MV = -40.0
-HIGH_MV = 41.0
+LOW_MV = -60.0
+HIGH_MV = 61.0
 STEPS = 8
 
 DECK = """\
@@ -56,12 +56,12 @@ xcore bl blb preb sae dout biasen rwl rst stby done vdd 0 core
 xload dout_load dout vddb 0 sg13g2_inv_1
 .ic v(xcore.{sa}q)=0 v(xcore.{sa}qb)={{vdd}}
 
-.tran 2p 3.5n
+.tran 2p 4.5n
 .control
 set num_threads=1
 run
-meas tran outl_v find v(xcore.{sa}outl) at=3.4n
-meas tran outr_v find v(xcore.{sa}outr) at=3.4n
+meas tran outl_v find v(xcore.{sa}outl) at=4.4n
+meas tran outr_v find v(xcore.{sa}outr) at=4.4n
 .endc
 .end
 """
@@ -78,7 +78,7 @@ def decide_factory(folder, header, netlist, vdd):
         text = DECK.format(header=header, netlist=netlist, stdcells=stdcells, sa=sa, vd_mv=f"{vd_mv:.6f}")
         figures, log = run_decision(folder, f"decision{count}", text, ("outl_v", "outr_v"), f"at {vd_mv:.3f} mV")
         if abs(figures["outl_v"] - figures["outr_v"]) < 0.1 * vdd:
-            raise DecisionError(f"the latch has not resolved 2.9 ns after SAE at {vd_mv:.3f} mV; see {log}")
+            raise DecisionError(f"the latch has not resolved 3.9 ns after SAE at {vd_mv:.3f} mV; see {log}")
         return figures["outl_v"] < figures["outr_v"]
 
     return decide

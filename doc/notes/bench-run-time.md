@@ -279,12 +279,19 @@ split, within 2 % of the figures above, so the estimate stands.
 ## Offset and bias decks
 
 The offset search fires SAE once from a settled state, so the 2 ns it waited
-before SAE and the 2.5 ns it ran past the decision did nothing for the answer.
-SAE now rises at 0.5 ns and the latch is read 2.9 ns later, which cuts each
-decision from 6 to 3.5 ns of simulated time. Ten mismatch samples (the headers
-of samples 1 to 10 of the CI run of commit c44b24c, run again with
-benches/offset.py on the same extracted netlist) gave exactly the same offsets
-with the short and the long deck.
+before SAE did nothing for the answer. SAE now rises at 0.5 ns and the latch
+is still read 3.9 ns later, which cuts each decision from 6 to 4.5 ns of
+simulated time. Ten mismatch samples (the headers of samples 1 to 10 of the
+CI run of commit c44b24c, run again with benches/offset.py on the same
+extracted netlist) gave exactly the same offsets with SAE at 0.5 ns and the
+latch read 2.9 ns later. That shorter read was not kept, because `make
+crossings` at ss 1.08 V 125 C then found three samples whose latch had not
+resolved 2.9 ns after SAE, with inputs within 4 mV of their offset.
+
+The same crossings run found a sample at ff 1.08 V 125 C whose offset lay
+below the search range of -40 to 41 mV, since the drawn core's mean offset is
+now near -18 mV at tt. The range is -60 to 61 mV, in 8 steps of bisection as
+before, so the offsets are resolved to 0.47 mV instead of 0.32 mV.
 
 The bias bench keeps gear, but with steps of up to 5 ps instead of 2 ps.
 Copies of the bias deck of the CI run of c44b24c gave these leads.

@@ -6,7 +6,7 @@ R12, and case S1 on the ramp capacitance), and through a second review of the
 built schematic circuit (findings R13 to R18). This table records how the
 circuit answers each finding and which run covers it. A run that does not
 exist yet is marked as not run. Unless a row says otherwise, every figure
-comes from the CI run of commit c029aaf (``make test``; extracted core in the
+comes from the CI run of commit 6b20fea (``make test``; extracted core in the
 whole-circuit, bias and offset benches, schematic timer in the timer bench,
 all five corners); unmet rows are listed in signoff/pending.
 
@@ -29,7 +29,7 @@ all five corners); unmet rows are listed in signoff/pending.
        inverters and an RC stage. RST parks RBL at VDD, and the NMOS mirror
        gate is held at VSS while BIASEN is low. The lead of the settled
        mirror gates over RWL, the smallest after idle times of 0, 10 and
-       30 ns, is 207.5 ps at tt and 76.5 (ff_hot) to 463.1 (ss_cold) ps over the
+       30 ns, is 159.7 ps at tt and 37.6 (ff_hot) to 388.1 (ss_cold) ps over the
        corners.
      - bias bench, bias_startup row at every corner; split bench
    * - R2
@@ -61,21 +61,23 @@ all five corners); unmet rows are listed in signoff/pending.
      - The split was budgeted at DONE, not at the SAE crossing.
      - serious
      - The split bench takes column 15's split at its SAE crossing and prints
-       the wordline-to-SAE time of each read: 207.0 to 215.3 mV at tt, 192.7 (sf_cold)
-       to 215.3 (tt) mV over the corners.
+       the wordline-to-SAE time of each read: 204.4 to 207.2 mV at tt, 186.7 (fs_hot)
+       to 213.3 mV (ff_hot) over the corners.
      - split bench, split_min and split_max at every corner
    * - R6
      - The offset budget counted threshold mismatch only.
      - minor
      - Input devices of 11u/0.15u (1.65 um2) in four fingers, each side its
        own instance, and cross-coupled NMOS of 3u/0.5u. The 30-sample
-       mismatch run on the extracted core gives a sigma of 5.93 mV
-       at tt, inside the 10 mV row and the 6 mV stretch row. Its mean,
-       -9.87 mV, is the drawn core's systematic offset. Without
-       resets on sl and sr, their starting levels depend on the previous
-       decision, which the offset bench does not see (sense_amp_history in
-       signoff/pending).
-     - offset bench, 30 samples at tt, extracted core
+       mismatch run on the extracted core gives a sigma of 9.08 mV
+       at tt, inside the 10 mV row but over the 6 mV stretch row since the
+       tail was widened for access time (the note on access time). Its mean,
+       -17.65 mV, is the drawn core's systematic offset from rest. Without
+       resets on sl and sr, the offset could depend on the previous
+       decision; the history bench fires twice 6 ns apart and finds no shift
+       between the two previous decisions, to its 0.63 mV resolution (row
+       offset_history).
+     - offset bench, 30 samples at tt, extracted core; history bench at tt
    * - R7
      - Reads that change no output let a dead sense amplifier pass.
      - serious
@@ -118,7 +120,10 @@ all five corners); unmet rows are listed in signoff/pending.
      - ``make crossings`` runs snm, timer, offset, bias and split once at
        ss 1.08 V 125 C, ff 1.32 V -40 C, ff 1.08 V 125 C, and ss and ff
        transistors with wiring at bcs and wcs, and writes
-       crossings/results.md. The run on commit 299709a met the split rows at all five crossings, timed out on bias at three of them (its runs had been lowered in priority while CI ran), and gave a timer sigma of 39.2 ps at ss 1.08 V 125 C, over the 30 ps of the project's row.
+       crossings/results.md. The run on commit e800872 met the bias and
+       split rows at all five crossings, but gave an offset sigma of
+       11.73 mV at ff 1.08 V 125 C, over the 10 mV row, and a timer sigma of
+       38.6 ps at ss 1.08 V 125 C, over the 30 ps of the project's row.
      - crossings run (crossings key in signoff/pending)
    * - S1
      - A ramp capacitance of about 2 fF is smaller than its own node's
@@ -127,7 +132,7 @@ all five corners); unmet rows are listed in signoff/pending.
      - Each bitline carries a 6u by 6u MIM capacitor (C_BL near 80 fF), and
        the ramp capacitors are 1.2 and 4.6 um squares. The timer bench
        measures the charge that each ramp's source delivers over its swing on
-       the schematic timer: at least 8.47 and 26.36 fF over
+       the schematic timer: at least 8.41 and 26.34 fF over
        the corners, against the project's own rows of 8 and 24 fF. The drawn
        core adds about 6 fF of wiring to each ramp.
      - timer bench, ramp_up_cap and ramp_dn_cap at every corner
@@ -152,14 +157,14 @@ all five corners); unmet rows are listed in signoff/pending.
        mirror from two feed units. k is 0.95 at tt. The bias is switched
        off by DONE, the event that closes the wordline, which is how we read
        the specification's "turns off once the wordline closes". The split's
-       spread over the corners, max over min, is 1.12.
+       spread over the corners, max over min, is 1.14.
      - timer bench (k, ramp rows); split bench (split rows)
    * - R15
      - Timer mismatch is in no run.
      - moderate
      - Mirror units of 1u/0.16u (PMOS) and 0.4u/0.3u (NMOS). The timer
        bench's 30-sample mismatch run at tt gives a sigma of RWL to DONE of
-       18.87 ps, kept as the project's row timer_sigma (at most
+       18.50 ps, kept as the project's row timer_sigma (at most
        30 ps). The model will add it to sigma_split.
      - timer bench, 30 samples at tt
    * - R16
@@ -171,18 +176,17 @@ all five corners); unmet rows are listed in signoff/pending.
    * - R17
      - CI needs more than 160 CPU-minutes.
      - serious
-     - Trapezoidal rule with steps of up to 200 ps in the top-level decks and
-       rw as two decks run side by side (the note on bench run time). The CI
-       log's last line prints wall and CPU time: 45.1 minutes and 243.3
-       CPU-minutes on 8 cores for commit c029aaf, with other simulations
-       sharing the machine. The drawn core and the planted faults took the
-       run back over the budget, so the finding stays open (ci_budget in
-       signoff/pending).
+     - Trapezoidal rule with steps of up to 200 ps in the top-level decks,
+       rw as two decks run side by side, offset decisions of 4.5 ns and the
+       bias bench with steps of up to 5 ps (the note on bench run time). The
+       CI log's last line prints wall and CPU time: 22.1 minutes and 147.2
+       CPU-minutes on 8 cores for commit 6b20fea, within the 35 minutes and
+       160 CPU-minutes allowed, with one other ngspice run sharing the machine.
      - the CI log
    * - R18
      - The wordline stays open long after DONE.
      - minor
-     - A wider DONE inverter, WLEN pull-down and wordline driver enable. The
-       split bench prints DONE to the wordline's close: 274.8 ps at tt,
-       at most 436.5 (ss_cold) ps over the corners.
+     - A wider DONE inverter, WLEN pull-down, wordline driver enable, DONE
+       driver and DONE NAND. The split bench prints DONE to the wordline's
+       close: 280.8 ps at tt, at most 437.5 (ss_cold) ps over the corners.
      - split bench at every corner

@@ -86,8 +86,9 @@ so the buffers stay at 1.2u.
 
 ## Result
 
-The CI run of commit c44b24c (clean clone, other simulations sharing the
-machine) met the row at every corner, with no bit errors.
+The CI runs of commits c44b24c and 6b20fea (clean clones, the circuit
+unchanged between them) met the row at every corner with the same figures,
+and with no bit errors.
 
 | corner | access time |
 | --- | --- |

@@ -305,3 +305,20 @@ The ff_hot figure with 2 ps steps is from `signoff sim signoff/glowread.toml
 bias --corner ff_hot` on the same circuit. Steps of 10 ps gave 43.5 ps at
 ff_hot and were not kept. The planted WLEN fault reruns bias at every corner,
 so both the row and the fault gain.
+
+## Is ss_cold's access time converged?
+
+Doubling the charge floor of the truncation-error test moved every rw read at
+ss_cold by 29 to 57 ps, so the figure was checked against a much finer
+setting. Copies of the rw_checkerboard deck of the CI run of commit c44b24c at
+ss_cold, stopped after 195 ns, were run with plain ngspice with the bench's
+setting (trapezoidal rule, steps up to 200 ps) and with gear and steps of at
+most 5 ps.
+
+| read | trapezoidal, 200 ps | gear, 5 ps |
+| --- | --- | --- |
+| cycle 17 | 3.7563 ns | 3.7566 ns |
+| cycle 18 | 3.7419 ns | 3.7223 ns |
+
+The bench's setting is within 20 ps of the finer one and errs on the slow
+side. The finer run took 1472 CPU-seconds against 294.

@@ -11,7 +11,8 @@ PCells, and `make layout` writes build/gds/core.gds with top cell `core`.
 Every device is a PCell of its own, placed in rows that the script lists line
 by line. The sense amplifier with its precharge and the sense timer are two
 blocks, each built from its own rows, placed side by side and joined by a
-channel above them that carries the core's pins. A gate is contacted on a poly
+channel above them that carries the core's pins. The sense amplifier is
+raised so that its top meets the timer's, which keeps its port wires short. A gate is contacted on a poly
 bar below its active area, and its Metal3 stub runs up over the device.
 Sources and drains run up on Metal1 from their contact strips. Above each row
 lies a channel of 0.2 um Metal2 tracks, one for each net of the row, packed
@@ -166,3 +167,10 @@ RBL had not settled when RWL rose. The mirrors on shared gates took RBL from
 about 24 to 17 fF and the NMOS mirror gate from 17 to 9 fF. The bias start-up
 is treated in its own note. A smaller rising-ramp capacitor was not an option,
 since the schematic ramp rows of the main configuration must hold.
+
+**Long port wires on the sense amplifier.** With both blocks on the same
+baseline, the sense amplifier's ports ran up the whole height of the timer to
+the top channel, and DOUT alone carried 13 fF, 3 fF of it to SAE. That made
+column 15 the slowest output by more than a nanosecond at ss_cold. Raising the
+block to the timer's top cut DOUT to 8 fF and the bitlines' wire from 18 to
+14 fF (the note on access time).

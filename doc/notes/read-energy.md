@@ -157,3 +157,14 @@ figures on the schematic core. With the drawn core the energy bench gave
 3.719 pJ before those periphery changes (`signoff sim signoff/glowread.toml
 energy --corner tt` on commit 0efdd5e), still over the 3.5 pJ row, which
 stays open.
+
+## After the access-time repairs
+
+The repairs that brought the access time under 4 ns (the note on access time)
+widened the sense amplifier's tail, its output buffers and output driver, and
+the WLEN driver. The energy bench went from 3.647 pJ (CI run of commit
+c029aaf) to 4.147 pJ (CI run of commit c44b24c). The note on access time
+gives the share of each group and the latch devices that were set back
+without cost in access time. The history bench answers the question left
+open above: after either previous decision the offset is the same, to the
+bench's 0.63 mV resolution, at tt.

@@ -74,6 +74,8 @@ xloada co db VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1
 * comparator output parked at "not crossed"
 xcorst co resetb VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 
+* From the crossing to SAE the bitlines go on falling, so this path adds to
+* both split and access time; only its rising edges are sized up.
 xcinvn cmp co VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 xcinvp cmp co VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 
@@ -85,6 +87,7 @@ xsetp2 setb RWL VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 
 xdonen1 DONE setb dmid VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xdonen2 dmid hold VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+* DONE drives about 15 fF of drawn wire to the control block
 xdonep1 DONE setb VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2
 xdonep2 DONE hold VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 

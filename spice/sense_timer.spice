@@ -75,7 +75,8 @@ xloada co db VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1
 xcorst co resetb VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 * From the crossing to SAE the bitlines go on falling, so this path adds to
-* both split and access time; only its rising edges are sized up.
+* both split and access time. The devices on the edges that lead to DONE
+* rising are the wide ones.
 xcinvn cmp co VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 xcinvp cmp co VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 

@@ -118,7 +118,18 @@ benches/offset.py) on copies of the extracted netlist with one device changed.
 | tail 1.5u, SL and SR reset devices of 0.3u added | -23.67 mV over 9 samples, the tenth below -40 mV | 7.80 mV over the 9 |
 
 These ten samples run high against the whole 30 (11.69 against 9.04 mV for
-the drawn netlist). The tail accounts for part of the rise only. Reset devices
+the drawn netlist). The tail accounts for part of the rise only. Longer input
+devices (0.2u), cross PMOS of 2u/0.6u and reset PMOS of 1u/0.26u, each tried
+the same way, left the ten offsets much as they were (sigma 11.86, 12.50 and
+10.38 mV). A copy of the offset deck with ideal 1 kOhm resistors in place of
+the kit's rppd between the sources and the bitlines gave 7.40 mV over the same
+ten samples (mean -13.11 mV), and moved single samples by up to 21 mV. The
+bench's own resistors carry mismatch, and the bitlines recover from the
+kickback through them within the decision, so part of the offset figure is
+the bench's. In the column the bitlines float while the sense amplifier
+decides. An offset bench that keeps them floating, for example through
+resistors large enough that nothing recovers within the decision, is not
+built yet. Reset devices
 on SL and SR move the mean further from zero: the nominal offset from rest
 becomes -23.7 mV at tt, against -18.0 mV without them, which is more than the
 18 to 30 mV of split that the core's small_split_read row applies. They were

@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
 """Sense-amplifier offset of the core: one mismatch sample, found by bisection.
 
-The bitlines are driven through the kit's poly resistors from a common level
-50 mV below VDD, split by the differential input, with precharge off. SAE then
-fires once and the latch outputs are read. Each decision is its own ngspice run on the same
+The bitlines are driven through the kit's high-ohmic poly resistors from a
+common level 50 mV below VDD, split by the differential input, with precharge
+off. SAE then fires once and the latch outputs are read. About 150 kOhm into
+the bitline capacitance gives a time constant near 10 ns, so the bitlines float
+through the decision as they do in the column. Each decision is its own ngspice run on the same
 header, so every run sees the sample's draw.
 """
 
@@ -34,11 +36,13 @@ glowread sense-amplifier offset decision
 vdd vdd 0 {{vdd}}
 vbench vddb 0 {{vdd}}
 
-* differential input through the kit's resistors
+* differential input through the kit's resistors. A low source resistance
+* would restore the bitlines from the kickback within the decision, and its
+* own mismatch would then enter the offset.
 vpos pos 0 {{vcm + vd/2}}
 vneg neg 0 {{vcm - vd/2}}
-xrpos pos bl 0 rppd w=0.5u l=2u
-xrneg neg blb 0 rppd w=0.5u l=2u
+xrpos pos bl 0 rhigh w=0.5u l=50u
+xrneg neg blb 0 rhigh w=0.5u l=50u
 xcbl bl 0 cap_cmim w=6u l=6u
 xcblb blb 0 cap_cmim w=6u l=6u
 

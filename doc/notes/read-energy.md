@@ -168,3 +168,38 @@ gives the share of each group and the latch devices that were set back
 without cost in access time. The history bench answers the question left
 open above: after either previous decision the offset is the same, to the
 bench's 0.63 mV resolution, at tt.
+
+## Where the energy goes now
+
+A copy of the deck that `signoff sim signoff/glowread.toml energy --corner tt`
+wrote on commit bd9d704 (4.147 pJ), with a 0 V source in series with each
+block's supply, run outside the repository, gave per read:
+
+| part | energy |
+| --- | --- |
+| 15 schematic sense amplifiers | 1.923 pJ (128 fJ each) |
+| core (timer, column 15's precharge and sense amplifier) | 0.836 pJ |
+| control | 0.729 pJ |
+| 15 schematic precharges | 0.437 pJ |
+| row decoder | 0.222 pJ |
+
+In one schematic sense amplifier the two reset PMOS of outl and outr draw
+36 fJ each. They recharge outl and outr, whose largest load is the gate of the
+opposite cross-coupled NMOS (3u/0.5u), and through those NMOS also SL and SR.
+In control the SAE driver's PMOS draws 180 fJ, more than its load of about
+80 fF explains, so part of it is crossover current on the slow edges of saeb.
+Then come the WLEN driver (93 fJ), the BIASEN pull-up (82 fJ, with 38.5 fF of
+drawn wire and replica gates on BIASEN in the core) and the PREB driver
+(80 fJ).
+
+The schematic timer alone (the deck of `signoff sim signoff/glowread.toml timer
+--corner tt`, with its supply split off) draws 114 uA of bias between BIASEN
+and RWL and 212 uA while the ramps and the comparator run, 454 fJ a read at
+that bench's timing. In the whole circuit BIASEN leads RWL by the WLEN delay,
+which the bias lead at ff_hot sets, so the bias runs longer there.
+
+The offset study (note on offset sources) found that the cross-coupled NMOS
+carry most of the offset, so the load that costs the most energy in the sense
+amplifier is also the one that holds the offset row. The row stays open with
+4.147 pJ as the figure of the circuit with the drawn core and the access-time
+repairs, and 3.647 pJ as the best figure, reached before those repairs.

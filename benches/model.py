@@ -140,6 +140,10 @@ def point_deck(header, netlist, vdd, temp, name):
     """Sense-amplifier input pair and inverter chain at one point, two circuits in one run."""
     stages = "\n".join(f"xchain{stage} chain{stage + 1} chain{stage} vddb 0 sg13g2_buf_1"
                        for stage in range(CHAIN_STAGES))
+    buffers = ["xdchain", *(f"xchain{stage}" for stage in range(CHAIN_STAGES)), "xload"]
+    outputs = [f"chain{stage}" for stage in range(CHAIN_STAGES + 1)] + ["chain_load"]
+    rests = "\n".join([".nodeset " + " ".join(f"v({buffer}.net1)={{vdd}}" for buffer in buffers),
+                        ".nodeset " + " ".join(f"v({output})=0" for output in outputs)])
     return preamble("input pair and inverter chain", header, netlist, vdd, temp) + f"""
 vdd vdd 0 {{vdd}}
 vbench vddb 0 {{vdd}}
@@ -158,11 +162,13 @@ vdl vdd dl 0
 vdr vdd dr 0
 bout pair_out 0 v=(i(vdl) - i(vdr)) * 1k
 
-* inverter chain
+* inverter chain, its nodes set to where they rest, which spares the three
+* operating points gmin stepping
 vchain chain_source 0 pwl(0 0 0.1n 0 0.15n {{vdd}})
 xdchain chain0 chain_source vddb 0 sg13g2_buf_2
 {stages}
 xload chain_load chain{CHAIN_STAGES} vddb 0 sg13g2_buf_1
+{rests}
 
 .control
 set num_threads=1
@@ -289,8 +295,10 @@ xcload dout 0 cparasitic c=5f
 
 
 # The trapezoidal rule with steps of up to 200 ps moved the slice's split by
-# 0.75 mV and wl0 to SAE by 1.4 ps against gear at 1 ps, at a fifth of the cost.
-READ_ANALYSIS = f""".option klu method=trap
+# 0.75 mV and wl0 to SAE by 1.4 ps against gear at 1 ps, at a fifth of the
+# cost. The operating point always ends in gmin stepping, so noopiter skips
+# the 100 plain iterations before it (a tenth of a run, same waves).
+READ_ANALYSIS = f""".option klu method=trap noopiter
 .tran 20p {READ_STOP} 0 200p
 """
 

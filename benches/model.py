@@ -40,7 +40,8 @@ GM_DROP = 0.1
 # schematic cells), times 15, plus the wire that spice/glowread.spice and
 # spice/array.spice put on the net: SAE 4.94 fF a column and 20 fF of wire,
 # PREB 1.39 fF and 20 fF, WEN 3.73 fF and 15 fF, a bitcell's WL 1.38 fF and
-# 10 fF. The top level's other wire loads are taken as they are.
+# 10 fF. The timer run, which has no column, puts column 15's own cell on each
+# wordline as well. The top level's other wire loads are taken as they are.
 OTHER_COLUMNS = {"sae": "94f", "preb": "41f", "wen": "71f"}
 OTHER_CELLS_WL = "31f"
 OWN_CELL_WL = "1.4f"
@@ -62,7 +63,7 @@ NOISE_TO = 1e11
 
 # 21 sg13g2_buf_1 give 1131 ps at tt against 1126 ps from wl0 to SAE in the
 # slice's read of row 0 at tt (signoff sim of this bench at tt on the circuit
-# of commit bd9d704, extracted core); 20 give 1077 ps.
+# of commit bd9d704, extracted core). A stage is about 54 ps.
 CHAIN_STAGES = 21
 CHAIN_STOP = "2.5n"
 

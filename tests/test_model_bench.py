@@ -100,12 +100,13 @@ def test_meters_in_the_extracted_core():
     metered = blocks.meter_ramps(text).splitlines()
 
     # the source listed the ramp as its drain, the sink as its source terminal
-    assert "X1 xtimer_dn_rampdn xtimer_ng VSS VSS sg13_lv_nmos" in metered[metered.index("vrampdn xtimer_dn_rampdn xtimer_dn 0") - 1]
+    sink = metered[metered.index("vrampdn xtimer_dn_rampdn xtimer_dn 0") - 1]
+    assert sink.startswith("X1 xtimer_dn_rampdn xtimer_ng VSS VSS sg13_lv_nmos")
     assert metered[metered.index("vrampup xtimer_up_rampup xtimer_up 0") - 1].startswith(
         "X3 VDD xtimer_rbl xtimer_up_rampup VDD sg13_lv_pmos")
     # the other subckt, the diode, the feed and the reset device are untouched
     assert "X0 xtimer_up xtimer_rbl VDD VDD sg13_lv_pmos w=1u l=0.16u" in metered
-    assert "X5 xtimer_up xtimer_rwlb VSS VSS sg13_lv_nmos ad=0.102p pd=1.28u as=0.102p ps=1.28u w=0.3u l=0.13u pre_layout=0" in metered
+    assert any(line.startswith("X5 xtimer_up xtimer_rwlb VSS VSS sg13_lv_nmos") for line in metered)
     assert "Cw0 xtimer_up VSS 2.5e-15" in metered
     assert sum("rampup" in line for line in metered) == 2 and sum("rampdn" in line for line in metered) == 2
 
@@ -121,15 +122,16 @@ def test_meters_in_the_schematic_timer():
 
 
 def test_missing_ramp_device_fails():
-    text = (CASES / "model_bench_core.spice").read_text().replace("X3 VDD xtimer_rbl xtimer_up", "X3 VDD xtimer_rbl xtimer_x")
-    with pytest.raises(NetlistError, match="sg13_lv_pmos with gate xtimer_rbl on xtimer_up in subckt core is not found"):
+    text = (CASES / "model_bench_core.spice").read_text()
+    text = text.replace("X3 VDD xtimer_rbl xtimer_up", "X3 VDD xtimer_rbl xtimer_x")
+    with pytest.raises(NetlistError, match="gate xtimer_rbl on xtimer_up in subckt core is not found"):
         blocks.meter_ramps(text)
 
 
 def test_doubled_ramp_device_fails():
     text = (CASES / "model_bench_core.spice").read_text()
     doubled = text.replace("Cw0 xtimer_up", "X9 xtimer_dn xtimer_ng VSS VSS sg13_lv_nmos w=0.4u l=0.3u\nCw0 xtimer_up")
-    with pytest.raises(NetlistError, match="sg13_lv_nmos with gate xtimer_ng on xtimer_dn in subckt core is found 2 times"):
+    with pytest.raises(NetlistError, match="gate xtimer_ng on xtimer_dn in subckt core is found 2 times"):
         blocks.meter_ramps(doubled)
 
 

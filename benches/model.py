@@ -559,6 +559,7 @@ def report(folder, bench, own, corner, grid, measured, result):
     # Both reads are held to the model, so the judged error is the larger one.
     figures = {
         "split_slice_mv": min(slices.values()),
+        "split_slice_max_mv": max(slices.values()),
         "split_model_mv": split_model,
         "split_error_pct": max(errors.values()),
         **{f"split_slice_row{row}_mv": split for row, split in slices.items()},

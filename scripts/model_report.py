@@ -55,6 +55,10 @@ def grid_points(path, process):
         data = json.loads(read(path), parse_constant=lambda constant: math.nan)
     except (json.JSONDecodeError, UnicodeDecodeError) as error:
         raise ReportError(f"{path} is not valid JSON: {error}") from None
+
+    # The model bench keeps the model's result under "result", beside its parameters.
+    if isinstance(data, dict) and isinstance(data.get("result"), dict):
+        data = data["result"]
     if not isinstance(data, dict) or not isinstance(data.get("grid"), list) or not data["grid"]:
         raise ReportError(f"{path}: no grid of points")
 

@@ -203,3 +203,21 @@ carry most of the offset, so the load that costs the most energy in the sense
 amplifier is also the one that holds the offset row. The row stays open with
 4.147 pJ as the figure of the circuit with the drawn core and the access-time
 repairs, and 3.647 pJ as the best figure, reached before those repairs.
+
+A screen of the cheapest remaining steps, on copies of the same deck with the
+change made in the 15 schematic sense amplifiers and in the extracted core's
+netlist (device widths only, junctions as drawn), run outside the repository:
+
+| change | read energy at tt | last DOUT edge after the clock |
+| --- | --- | --- |
+| none | 4.147 pJ | 2.49 ns |
+| tail 1u | 4.079 pJ | 2.49 ns |
+| and output inverter PMOS 0.6u | 4.013 pJ | 2.55 ns |
+| and SAE driver's first PMOS 4u, cross-coupled PMOS 0.5u | 3.981 pJ | 2.55 ns |
+
+Every output flipped on each of the four reads. Even all three steps leave
+the row 0.48 pJ short, and each costs access time at ss_cold, where the
+margin is 0.21 ns, so none was drawn into the core. The 16 sense amplifiers
+alone take about 2 pJ, and their largest load, the cross-coupled NMOS, also
+holds the offset row (note on offset sources). The timer's bias current runs
+for the whole WLEN delay, which the bias lead at ff_hot sets.

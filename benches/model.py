@@ -75,6 +75,15 @@ class BenchError(RuntimeError):
 CPU_SECONDS = {}
 
 
+# column 15's core on its bitlines, with the bitlines' wire as in the top level
+COLUMN_15 = """xcore bl blb preb sae dout biasen rwl rst stby done vdd 0 core
+xcbl bl 0 cap_cmim w=6u l=6u
+xcblb blb 0 cap_cmim w=6u l=6u
+xwbl bl 0 cparasitic c=12f
+xwblb blb 0 cparasitic c=12f
+xload dout_load dout vddb 0 sg13g2_inv_1"""
+
+
 def point_name(vdd, temp):
     return f"{vdd:.2f}V_{temp:g}C"
 
@@ -234,12 +243,7 @@ xdrwl rwl 0 vddb 0 sg13g2_buf_1
 
 {cells}
 xwd din wen bl blb vdd 0 write_driver
-xcore bl blb preb sae dout biasen rwl rst stby done vdd 0 core
-xcbl bl 0 cap_cmim w=6u l=6u
-xcblb blb 0 cap_cmim w=6u l=6u
-xwbl bl 0 cparasitic c=12f
-xwblb blb 0 cparasitic c=12f
-xload dout_load dout vddb 0 sg13g2_inv_1
+{COLUMN_15}
 .ic v(xcore.{names.sense_amp}q)={{vdd}} v(xcore.{names.sense_amp}qb)=0
 
 .tran 5p 2.3n
@@ -269,12 +273,7 @@ xda3 a3 address_source vddb 0 sg13g2_buf_2
 
 xctl clk we stby done preb wlen ren biasen wen sae rst vdd 0 control
 xdec a0 a1 a2 a3 wlen ren {wordlines} rwl vdd 0 row_decoder
-xcore bl blb preb sae dout biasen rwl rst stby done vdd 0 core
-xcbl bl 0 cap_cmim w=6u l=6u
-xcblb blb 0 cap_cmim w=6u l=6u
-xwbl bl 0 cparasitic c=12f
-xwblb blb 0 cparasitic c=12f
-xload dout_load dout vddb 0 sg13g2_inv_1
+{COLUMN_15}
 xcload dout 0 cparasitic c=5f
 
 * the other 15 columns and the top level's wires"""]

@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from .edges import MeasureError, first_crossing, sample
+from .waves import numeric_rows
 
 ERROR_LINE = re.compile(r"\berror\b|\baborted\b|\binterrupted\b|timestep too small|without convergence",
                         re.IGNORECASE)
@@ -41,19 +42,7 @@ def read_table(path, required=()):
         raise TableError(f"{path}: no data rows")
 
     header = [name.lower() for name in lines[0]]
-    rows = []
-    for number, fields in enumerate(lines[1:], 2):
-        if len(fields) != len(header):
-            raise TableError(f"{path}:{number}: {len(fields)} columns, header has {len(header)}")
-        try:
-            row = [float(field) for field in fields]
-        except ValueError:
-            raise TableError(f"{path}:{number}: not a number in {' '.join(fields)!r}") from None
-        if not all(math.isfinite(value) for value in row):
-            raise TableError(f"{path}:{number}: non-finite value")
-        rows.append(row)
-
-    table = np.array(rows)
+    table, _ = numeric_rows(path, list(enumerate(lines[1:], 2)), len(header), TableError)
     columns = {}
     for index, name in enumerate(header):
         if name in columns:

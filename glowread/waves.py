@@ -44,6 +44,24 @@ class Waves:
         return self.time[0] <= start and stop <= self.time[-1]
 
 
+def numeric_rows(path, lines, width, error):
+    """Table of the numbered data lines [(number, fields)], each of width finite numbers, and their numbers."""
+    rows = []
+    numbers = []
+    for number, fields in lines:
+        if len(fields) != width:
+            raise error(f"{path}:{number}: {len(fields)} columns, header has {width}")
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            raise error(f"{path}:{number}: not a number in {' '.join(fields)!r}") from None
+        if not all(math.isfinite(value) for value in row):
+            raise error(f"{path}:{number}: non-finite value")
+        rows.append(row)
+        numbers.append(number)
+    return np.array(rows), numbers
+
+
 def read_waves(path, required=()):
     path = Path(path)
     try:
@@ -62,20 +80,7 @@ def read_waves(path, required=()):
     if len(lines) < 2:
         raise WaveError(f"{path}: header but no data rows")
 
-    rows = []
-    numbers = []
-    for number, fields in lines[1:]:
-        if len(fields) != len(header):
-            raise WaveError(f"{path}:{number}: {len(fields)} columns, header has {len(header)}")
-        try:
-            row = [float(field) for field in fields]
-        except ValueError:
-            raise WaveError(f"{path}:{number}: not a number in {' '.join(fields)!r}") from None
-        if not all(math.isfinite(value) for value in row):
-            raise WaveError(f"{path}:{number}: non-finite value")
-        rows.append(row)
-        numbers.append(number)
-    table = np.array(rows)
+    table, numbers = numeric_rows(path, lines[1:], len(header), WaveError)
 
     time = table[:, 0]
     steps = np.diff(time)

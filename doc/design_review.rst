@@ -54,9 +54,12 @@ all five corners); unmet rows are listed in signoff/pending.
      - serious
      - The ratio k of ramp current to one cell's read current is measured at
        each corner by the timer bench (0.95 at tt for the rising ramp). The
-       model that carries k into the split is not built yet.
-     - timer bench (k_ratio, k_sink_ratio); model bench not run yet (model
-       key in signoff/pending)
+       model bench measures the ramps' source and sink currents on the
+       extracted core at each corner and carries them into the model's
+       split, which agrees with its own transistor read of column 15 within
+       @MODEL_ERR_RANGE@ over the five corners.
+     - timer bench (k_ratio, k_sink_ratio); model bench, model_split at every
+       corner
    * - R5
      - The split was budgeted at DONE, not at the SAE crossing.
      - serious
@@ -69,10 +72,12 @@ all five corners); unmet rows are listed in signoff/pending.
      - minor
      - Input devices of 11u/0.15u (1.65 um2) in four fingers, each side its
        own instance, and cross-coupled NMOS of 3u/0.5u. The 30-sample
-       mismatch run on the extracted core gives a sigma of 9.08 mV
+       mismatch run on the extracted core, with the bitlines floating
+       through the decision as in the column, gives a sigma of @OSIG@ mV
        at tt, inside the 10 mV row but over the 6 mV stretch row since the
-       tail was widened for access time (the note on access time). Its mean,
-       -17.65 mV, is the drawn core's systematic offset from rest. Without
+       tail was widened for access time. The cross-coupled NMOS carry more
+       of it than the input pair (the note on offset sources). Its mean,
+       @OMEAN@ mV, is the drawn core's systematic offset from rest. Without
        resets on sl and sr, the offset could depend on the previous
        decision; the history bench fires twice 6 ns apart and finds no shift
        between the two previous decisions, to its 0.63 mV resolution (row
@@ -95,18 +100,23 @@ all five corners); unmet rows are listed in signoff/pending.
    * - R9
      - The weakest cell is never combined with the largest offset.
      - serious
-     - The model that combines sigma_split and sigma_os per corner is not
-       built yet.
-     - model bench, not run yet (model key in signoff/pending)
+     - The model combines, at each point of supply and temperature of each
+       process corner, the offset's sigma and mean from the tt run (carried
+       through gm/I of the input pair), the timer's sigma, the access
+       device's threshold sigma from the kit's mismatch coefficient and a
+       noise estimate into a per-bit and per-frame failure probability. The
+       worst frame figure is 10^@PWORST@, at @PWHERE@.
+     - model bench at every corner (p_frame_worst_log10)
    * - R10
      - A planted mirror fault is caught by no row.
      - serious
-     - Two planted faults stand: WLEN taken from the undelayed clock (caught
-       by bias_startup) and the second half of the left input device drawn
-       on BLB (caught by lvs of the core). The circuit fault that moves a
-       model figure comes with the model.
-     - faults of both configurations; the model's fault not run yet
-       (model_fault key in signoff/pending)
+     - Three planted faults stand: WLEN taken from the undelayed clock
+       (caught by bias_startup), the second half of the left input device
+       drawn on BLB (caught by lvs of the core), and the rising ramp's
+       capacitor drawn four times its area, which moves the model's split at
+       tt from @MODEL_TT@ to @MODEL_FAULT_TT@ mV and is caught by
+       slice_split_max, the split of the model bench's transistor slice.
+     - faults of both configurations
    * - R11
      - RWL is lighter than a real wordline and leads it.
      - minor
@@ -123,7 +133,10 @@ all five corners); unmet rows are listed in signoff/pending.
        crossings/results.md. The run on commit e800872 met the bias and
        split rows at all five crossings, but gave an offset sigma of
        11.73 mV at ff 1.08 V 125 C, over the 10 mV row, and a timer sigma of
-       38.6 ps at ss 1.08 V 125 C, over the 30 ps of the project's row.
+       38.6 ps at ss 1.08 V 125 C, over the 30 ps of the project's row. With
+       the bitlines floating in the offset bench, the offset sigma there is
+       10.65 mV (``signoff sim crossings/crossings.toml offset --corner
+       ff_hot_low`` on commit 583bdde), still over the row.
      - crossings run (crossings key in signoff/pending)
    * - S1
      - A ramp capacitance of about 2 fF is smaller than its own node's
@@ -165,7 +178,7 @@ all five corners); unmet rows are listed in signoff/pending.
      - Mirror units of 1u/0.16u (PMOS) and 0.4u/0.3u (NMOS). The timer
        bench's 30-sample mismatch run at tt gives a sigma of RWL to DONE of
        18.50 ps, kept as the project's row timer_sigma (at most
-       30 ps). The model will add it to sigma_split.
+       30 ps). The model adds it to sigma_split.
      - timer bench, 30 samples at tt
    * - R16
      - The energy bench passes with dead sense amplifiers.

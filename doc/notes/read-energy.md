@@ -221,3 +221,19 @@ margin is 0.21 ns, so none was drawn into the core. The 16 sense amplifiers
 alone take about 2 pJ, and their largest load, the cross-coupled NMOS, also
 holds the offset row (note on offset sources). The timer's bias current runs
 for the whole WLEN delay, which the bias lead at ff_hot sets.
+
+## How far the row is
+
+The shares above give a floor for this architecture. Every sense amplifier
+must fire on every read, and its largest load, the gate of the cross-coupled
+NMOS on outl and outr, holds the offset row: half their area would raise the
+offset sigma by about 40 % of their share, past 10 mV, unless resets on SL and
+SR cut their weight, and those resets move the drawn core's systematic offset
+to -22.5 mV and add about 6 fJ a column (note on offset sources). Taking
+every step that the screens above found, the cheap steps (-0.17 pJ) and half
+the cross-coupled NMOS area with SL and SR resets on a sense amplifier drawn
+symmetric (about -0.17 pJ net), gives an estimate near 3.8 pJ. The remaining
+0.3 pJ would have to come from the timer and the control block, whose bias
+current, WLEN delay and drivers are set by the bias lead at ff_hot and the
+access time at ss_cold. We found no circuit that holds offset_sigma,
+access_time and bias_startup and reaches 3.5 pJ.

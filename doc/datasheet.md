@@ -1,0 +1,144 @@
+# glowread datasheet
+
+glowread is a 256-bit SRAM read path for IHP SG13G2, built from sg13_lv
+devices on one 1.2 V supply. It holds 16 words of 16 bits and reads or writes
+one word a cycle of a 100 MHz clock. Its sense amplifiers are fired by a
+replica-biased differential sense timer, so the bitline split at sense time
+follows the cells' read current over process, supply and temperature. It is
+meant for tables that an image sensor reads every frame, such as defect-pixel
+and column-offset tables, where a read must be right from -40 to 125 C and
+1.08 to 1.32 V.
+
+Every figure below names the run that made it and says whether it comes from
+the model, the schematic or the extracted layout of the core. Unless a row
+says otherwise, the run is the CI run of commit @COMMIT@ (`.ci/run` on a
+clean clone, `make test`), in which the core (column 15's precharge and sense
+amplifier and the sense timer) is the extracted layout and the other blocks
+are schematics with estimated wire loads.
+
+## Operation
+
+A read starts at the rising clock edge. BIASEN switches the replica bias on at
+once: four replica cells in parallel, held in read, draw a current that is
+mirrored 4:1 into two ramps, so each ramp carries about one cell's read
+current. After the WLEN delay the addressed wordline and the replica wordline
+RWL open together. The cells pull their bitlines down while one ramp rises
+from ground and the other falls from VDD on a larger capacitor. When the ramps
+cross, a comparator sets DONE, which fires SAE, closes the wordline and
+switches the bias off. The StrongARM sense amplifiers resolve the split and
+their SR latches hold DOUT until the next read. The low clock phase
+precharges the bitlines and resets the timer.
+
+A write drives the bitlines from DIN through the write drivers while the
+wordline is open, and the bias stays off. STBY holds the wordlines low and
+the bias off, and DOUT keeps its value.
+
+## Pins
+
+| pin | direction | active | function |
+| --- | --- | --- | --- |
+| CLK | input | rising edge | starts a read or a write; the high phase is the access, the low phase precharges |
+| A0..A3 | input | high | row address, A0 the least significant bit |
+| WE | input | high | write DIN0..DIN15 into the addressed row; low reads it |
+| STBY | input | high | standby: no access, bias off, wordlines low, DOUT held |
+| DIN0..DIN15 | input | high | write data |
+| DOUT0..DOUT15 | output | high | read data, valid an access time after the rising clock edge |
+| VDD, VSS | supply | | 1.2 V and ground |
+
+## Operating conditions
+
+| parameter | min | typ | max |
+| --- | --- | --- | --- |
+| supply VDD | 1.08 V | 1.2 V | 1.32 V |
+| temperature | -40 C | 27 C | 125 C |
+| clock frequency | | 100 MHz | 100 MHz |
+| set-up of A, WE, STBY, DIN to the rising clock edge | 2.5 ns | | |
+| hold of A, WE, STBY, DIN after the rising clock edge | 7.5 ns | | |
+| load on each DOUT | | one sg13g2_inv_1 and 5 fF | |
+
+The signed-off corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, wiring
+at wcs), ff_hot (1.32 V, 125 C, wiring at bcs), sf_cold (1.08 V, -40 C) and
+fs_hot (1.08 V, 125 C). The set-up and hold times are those that every bench
+applies; shorter ones have not been characterised.
+
+## Characteristics
+
+| parameter | condition | value | source |
+| --- | --- | --- | --- |
+| access time, clock to DOUT | tt | @ACC_TT@ ns | transistors, extracted core |
+| access time, clock to DOUT | worst corner (ss_cold) | @ACC_SS@ ns, limit 4 ns | transistors, extracted core |
+| bit errors, checkerboard and inverse | every corner | 0 | transistors, extracted core |
+| bitline split at SAE | tt | @SPLIT_TT@ | transistors, extracted core |
+| bitline split at SAE | over the corners | @SPLIT_MIN@ to @SPLIT_MAX@, limits 60 and 240 mV | transistors, extracted core |
+| sense-amplifier offset, untrimmed | tt, 30 samples | sigma @OSIG@ mV, mean @OMEAN@ mV, limit 10 mV | transistors, extracted core |
+| timer mismatch, RWL to DONE | tt, 30 samples | sigma @TSIG@ ps | transistors, schematic timer |
+| cell read static noise margin | 1.08 V, -40 and 125 C | @SNM@, limit 120 mV | schematic cell |
+| read energy, 16-bit read | tt, every output flipping | @ENERGY@ pJ, limit 3.5 pJ, not met | transistors, extracted core |
+| standby current | ff_hot, STBY high | @STBY@ uA, stretch goal 1 uA, not met | transistors, extracted core |
+| input noise of the sense amplifier | over the corners | @NOISE@ mV, an estimate | .noise of the input pair |
+
+The offset's mean is the drawn core's systematic offset from rest. The noise
+figure comes from `.noise` of the sense amplifier's input pair biased as it
+is while the amplifier integrates. ngspice has no periodic noise analysis, so
+it is an estimate (note on the model bench).
+
+## Read-failure model
+
+glowread/model.py gives the split at sense time as
+
+    split = I_cell t_w / C_BL,    t_w = t_0 + C_eq V_x / I_ramp + t_f
+
+where I_cell is the cell's read current at the mean bitline voltage of the
+swing, C_BL the bitline's capacitance, t_0 the time from the wordline to the
+ramps' release, C_eq V_x / I_ramp the ramps' time to cross and t_f the time
+from the crossing to column 15's SAE. The model bench measures each of these
+at the corner being judged, with the extracted core, and compares the split
+with its own transistor read of column 15 (row model_split, at most 15 %).
+
+| corner | model split | slice split | error | inverter-chain split |
+| --- | --- | --- | --- | --- |
+@MODEL_TABLE@
+
+The spread of the split over the five corners, max over min, is @SPREAD_MODEL@
+with the replica timer and @SPREAD_CHAIN@ with an inverter chain of 21
+sg13g2_buf_1 that gives the same wordline-to-SAE time at tt. That is what the
+replica timer is for: the chain's split shrinks where the cells are slow and
+grows where they are fast.
+
+The probability that a bit reads wrong is
+
+    p_bit = Phi(-(split - |mu_os|) / sqrt(sigma_os^2 + sigma_n^2 + sigma_split^2))
+
+with the offset's sigma and mean from the 30-sample run at tt, carried to each
+point through gm/I of the input pair, the noise estimate sigma_n, and a
+split sigma from the timer's mismatch run and the access device's threshold
+mismatch (the kit's coefficient). A frame of 256 bits fails with
+p_frame = 1 - (1 - p_bit)^256. Over supplies of 1.08, 1.2 and 1.32 V and
+temperatures of -40, 27 and 125 C at the five process corners, the worst
+frame failure probability is 10^@PWORST@, at @PWHERE@.
+
+![log10 of the frame failure probability over supply and temperature](model_p_frame.png)
+
+![split at sense time over the corners, replica timer against inverter chain](model_split.png)
+
+Both plots are written by `python3 scripts/model_report.py BUILD --plot doc`
+from the model bench's outputs of the run above.
+
+## Layout
+
+The core (column 15's precharge and sense amplifier, and the sense timer with
+its replica cells, mirrors and ramp capacitors) is drawn by
+scripts/draw_core.py from the kit's device cells, passes DRC and LVS, and its
+extracted netlist stands in every whole-circuit run. The input pair is a
+common-centroid quad with dummies, and the mirror units are interdigitated.
+The other blocks are schematics.
+
+![the drawn core](core_layout.png)
+
+## Open items
+
+The read energy is over its limit, and the two stretch rows (offset sigma at
+most 6 mV, standby current under 1 uA) are not met. At the crossings outside
+the five corners, the offset sigma at ff 1.08 V 125 C and the timer sigma at
+ss 1.08 V 125 C are over their limits. signoff/pending lists each with its
+best figure and the notes that explain it.

@@ -9,7 +9,7 @@ SEQUENCES := rw_checkerboard rw_inverse split energy standby
 GENERATED := spice/array.spice benches/pins.inc $(SEQUENCES:%=benches/%_stimulus.inc)
 RW_LOG := build/signoff/glowread.sim.rw/spec/rw/tt/command.log
 
-.PHONY: all build check-generated rw pytest signoff test crossings layout layout-image layout-rules clean
+.PHONY: all build check-generated rw pytest signoff test crossings model-report layout layout-image layout-rules clean
 
 CONFIGS := $(filter-out %.limits.toml,$(sort $(wildcard signoff/*.toml)))
 
@@ -53,6 +53,11 @@ test: check-generated pytest layout
 	$(PYTHON) scripts/check_rules.py build/gds/core.gds --top core || status=1; \
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+# the model's five-corner report and the datasheet's plots, from the last
+# signoff run of glowread.toml (matplotlib needed)
+model-report:
+	$(PYTHON) scripts/model_report.py build/signoff/glowread --plot doc
 
 # each block's shortest bench at the crossings outside the five corners
 crossings: build layout

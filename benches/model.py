@@ -47,9 +47,16 @@ OTHER_CELLS_WL = "31f"
 OWN_CELL_WL = "1.4f"
 TOP_WIRES = {"wlen": "10f", "biasen": "5f", "rst": "15f"}
 
-# one read, the clock rising at 0.5 ns; SAE rises at 3.8 ns at ss_cold
+# One read, the clock rising at 0.5 ns; SAE rises at 3.8 ns at ss_cold. A read
+# stops once column 15's latch has decided, and at 7 ns at the latest, so that
+# a timer twice as slow still fires inside the run.
 CLOCK_RISE = 0.5e-9
-READ_STOP = "4.5n"
+READ_STOP = "7n"
+
+
+def latch_stop(names):
+    """Breakpoints that end a read once an output of column 15's latch is below 0.1 V."""
+    return "".join(f"stop when v(xcore.{names.sense_amp}{side}) < 0.1\n" for side in ("outl", "outr"))
 
 # Row 0 holds 0 on column 15 and row 15 holds 1, the others 0, as in the split bench.
 SLICE_BITS = {row: (1 if row == 15 else 0) for row in range(16)}
@@ -113,10 +120,10 @@ set wr_vecnames
 """
 
 
-def save_lines(name, vectors):
+def save_lines(name, vectors, stop=""):
     listed = " ".join(vectors)
     return f"""save {listed} v(vdd) v(temp_check)
-run
+{stop}run
 {POINT_CHECK}{WRDATA}wrdata {name}.txt {listed}
 """
 
@@ -311,7 +318,7 @@ def timer_deck(header, metered, vdd, temp, names, name):
 {read_circuit(names, False, 0)}
 {READ_ANALYSIS}.control
 set num_threads=1
-{save_lines(name, vectors)}.endc
+{save_lines(name, vectors, latch_stop(names))}.endc
 .end
 """
 
@@ -321,7 +328,8 @@ def slice_deck(header, netlist, vdd, temp, names, row, name):
 {read_circuit(names, True, row)}
 {READ_ANALYSIS}.control
 set num_threads=1
-{save_lines(name, ["v(clk)", "v(sae)", f"v(wl{row})", "v(bl)", "v(blb)"])}.endc
+{save_lines(name, ["v(clk)", "v(sae)", f"v(wl{row})", "v(bl)", "v(blb)",
+                    f"v(xcore.{names.sense_amp}outl)", f"v(xcore.{names.sense_amp}outr)"], latch_stop(names))}.endc
 .end
 """
 

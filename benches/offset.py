@@ -60,12 +60,18 @@ xcore bl blb preb sae dout biasen rwl rst stby done vdd 0 core
 xload dout_load dout vddb 0 sg13g2_inv_1
 .ic v(xcore.{sa}q)=0 v(xcore.{sa}qb)={{vdd}}
 
+* The run stops once either output is below 0.1 V, where the latch can no
+* longer turn, so most decisions end well before 4.5 ns.
 .tran 2p 4.5n
 .control
 set num_threads=1
+stop when v(xcore.{sa}outl) < 0.1
+stop when v(xcore.{sa}outr) < 0.1
 run
-meas tran outl_v find v(xcore.{sa}outl) at=4.4n
-meas tran outr_v find v(xcore.{sa}outr) at=4.4n
+let last = length(time) - 1
+let outl_v = v(xcore.{sa}outl)[last]
+let outr_v = v(xcore.{sa}outr)[last]
+print outl_v outr_v
 .endc
 .end
 """
@@ -82,7 +88,7 @@ def decide_factory(folder, header, netlist, vdd):
         text = DECK.format(header=header, netlist=netlist, stdcells=stdcells, sa=sa, vd_mv=f"{vd_mv:.6f}")
         figures, log = run_decision(folder, f"decision{count}", text, ("outl_v", "outr_v"), f"at {vd_mv:.3f} mV")
         if abs(figures["outl_v"] - figures["outr_v"]) < 0.1 * vdd:
-            raise DecisionError(f"the latch has not resolved 3.9 ns after SAE at {vd_mv:.3f} mV; see {log}")
+            raise DecisionError(f"the latch has not resolved 4 ns after SAE at {vd_mv:.3f} mV; see {log}")
         return figures["outl_v"] < figures["outr_v"]
 
     return decide

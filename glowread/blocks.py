@@ -14,6 +14,10 @@ ERROR_LINE = re.compile(r"\berror\b|\baborted\b|\binterrupted\b|timestep too sma
                         re.IGNORECASE)
 
 
+STOPPED = "condition met: stop"
+BREAKPOINT_END = ("doAnalyses: Too many iterations without convergence", "run simulation interrupted")
+
+
 class NetlistError(ValueError):
     pass
 
@@ -26,7 +30,16 @@ class TableError(ValueError):
 
 def check_log(text, where):
     """Raise MeasureError on the first line of an ngspice log that reports an error."""
+    stopped = False
     for line in text.splitlines():
+        # ngspice ends a run at a `stop when` breakpoint with these messages,
+        # right after the line that names the breakpoint.
+        if STOPPED in line:
+            stopped = True
+            continue
+        if stopped and (not line.strip() or line.strip() in BREAKPOINT_END):
+            continue
+        stopped = False
         if ERROR_LINE.search(line):
             raise MeasureError(f"{where}: ngspice reports: {line.strip()}")
 

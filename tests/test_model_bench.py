@@ -57,6 +57,21 @@ def test_log_with_error_fails(line):
         blocks.check_log(f"Circuit: x\n{line}\nvdd_check = 1.2\n", "timer")
 
 
+def test_stop_at_breakpoint_passes():
+    log = ("Circuit: x\n11: condition met: stop  when v(xcore.xsa_outr) < 0.1\n"
+           "doAnalyses: Too many iterations without convergence\n\nrun simulation interrupted\n"
+           "vdd_check = 1.2\n")
+    blocks.check_log(log, "slice")
+
+
+def test_breakpoint_does_not_excuse_a_later_failure():
+    log = ("Circuit: x\n11: condition met: stop  when v(xcore.xsa_outr) < 0.1\n"
+           "doAnalyses: Too many iterations without convergence\nvdd_check = 1.2\n"
+           "doAnalyses: Too many iterations without convergence\n")
+    with pytest.raises(MeasureError, match="ngspice reports"):
+        blocks.check_log(log, "slice")
+
+
 def test_clean_log_passes():
     blocks.check_log((CASES / "model_bench_point.log").read_text(), "point")
 

@@ -13,9 +13,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from glowread.model import ModelError, worst  # noqa: E402
 
 CORNERS = {"tt": "tt", "ss_cold": "ss", "ff_hot": "ff", "sf_cold": "sf", "fs_hot": "fs"}
+CORNER_TEMPS = {"tt": 27, "ss_cold": -40, "ff_hot": 125, "sf_cold": -40, "fs_hot": 125}
 FIGURES = ("split_model_mv", "split_chain_mv", "split_slice_mv")
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)\s*$")
-POINT_KEYS = ("vdd", "temp", "log10_p_frame")
+POINT_KEYS = ("vdd", "temp", "log10_p_frame", "split_mv", "split_chain_mv")
 
 
 class ReportError(ValueError):
@@ -73,7 +74,8 @@ def grid_points(path, process):
         if point.get("process", process) != process:
             raise ReportError(f"{path}: grid point {index} is {point['process']}, the corner's process is {process}")
         points.append({"process": process, "vdd": float(point["vdd"]), "temp": float(point["temp"]),
-                       "log10_p_frame": float(point["log10_p_frame"]), "p_frame": 10 ** point["log10_p_frame"]})
+                       "log10_p_frame": float(point["log10_p_frame"]), "p_frame": 10 ** point["log10_p_frame"],
+                       "split_mv": float(point["split_mv"]), "split_chain_mv": float(point["split_chain_mv"])})
     return points
 
 
@@ -101,8 +103,15 @@ def summary(corners):
     except ModelError as error:
         raise ReportError(str(error)) from None
     found["corner"] = next(corner for corner, process in CORNERS.items() if process == found["process"])
+    # the same spreads over every point of the supply and temperature grids
+    grid = [point for figures in corners.values() for point in figures["grid"]]
+    grid_model = [point["split_mv"] for point in grid]
+    grid_chain = [point["split_chain_mv"] for point in grid]
+    if min(grid_model + grid_chain) <= 0:
+        raise ReportError("a grid split is not positive, so its spread has no meaning")
     return {"split_model_spread": max(model) / min(model), "split_chain_spread": max(chain) / min(chain),
-            "worst": found}
+            "grid_model_spread": max(grid_model) / min(grid_model),
+            "grid_chain_spread": max(grid_chain) / min(grid_chain), "worst": found}
 
 
 def report_lines(corners, overall):
@@ -118,6 +127,8 @@ def report_lines(corners, overall):
         "",
         f"split_model_spread = {overall['split_model_spread']:.4f}",
         f"split_chain_spread = {overall['split_chain_spread']:.4f}",
+        f"grid_model_spread = {overall['grid_model_spread']:.4f}",
+        f"grid_chain_spread = {overall['grid_chain_spread']:.4f}",
         f"p_frame_worst_log10 = {found['log10_p_frame']:.3f}",
         f"worst p_frame at {found['corner']} ({found['process']}) {found['vdd']:g} V {found['temp']:g} C",
     ]
@@ -158,15 +169,24 @@ def plot(corners, folder):
     figure.savefig(folder / "model_p_frame.png", dpi=100)
     plt.close(figure)
 
-    # split at each corner, replica timer against inverter chain
-    names = list(corners)
-    figure, axis = plt.subplots(figsize=(4.5, 3))
-    axis.plot(names, [corners[name]["split_model_mv"] for name in names], "o-", label="replica timer (model)")
-    axis.plot(names, [corners[name]["split_chain_mv"] for name in names], "s--", label="inverter chain (model)")
-    axis.plot(names, [corners[name]["split_slice_mv"] for name in names], "x", label="transistor slice")
-    axis.set_ylabel("split at SAE (mV)")
-    axis.legend(fontsize=7)
-    axis.grid(alpha=0.3)
+    # split over temperature at each process and supply, replica timer
+    # against inverter chain; the corners' transistor slices as crosses
+    figure, axes = plt.subplots(1, 2, figsize=(8, 3), sharey=True)
+    for axis, key, title in ((axes[0], "split_mv", "replica timer (model)"),
+                             (axes[1], "split_chain_mv", "inverter chain (model)")):
+        for index, (name, figures) in enumerate(corners.items()):
+            for supply, style in zip(supplies, (":", "-", "--")):
+                line = sorted((point["temp"], point[key]) for point in figures["grid"] if point["vdd"] == supply)
+                axis.plot([temp for temp, _ in line], [split for _, split in line], style, color=f"C{index}",
+                          label=f"{figures['process']} {supply:g} V")
+        axis.set_title(title, fontsize=9)
+        axis.set_xlabel("temp (C)")
+        axis.set_xticks(temps)
+        axis.grid(alpha=0.3)
+    for index, (name, figures) in enumerate(corners.items()):
+        axes[0].plot([CORNER_TEMPS[name]], [figures["split_slice_mv"]], "x", color=f"C{index}")
+    axes[0].set_ylabel("split at SAE (mV)")
+    axes[1].legend(fontsize=6, ncol=3, loc="upper right")
     figure.tight_layout()
     figure.savefig(folder / "model_split.png", dpi=100)
     plt.close(figure)

@@ -371,6 +371,8 @@ def test_model_report_known_answer(capsys):
     figures = dict(line.split(" = ") for line in lines if " = " in line)
     assert figures["split_model_spread"] == "1.2500"
     assert figures["split_chain_spread"] == "2.0000"
+    assert figures["grid_model_spread"] == "1.5000"
+    assert figures["grid_chain_spread"] == "4.0000"
     assert figures["p_frame_worst_log10"] == "-8.500"
     assert "worst p_frame at fs_hot (fs) 1.08 V 125 C" in lines
     assert "| ss_cold | 160.00 | 120.00 | 170.00 | -12.00 | 1.08 V -40 C |" in lines

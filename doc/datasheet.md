@@ -65,17 +65,17 @@ applies; shorter ones have not been characterised.
 
 | parameter | condition | value | source |
 | --- | --- | --- | --- |
-| access time, clock to DOUT | tt | @ACC_TT@ ns | transistors, extracted core |
-| access time, clock to DOUT | worst corner (ss_cold) | @ACC_SS@ ns, limit 4 ns | transistors, extracted core |
+| access time, clock to DOUT | tt | 2.48 ns | transistors, extracted core |
+| access time, clock to DOUT | worst corner (ss_cold) | 3.79 ns, limit 4 ns | transistors, extracted core |
 | bit errors, checkerboard and inverse | every corner | 0 | transistors, extracted core |
-| bitline split at SAE | tt | @SPLIT_TT@ | transistors, extracted core |
-| bitline split at SAE | over the corners | @SPLIT_MIN@ to @SPLIT_MAX@, limits 60 and 240 mV | transistors, extracted core |
-| sense-amplifier offset, untrimmed | tt, 30 samples | sigma @OSIG@ mV, mean @OMEAN@ mV, limit 10 mV | transistors, extracted core |
-| timer mismatch, RWL to DONE | tt, 30 samples | sigma @TSIG@ ps | transistors, schematic timer |
-| cell read static noise margin | 1.08 V, -40 and 125 C | @SNM@, limit 120 mV | schematic cell |
-| read energy, 16-bit read | tt, every output flipping | @ENERGY@ pJ, limit 3.5 pJ, not met | transistors, extracted core |
-| standby current | ff_hot, STBY high | @STBY@ uA, stretch goal 1 uA, not met | transistors, extracted core |
-| input noise of the sense amplifier | over the corners | @NOISE@ mV, an estimate | .noise of the input pair |
+| bitline split at SAE | tt | 204.4 to 207.2 mV | transistors, extracted core |
+| bitline split at SAE | over the corners | 186.7 mV (fs_hot) to 213.3 mV (ff_hot), limits 60 and 240 mV | transistors, extracted core |
+| sense-amplifier offset, untrimmed | tt, 30 samples | sigma 8.15 mV, mean -15.66 mV, limit 10 mV | transistors, extracted core |
+| timer mismatch, RWL to DONE | tt, 30 samples | sigma 18.50 ps | transistors, schematic timer |
+| cell read static noise margin | 1.08 V, -40 and 125 C | 236.9 mV (ff_hot, 125 C) to 288.3 mV (sf_cold, -40 C), limit 120 mV | schematic cell |
+| read energy, 16-bit read | tt, every output flipping | 4.147 pJ, limit 3.5 pJ, not met | transistors, extracted core |
+| standby current | ff_hot, STBY high | 8.51 uA, stretch goal 1 uA, not met | transistors, extracted core |
+| input noise of the sense amplifier | over the corners | 0.13 to 0.21 mV, an estimate | .noise of the input pair |
 
 The offset's mean is the drawn core's systematic offset from rest. The noise
 figure comes from `.noise` of the sense amplifier's input pair biased as it
@@ -97,13 +97,23 @@ with its own transistor read of column 15 (row model_split, at most 15 %).
 
 | corner | model split | slice split | error | inverter-chain split |
 | --- | --- | --- | --- | --- |
-@MODEL_TABLE@
+| tt | 221.6 mV | 207.1 and 207.9 mV | 7.0 % | 222.5 mV |
+| ss_cold | 210.5 mV | 195.9 and 196.4 mV | 7.5 % | 232.0 mV |
+| ff_hot | 231.3 mV | 215.1 and 207.4 mV | 11.5 % | 199.1 mV |
+| sf_cold | 205.8 mV | 193.0 and 193.5 mV | 6.6 % | 226.9 mV |
+| fs_hot | 207.1 mV | 194.9 and 190.6 mV | 8.7 % | 193.5 mV |
 
-The spread of the split over the five corners, max over min, is @SPREAD_MODEL@
-with the replica timer and @SPREAD_CHAIN@ with an inverter chain of 21
-sg13g2_buf_1 that gives the same wordline-to-SAE time at tt. That is what the
-replica timer is for: the chain's split shrinks where the cells are slow and
-grows where they are fast.
+The model runs each corner's process over the nine points of supply and
+temperature as well. Over all 45 points the split ranges by a factor of 1.48
+(178 to 263 mV) with the replica timer, and by 1.87 (156 to 292 mV) with an
+inverter chain of 21 sg13g2_buf_1 that gives the same wordline-to-SAE time at
+tt. At the five corners alone the factors are 1.12 and 1.20. At tt and 1.2 V
+the chain's split falls from 257 mV at -40 C to 179 mV at 125 C, because the
+cells' current falls faster with temperature than the chain's delay grows.
+The replica timer's ramps are charged by copies of the cells' current, so
+only its fixed part (comparator, DONE latch and SAE driver) behaves like the
+chain, and its split falls from 233 to 203 mV over the same range. That is
+what the replica timer is for.
 
 The probability that a bit reads wrong is
 
@@ -115,7 +125,7 @@ split sigma from the timer's mismatch run and the access device's threshold
 mismatch (the kit's coefficient). A frame of 256 bits fails with
 p_frame = 1 - (1 - p_bit)^256. Over supplies of 1.08, 1.2 and 1.32 V and
 temperatures of -40, 27 and 125 C at the five process corners, the worst
-frame failure probability is 10^@PWORST@, at @PWHERE@.
+frame failure probability is 10^-67.5, at sf, 1.32 V and 125 C.
 
 ![log10 of the frame failure probability over supply and temperature](model_p_frame.png)
 

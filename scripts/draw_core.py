@@ -19,8 +19,13 @@ GATE_Y = -0.38      # gate contact centre below the device origin
 ROW_GAP = 1.2       # last track to the next row's origin
 
 # nets packed first, in this order, on the tracks nearest their devices
-QUIET = ["tm.rbl", "tm.ng", "tm.up", "tm.co", "tm.dn", "tm.db", "tm.cs",
-         "BL", "BLB", "sa.sl", "sa.sr", "sa.outl", "sa.outr"]
+QUIET = ["tm.rbl", "tm.ng", "tm.up", "tm.co", "tm.dn", "tm.db", "tm.cs", "BL", "BLB"]
+
+# sense amplifier: left nets and their right partners, and the net on the axis
+PAIRS = {"sa.sl": "sa.sr", "sa.outl": "sa.outr", "BL": "BLB", "sa.setl": "sa.resr"}
+MIRROR = {**PAIRS, **{right: left for left, right in PAIRS.items()}}
+AXIS = ["SAE"]
+GUARD = ("VSS", 0.5)    # net and offset of the Metal3 guards beside a stub on the axis
 
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -85,17 +90,28 @@ def boxes(cell, layer):
 # A pin is (net, x, y, layer): Metal1 for source and drain strips, Metal3 for
 # gates and the spine joints of a block's ports, Metal4 for plates.
 
-def mos(cell, x0, kind, w, l, ng, d, g, s, joined=False):
+def mos(cell, x0, kind, w, l, ng, d, g, s, joined=False, mirrored=False):
     device = pcell(kind, w=f"{w}u", l=f"{l}u", ng=ng)
-    place(cell, device, x0, 0)
-    gates = boxes(device, "poly")
+    width = max(b[2] for b in boxes(device, "activ"))
+
+    def flip(found):
+        return [(width - b[2], b[1], width - b[0], b[3]) for b in reversed(found)] if mirrored else found
+
+    if mirrored:
+        cell.insert(pya.CellInstArray(device.cell_index(), pya.Trans(pya.Trans.M90, round((x0 + width) * UM), 0)))
+    else:
+        place(cell, device, x0, 0)
+    gates = flip(boxes(device, "poly"))
+    strips = boxes(device, "m1")
     pins = [(s if index % 2 == 0 else d, x0 + (strip[0] + strip[2]) / 2, strip[1], "m1")
-            for index, strip in enumerate(boxes(device, "m1"))]
+            for index, strip in zip(range(len(strips) - 1, -1, -1) if mirrored else range(len(strips)),
+                                    flip(strips))]
 
     # Gates joined by a poly bar below the active, one contact at the first
     # gate. A joined device's bar runs on into its neighbour's on the left
     # and has no contact of its own, so a mirror's units share one.
-    x_gate = x0 + (gates[0][0] + gates[0][2]) / 2
+    first = gates[-1] if mirrored else gates[0]
+    x_gate = x0 + (first[0] + first[2]) / 2
     for gate in gates:
         rect(cell, "poly", x0 + gate[0], GATE_Y - 0.15, x0 + gate[2], gate[1])
     left = x0 - 1.0 if joined else x0 + gates[0][0]
@@ -103,7 +119,6 @@ def mos(cell, x0, kind, w, l, ng, d, g, s, joined=False):
     if not joined:
         via(cell, x_gate, GATE_Y, "poly", "m3")
         pins.append((g, x_gate, GATE_Y, "m3"))
-    width = max(b[2] for b in boxes(device, "activ"))
     return width, max(b[3] for b in gates), pins
 
 
@@ -149,9 +164,11 @@ def block(cell, x0, sub, nets, mirrored, raised=0.0):
 
 
 # Rows: one line an item, "prefix name kind args"; lower-case nets take the
-# prefix, a block kind with a leading * is mirrored, one with a trailing ^Y is
-# raised by Y um, and "- gap to X" moves on to x = X. Transistors of one well
-# class sit 0.6 um apart, other items 1 um.
+# prefix, a device or block kind with a leading * is mirrored, a block kind
+# with a trailing ^Y is raised by Y um, and "- gap to X" moves on to x = X.
+# Two "- edge axis" lines enclose a run drawn in mirror order, and build()
+# aligns the centres of such runs. Transistors of one well class sit 0.6 um
+# apart, other items 1 um.
 
 def parse(line):
     prefix, name, kind, *args = line.split()
@@ -159,16 +176,19 @@ def parse(line):
     def net(token):
         return token if token.isupper() or prefix == "-" else f"{prefix}.{token}"
 
-    if kind in ("nmos", "pmos"):
+    if kind.lstrip("*") in ("nmos", "pmos"):
         w, l, ng, d, g, s = args
         joined = g.startswith("=")
-        return (mos, kind, float(w), float(l), int(ng), net(d), net(g.lstrip("=")), net(s), joined)
+        return (mos, kind.lstrip("*"), float(w), float(l), int(ng), net(d), net(g.lstrip("=")), net(s),
+                joined, kind.startswith("*"))
     if kind in ("ptap1", "ntap1"):
         return (tap, kind, net(args[0]))
     if kind == "cmim":
         return (cmim, float(args[0]), float(args[1]), net(args[2]), net(args[3]))
     if kind == "to":
         return (space_to, float(args[0]))
+    if kind == "axis":
+        return (None,)
     kind, _, raised = kind.partition("^")
     sub = BLOCKS[kind.lstrip("*")]
     return (block, sub, {port: net(token) for port, token in zip(sub[1], args)}, kind[0] == "*",
@@ -183,13 +203,22 @@ def well_class(item):
 
 def draw_row(name, lines):
     cell = layout.create_cell(name)
-    x, top, pins, obstacles, previous = 0.0, 0.0, [], [], None
+    x, top, pins, obstacles, previous, last = 0.0, 0.0, [], [], None, None
     runs = []       # runs of p-class items: [(kind, x, width, top)]
+    edges = []      # outer edges of the mirrored run
     for line in filter(str.strip, lines.splitlines()):
         item = parse(line)
+        if item[0] is None:
+            edges.append(x if edges else None)
+            continue
         group = well_class(item)
         if previous is not None:
-            x += 0.6 if group == previous and item[0] is mos else 1.0
+            # A tap sits 0.6 um after a transistor of its class only in a
+            # mirrored run, where it must match the one before.
+            close = item[0] is mos or (len(edges) == 1 and last is mos)
+            x += 0.6 if group == previous and close else 1.0
+        if edges == [None]:
+            edges[0] = x
         width, item_top, item_pins = item[0](cell, x, *item[1:])
         if group == "p":
             if previous != "p":
@@ -200,7 +229,7 @@ def draw_row(name, lines):
         pins += item_pins
         top = max(top, item_top)
         x += width
-        previous = group
+        previous, last = group, item[0]
 
     # one n-well a run, p+ over its devices and their gate contacts
     for run in runs:
@@ -214,62 +243,102 @@ def draw_row(name, lines):
                 rect(cell, "psd", devices[0][1] - 0.18, GATE_Y - 0.25,
                      devices[-1][1] + devices[-1][2] + 0.18, run_top + 0.12)
                 devices = []
-    return cell, x, top, pins, obstacles
+    return cell, x, top, pins, obstacles, (edges[0] + edges[1]) / 2 if edges else None
 
 
-def spine_x(net, rows, span, pins_x, taken):
+def spine_x(net, rows, span, pins_x, taken, partner=None, centre=0.0):
     # Nearest free column to the net's pins: clear of Metal3 stubs where it
     # joins a channel, of plates and blocks on its way, and of other spines.
-    # A column right on one of the net's own stubs comes first.
+    # A column right on one of the net's own stubs comes first. A partner
+    # takes the mirrored column, so the net's own lies left of the axis.
     low, high = span
     target = sorted(pins_x)[len(pins_x) // 2]
+    limit = centre - SPINE_PITCH / 2 if partner else 1e9
     own = [px for _, _, pins, _ in rows[low:high + 1] for pn, px, _, layer in pins
            if pn == net and layer != "m1"]
-    scan = [target + (step + 1) // 2 * 0.1 * (1 if step % 2 else -1) for step in range(1000)]
-    for x in sorted(own, key=lambda px: abs(px - target)) + scan:
-        clear = all(abs(x - other) >= SPINE_PITCH for other, (lo, hi) in taken
-                    if lo <= high and hi >= low)
+    scan = [min(target, limit) + (step + 1) // 2 * 0.1 * (1 if step % 2 else -1) for step in range(1000)]
+
+    def clear(net, x):
+        free = all(abs(x - other) >= SPINE_PITCH for other, (lo, hi) in taken
+                   if lo <= high and hi >= low)
         for index in range(low, high + 1):
             _, _, pins, obstacles = rows[index]
             if any(pn == net for pn, *_ in pins):
-                clear &= all(abs(x - px) >= 0.5 or (pn == net and abs(x - px) < 0.001)
-                             for pn, px, _, layer in pins if layer != "m1")
+                free &= all(abs(x - px) >= 0.5 or (pn == net and abs(x - px) < 0.001)
+                            for pn, px, _, layer in pins if layer != "m1")
             if index > low:
-                clear &= all(x < left - 0.5 or x > right + 0.5 for left, right in obstacles)
-        if clear:
+                free &= all(x < left - 0.5 or x > right + 0.5 for left, right in obstacles)
+        return free
+
+    for x in sorted(own, key=lambda px: abs(px - target)) + scan:
+        if x <= limit and clear(net, x) and (partner is None or clear(partner, 2 * centre - x)):
             return x
     raise RuntimeError(f"no column for the spine of {net}")
 
 
-def build(name, rows, ports=()):
+def build(name, rows, ports=(), order=None):
     # A row given as ("below", lines) has its pins on the channel under it,
     # which must carry no gate stubs, since its Metal4 joints need Metal3.
+    # An order (the sense amplifier's) lists each channel's lowest tracks and
+    # turns on the mirror rules: rows aligned on their axes, partner spines
+    # at mirrored columns, partner stubs rising equally high.
     cell = layout.create_cell(name)
+    mirror = order is not None
     below = [isinstance(row, tuple) for row in rows]
     drawn = [draw_row(f"{name}_row{index}", row[1] if below[index] else row)
              for index, row in enumerate(rows)]
-    right = max(row[1] for row in drawn)
+    centre = max((row[5] for row in drawn if row[5] is not None), default=0.0)
+    shifts = [0.0 if row[5] is None else centre - row[5] for row in drawn]
+    right = max(row[1] + shift for row, shift in zip(drawn, shifts))
     channels = [[] for _ in rows]
-    for index, (_, _, _, pins, _) in enumerate(drawn):
-        channels[index - 1 if below[index] else index] += [pin + (index,) for pin in pins]
-    rows = [(row_cell, top, [pin[:4] for pin in channel], obstacles)
-            for (row_cell, _, top, _, obstacles), channel in zip(drawn, channels)]
+    for index, (_, _, _, pins, _, _) in enumerate(drawn):
+        channels[index - 1 if below[index] else index] += [
+            (net, x + shifts[index], y, layer, index) for net, x, y, layer in pins]
+
+    # The quad puts the gates of one input next to the axis, so a stub on the
+    # axis runs between grounded guards up to the channel's last shield.
+    for channel in channels if mirror else ():
+        channel += [(GUARD[0], x + side * GUARD[1], y, "guard", index)
+                    for net, x, y, layer, index in list(channel)
+                    if net in AXIS and layer == "m3" and abs(x - centre) < 0.001 for side in (-1, 1)]
+    rows = [(row_cell, top, [pin[:4] for pin in channel], [(left + shift, end + shift) for left, end in obstacles])
+            for (row_cell, _, top, _, obstacles, _), channel, shift in zip(drawn, channels, shifts)]
 
     # Ports of a block leave upwards at its right, on a Metal4 spine where they
     # join more than one channel; every other net that does runs near its pins.
+    # Under the mirror rules a port with a partner, or on the axis, joins its
+    # port column in its highest channel only and has a spine of its own below.
     spans = {}
     for index, (_, _, pins, _) in enumerate(rows):
         for net, *_ in pins:
             low, high = spans.get(net, (index, index))
             spans[net] = (min(low, index), max(high, index))
-    spines, taken = {}, []
+    spines, taken, port_x = {}, [], {}
+    local = {port for port in ports if mirror and (port in MIRROR or port in AXIS)}
     for index, port in enumerate(ports):
-        spines[port] = right + 0.5 + SPINE_PITCH * index
-        taken.append((spines[port], (0, len(rows))))
+        port_x[port] = right + 0.5 + SPINE_PITCH * index
+        taken.append((port_x[port], (0, len(rows))))
+        if port not in local:
+            spines[port] = port_x[port]
+    for net in AXIS if mirror else ():
+        if spans[net][1] > spans[net][0]:
+            spines[net] = centre
+            taken.append((centre, spans[net]))
     for net, (low, high) in sorted(spans.items(), key=lambda item: (
             QUIET.index(item[0]) if item[0] in QUIET else len(QUIET))):
-        if net not in spines and high > low:
-            pins_x = [x for _, _, pins, _ in rows for pn, x, _, _ in pins if pn == net]
+        if net in spines or high == low:
+            continue
+        pins_x = [x for _, _, pins, _ in rows for pn, x, _, _ in pins if pn == net]
+        partner = MIRROR.get(net) if mirror else None
+        if partner in spans and spans[partner][1] > spans[partner][0]:
+            left, partner = (partner, net) if partner in PAIRS else (net, partner)
+            pins_x = [x for _, _, pins, _ in rows for pn, x, _, _ in pins if pn == left]
+            low, high = min(low, spans[partner][0]), max(high, spans[partner][1])
+            spans[left] = spans[partner] = (low, high)
+            spines[left] = spine_x(left, rows, (low, high), pins_x, taken, partner, centre)
+            spines[partner] = 2 * centre - spines[left]
+            taken += [(spines[left], (low, high)), (spines[partner], (low, high))]
+        else:
             spines[net] = spine_x(net, rows, (low, high), pins_x, taken)
             taken.append((spines[net], (low, high)))
 
@@ -277,56 +346,113 @@ def build(name, rows, ports=()):
     origins, reach, tracks, pending = [0.0], {}, [], []
     for index, (row_cell, top, pins, _) in enumerate(rows):
         y0 = origins[index]
-        place(cell, row_cell, 0, y0)
-        spans_x = {}
+        place(cell, row_cell, shifts[index], y0)
+        spans_x, joins = {}, {}
         for net, x, _, _ in pins:
             spans_x.setdefault(net, []).append(x)
-        ends, track_of = [], {}
-        order = sorted(spans_x.items(), key=lambda item: (
-            QUIET.index(item[0]) if item[0] in QUIET else len(QUIET),
-            min(item[1] + [spines.get(item[0], 1e9)])))
-        for net, xs in order:
-            xs = xs + ([spines[net]] if net in spines else [])
+        for net in spans_x:
+            joins[net] = ([spines[net]] if net in spines else []) + (
+                [port_x[net]] if net in local and index == spans[net][1] else [])
+
+        # Under the mirror rules partners whose tracks both cross the axis
+        # span mirrored extents: the quad puts the drains of sl outside those
+        # of sr, so without this sl would lie under an empty track on one side.
+        # Partner ports that leave in this channel start at the same x, since
+        # their tracks run on to different port columns. A track that crosses
+        # one spine of a pair crosses the other too, unless it has a partner
+        # of its own.
+        extents = {net: xs + joins[net] for net, xs in spans_x.items()}
+        inner = {net: xs + [x for x in joins[net] if x != port_x.get(net)] for net, xs in spans_x.items()}
+        for net, xs in inner.items():
+            partner = MIRROR.get(net) if mirror else None
+            if partner in inner and all(min(each) < centre < max(each) for each in (xs, inner[partner])):
+                extents[net] += [2 * centre - x for x in inner[partner]]
+            if partner in inner and net in local and index == spans[net][1]:
+                extents[net].append(min(inner[partner] + [2 * centre - x for x in inner[partner]]))
+        for net, xs in extents.items():
+            for left, partner in PAIRS.items() if mirror and net not in MIRROR else ():
+                crossed = [spines[each] for each in (left, partner)
+                           if each in spines and spans[each][0] <= index <= spans[each][1]]
+                if len(crossed) == 2 and sum(min(xs) <= x <= max(xs) for x in crossed) == 1:
+                    xs += crossed
+
+        ends, track_of, first = [], {}, len(tracks)
+
+        def lay(net, xs, slot):
+            y = y0 + top + 0.6 + TRACK_PITCH * slot
+            low, high = min(xs), max(min(xs) + 0.6, max(xs))
+            if mirror and max(xs) - min(xs) < 0.6:
+                low, high = (min(xs) + max(xs)) / 2 - 0.3, (min(xs) + max(xs)) / 2 + 0.3
+            rect(cell, "m2", low - 0.15, y - 0.1, high + 0.15, y + 0.1)
+            tracks.append((net, min(xs), y))
+            for x in joins[net]:
+                if x == spines.get(net) and spans[net][1] > spans[net][0]:
+                    joint(cell, x, y)
+                else:
+                    via(cell, x, y, "m2", "m3")
+                low, high = reach.get((net, x), (y, y))
+                reach[(net, x)] = (min(low, y), max(high, y))
+            return y
+
+        # listed nets first, a net listed again being a shield across the channel
+        listed = [[token if token.isupper() else f"sa.{token}" for token in height.split("|")]
+                  for height in (order[index].split() if mirror else [])]
+        everything = [x for xs in spans_x.values() for x in xs]
+        for slot, names in enumerate(listed):
+            taken_x = []
+            for net in names:
+                xs = extents[net] if net not in track_of else [min(everything)] + joins[net]
+                if len(xs) < 2:
+                    raise RuntimeError(f"shield {net} of {name} has no spine to join")
+                if any(min(xs) < end + 0.6 and max(xs) > start - 0.6 for start, end in taken_x):
+                    raise RuntimeError(f"{net} overlaps its neighbour on track {slot} of {name}")
+                taken_x.append((min(xs), max(xs)))
+                y = lay(net, xs, slot)
+                track_of.setdefault(net, y)
+            ends.append(1e9)
+        order_rest = sorted(((net, xs) for net, xs in extents.items() if net not in track_of),
+                            key=lambda item: (QUIET.index(item[0]) if item[0] in QUIET else len(QUIET),
+                                              min(spans_x[item[0]] + [spines.get(item[0], 1e9)])))
+        for net, xs in order_rest:
             slot = next((t for t, end in enumerate(ends) if end + 1.0 <= min(xs)), len(ends))
             if slot == len(ends):
                 ends.append(0.0)
             ends[slot] = max(xs)
-            y = y0 + top + 0.6 + TRACK_PITCH * slot
-            track_of[net] = y
-            rect(cell, "m2", min(xs) - 0.15, y - 0.1, max(min(xs) + 0.6, max(xs)) + 0.15, y + 0.1)
-            tracks.append((net, min(xs), y))
-            if net in spines:
-                if spans[net][1] > spans[net][0]:
-                    joint(cell, spines[net], y)
-                else:
-                    via(cell, spines[net], y, "m2", "m3")
-                low, high = reach.get(net, (y, y))
-                reach[net] = (min(low, y), max(high, y))
+            track_of[net] = lay(net, xs, slot)
         origins.append(y0 + top + 0.6 + TRACK_PITCH * len(ends) + ROW_GAP)
-        pending += [(pin, track_of[pin[0]]) for pin in channels[index]]
+        for pin in channels[index]:
+            partner = MIRROR.get(pin[0]) if mirror else None
+            y_top = max(track_of[pin[0]], track_of.get(partner, 0.0))
+            if pin[3] == "guard":
+                axis_y = max(track_of[net] for net in AXIS if net in track_of)
+                y_top = max(y for net, _, y in tracks[first:] if net == pin[0] and y < axis_y)
+                via(cell, pin[1], y_top, "m2", "m3")
+            pending.append((pin, track_of[pin[0]], y_top))
 
-    # stubs from every pin to its track
-    for (net, x, y, layer, row), y_track in pending:
+    # stubs from every pin to its track, a partner's pins rising as high
+    for (net, x, y, layer, row), y_track, y_top in pending:
         y += origins[row]
         if layer == "m1":
-            rect(cell, "m1", x - 0.08, y, x + 0.08, y_track)
+            rect(cell, "m1", x - 0.08, y, x + 0.08, max(y_track, y_top))
             via(cell, x, y_track, "m1", "m2")
         elif layer == "m4":
             rect(cell, "m4", x - 0.1, min(y, y_track), x + 0.1, max(y, y_track))
             joint(cell, x, y_track)
         else:
-            rect(cell, "m3", x - 0.1, min(y, y_track), x + 0.1, max(y, y_track))
+            rect(cell, "m3", x - 0.1, min(y, y_track), x + 0.1, max(y, y_track, y_top))
             via(cell, x, y_track, "m2", "m3")
 
-    ends = {}
-    for net, x in spines.items():
-        low, high = reach[net]
+    # spines, a partner's as long as its pair's
+    for (net, x), (low, high) in reach.items():
+        partner = MIRROR.get(net) if mirror else None
+        if (partner, spines.get(partner)) in reach and x == spines.get(net):
+            other = reach[(partner, spines[partner])]
+            low, high = min(low, other[0]), max(high, other[1])
         if high > low:
             rect(cell, "m4", x - 0.1, low - 0.2, x + 0.1, high + 0.4)
-        ends[net] = (x, high)
     width = right + 0.5 + SPINE_PITCH * len(ports)
     height = origins[-1] - ROW_GAP - TRACK_PITCH + 0.5
-    return cell, {port: ends[port] for port in ports}, width, height, tracks
+    return cell, {port: (port_x[port], reach[(port, port_x[port])][1]) for port in ports}, width, height, tracks
 
 
 # replica cell: the bitcell's six devices with QB tied to VDD; the substrate
@@ -370,39 +496,45 @@ PMOS_MIRROR = "\n".join([dummy("pmos", 1, 0.16)] + interleave("pmos", 1, 0.16, {
 NMOS_MIRROR = "\n".join([dummy("nmos", 0.4, 0.3)] + interleave("nmos", 0.4, 0.3, {
     "xndiode": (2, "ng ng VSS"), "xsinkdn": (1, "dn ng VSS")}) + [dummy("nmos", 0.4, 0.3)])
 
-# Sense amplifier and precharge, rows from the bottom: the input pair as a
-# common-centroid quad, each side's device in two halves, between the
-# cross-coupled pair; precharge and tail; PMOS; output NMOS.
+# Sense amplifier and precharge, rows from the bottom, each drawn in mirror
+# order about one axis: the input pair as a common-centroid quad, each side's
+# device in two halves, with the tail in the middle and the cross-coupled pair
+# outside; precharge; PMOS; output NMOS. The NOR latch and the output driver
+# sit outside the mirrored runs, the set side left and the reset side right.
 SENSE_AMP = ["""
+- edge axis
 - tap ptap1 VSS
-- gap to 2.73
 sa xnl nmos 3 0.5 4 outl outr sl
 sa dummy nmos 5.5 0.15 2 VSS VSS VSS
 sa xinl_a nmos 5.5 0.15 2 sl BL cs
 sa xinr_a nmos 5.5 0.15 2 sr BLB cs
-sa xinr_b nmos 5.5 0.15 2 sr BLB cs
-sa xinl_b nmos 5.5 0.15 2 sl BL cs
-sa dummy nmos 5.5 0.15 2 VSS VSS VSS
-sa xnr nmos 3 0.5 4 outr outl sr
+sa xtail nmos 1.5 0.13 1 cs SAE VSS
+sa xinr_b *nmos 5.5 0.15 2 sr BLB cs
+sa xinl_b *nmos 5.5 0.15 2 sl BL cs
+sa dummy *nmos 5.5 0.15 2 VSS VSS VSS
+sa xnr *nmos 3 0.5 4 outr outl sr
 - tap ptap1 VSS
+- edge axis
 """, """
+- edge axis
 - tap ntap1 VDD
 pc xpull pmos 0.4 0.13 1 BL PREB VDD
-pc xeq pmos 0.2 0.13 1 BL PREB BLB
-pc xpullb pmos 0.4 0.13 1 BLB PREB VDD
-- tap ptap1 VSS
-sa xtail nmos 1.5 0.13 1 cs SAE VSS
-- tap ptap1 VSS
+pc xeq pmos 0.2 0.13 1 BLB =PREB BL
+pc xpullb *pmos 0.4 0.13 1 BLB PREB VDD
+- tap ntap1 VDD
+- edge axis
 """, """
 - tap ntap1 VDD
+sa xqbp2 *pmos 0.5 0.13 1 qb q qbm
+sa xqbp1 *pmos 0.5 0.13 1 qbm setl VDD
+- edge axis
 sa xrstl pmos 0.5 0.13 1 outl SAE VDD
 sa xpl pmos 1 0.3 1 outl outr VDD
 sa xbuflp pmos 1.2 0.13 1 setl outl VDD
-sa xbufrp pmos 1.2 0.13 1 resr outr VDD
-sa xpr pmos 1 0.3 1 outr outl VDD
-sa xrstr pmos 0.5 0.13 1 outr SAE VDD
-sa xqbp1 pmos 0.5 0.13 1 qbm setl VDD
-sa xqbp2 pmos 0.5 0.13 1 qb q qbm
+sa xbufrp *pmos 1.2 0.13 1 resr outr VDD
+sa xpr *pmos 1 0.3 1 outr outl VDD
+sa xrstr *pmos 0.5 0.13 1 outr SAE VDD
+- edge axis
 sa xqp1 pmos 0.5 0.13 1 qm resr VDD
 sa xqp2 pmos 0.5 0.13 1 q qb qm
 sa xoutp pmos 3 0.13 2 dp qb VDD
@@ -410,16 +542,28 @@ sa xoutp2 pmos 3 0.13 2 DOUT resr dp
 - tap ntap1 VDD
 """, """
 - tap ptap1 VSS
-sa xbufln nmos 1 0.13 1 setl outl VSS
-sa xbufrn nmos 1 0.13 1 resr outr VSS
-sa xqbn1 nmos 0.8 0.13 1 qb setl VSS
 sa xqbn2 nmos 0.3 0.13 1 qb q VSS
+sa xqbn1 *nmos 0.8 0.13 1 qb setl VSS
+- edge axis
+sa xbufln nmos 1 0.13 1 setl outl VSS
+sa xbufrn *nmos 1 0.13 1 resr outr VSS
+- edge axis
 sa xqn1 nmos 0.3 0.13 1 q resr VSS
 sa xqn2 nmos 0.3 0.13 1 q qb VSS
 sa xoutn nmos 0.3 0.13 1 DOUT qb VSS
 sa xoutn2 nmos 1 0.13 1 DOUT resr VSS
 - tap ptap1 VSS
 """]
+
+# Lowest tracks of each channel, bottom up; "a|b" share a height. The
+# partners lie next to each other between shields, so each sees the same
+# neighbours, and the nets of the latch are packed above them.
+SENSE_AMP_TRACKS = [
+    "cs VSS sl sr VSS outl outr VSS BL BLB VSS SAE",
+    "PREB VDD BL BLB VDD",
+    "VDD outr outl VDD SAE setl|resr",
+    "VSS outl|outr VSS setl|resr",
+]
 
 # Sense timer, a block of its own so that its rows stay as low as its own
 # devices: the four replica cells right under the PMOS mirror, so that RBL
@@ -490,7 +634,7 @@ PORTS = "BL BLB PREB SAE DOUT BIASEN RWL RST STBY DONE VDD VSS".split()
 SA_PORTS = ["PREB", "SAE", "DOUT", "VDD", "BL", "VSS", "BLB"]
 TIMER_PORTS = ["BIASEN", "RWL", "RST", "STBY", "DONE", "VDD", "VSS"]
 
-BLOCKS["sense_amp"] = build("sense_amp", SENSE_AMP, SA_PORTS)[:4]
+BLOCKS["sense_amp"] = build("sense_amp", SENSE_AMP, SA_PORTS, SENSE_AMP_TRACKS)[:4]
 BLOCKS["sense_timer"] = build("sense_timer", TIMER, TIMER_PORTS)[:4]
 # The sense amplifier is raised to the timer's top, so that DOUT, SAE, PREB
 # and the bitlines leave it on short wires, as they would under the array.

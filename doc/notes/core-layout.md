@@ -15,17 +15,18 @@ channel above them that carries the core's pins. The sense amplifier is
 raised so that its top meets the timer's, which keeps its port wires short. A gate is contacted on a poly
 bar below its active area, and its Metal3 stub runs up over the device.
 Sources and drains run up on Metal1 from their contact strips. Above each row
-lies a channel of 0.2 um Metal2 tracks, one for each net of the row, packed
-left to right so that nets far apart share a track height. A net that reaches
-more than one channel gets a Metal4 spine placed near its pins, clear of the
-Metal3 stubs where it joins a track. A block's pins leave on Metal4 spines at
-its right. The timer's bias nets (RBL and the NMOS mirror gate), then its ramp
-and comparator nets, are packed first, so they take the tracks nearest their
-devices.
+lies a channel of 0.2 um Metal2 tracks, one for each net of the row. In the
+timer they are packed left to right so that nets far apart share a track
+height, while the sense amplifier gives each channel an explicit order (see
+Matching). A net that reaches more than one channel gets a Metal4 spine placed
+near its pins, clear of the Metal3 stubs where it joins a track. A block's
+pins leave on Metal4 spines at its right. The timer's bias nets (RBL and the
+NMOS mirror gate), then its ramp and comparator nets, are packed first, so
+they take the tracks nearest their devices.
 
 | block | rows, bottom to top |
 | --- | --- |
-| sense amplifier | input quad and cross-coupled NMOS; precharge and StrongARM tail; StrongARM and latch PMOS; latch NMOS |
+| sense amplifier | cross-coupled NMOS, input quad and tail; precharge; latch PMOS of the set side, StrongARM PMOS and output inverters, latch PMOS of the reset side and output driver; the same order in NMOS |
 | sense timer | replica cells 1 and 2; replica cells 3 and 4; PMOS mirror, comparator loads, DONE latch and reset PMOS; NMOS mirror, comparator, DONE latch and reset NMOS; a channel of its own for the ramp capacitors; the ramp capacitors |
 
 The timer is a block of its own so that its rows are only as tall as its own
@@ -36,15 +37,71 @@ every run of NMOS.
 
 ## Matching
 
-The StrongARM input pair is a common-centroid quad (xinl, xinr, xinr, xinl),
-each side's 11u device drawn as two 5.5u halves of two fingers, with a shorted dummy at each
-end. LVS merges the halves, so the schematic keeps one ng=4 instance a side.
-The PMOS row of the sense amplifier is mirrored about the same centre line:
-reset, cross-coupled PMOS and output inverter of the left side, then those of
-the right side in the opposite order, so that outl and outr get tracks of equal
-length. The bitline spines sit between supply spines.
+The sense amplifier is drawn mirror-symmetric about one vertical axis: sl,
+outl, BL and setl on the left, and their partners sr, outr, BLB and resr on
+the right. Every wire that couples to a left net has a mirror image of the
+same size on its partner. The decision is very sensitive to this. When we
+reran the offset decks on the extracted netlist with one capacitor changed,
+1 fF between sr and outl moved the offset by about 25 mV, 1 fF from SAE to outl
+by 67 mV, 1 fF from outl to ground by 21 mV and 1 fF from cs to BL by 5 mV.
 
-Each mirror is one run of units on a shared gate: the poly bar under the units
+In the row lists, two `- edge axis` lines enclose each row's mirrored run.
+Its items are listed in mirror order, and a leading `*` places a right-hand
+device mirrored, so that its gate contact and strips are the images of its
+partner's. `build()` shifts the rows so that the centres of their runs line
+up. Inside a run, a tap sits 0.6 um from the transistor on either side of it.
+
+The input pair is a common-centroid quad (xinl_a, xinr_a, xinr_b, xinl_b).
+Each side's 11u device is drawn as two 5.5u halves of two fingers, with a
+shorted dummy at each end, and LVS merges the halves, so the schematic keeps
+one ng=4 instance a side. The tail sits on the axis in the middle of the
+quad, so that cs never leaves the first channel, and the cross-coupled NMOS
+close the row at both ends. The PMOS and NMOS rows above have the StrongARM
+devices and the output inverters in the middle. The NOR latch and the output
+driver cannot be mirrored. Their set side is placed to the left and their
+reset side and the driver to the right, so that setl and resr both leave
+outwards.
+
+Each channel of the sense amplifier lists its lowest tracks, bottom up
+(`SENSE_AMP_TRACKS`). The latch nets are packed above them.
+
+| channel above | tracks, bottom up |
+| --- | --- |
+| quad row | cs, VSS, sl, sr, VSS, outl, outr, VSS, BL, BLB, VSS, SAE |
+| precharge | PREB, VDD, BL, BLB, VDD |
+| PMOS row | VDD, outr, outl, VDD, SAE, setl and resr on one height |
+| NMOS row | VSS, outl and outr on one height, VSS, setl and resr on one height |
+
+Partners lie on adjacent tracks between two shields, so that each one has the
+other and a supply as its neighbours. A shield is a supply listed again, and
+it spans the whole channel. In the PMOS row's channel outr lies below outl,
+the reverse of the quad row's channel, so that neither latch node always
+takes the upper track. Beyond the track order, the following rules hold for
+partners:
+
+- Stubs of partner pins rise equally high, to the higher of the two tracks.
+- Spines take mirrored columns and have equal lengths.
+- Tracks that both cross the axis get mirrored extents. Otherwise sl would
+  lie under an empty track where the quad puts its drains outside those of sr.
+- A track of any other net that crosses one spine of a pair is extended
+  across the other one.
+- BL, BLB and SAE join their port columns only in their highest channel (the
+  precharge's for the bitlines, the PMOS row's for SAE). Below that they use
+  spines of their own, and SAE's runs on the axis. In that channel both
+  bitline tracks start at the same x.
+
+Two Metal3 guards on VSS, 0.5 um to either side, run alongside the tail's
+SAE stub up to the channel's last shield. The quad puts the gates of BLB next
+to the axis (1.95 um away) and those of BL 3.9 um away, so without the guards
+SAE coupled 1.26 fF to BLB and 0.83 fF to BL.
+
+One asymmetry is left, and it comes from the port columns. BL has the VDD
+column on its left and the VSS column on its right, but BLB only has the VSS
+column, so BL carries 3.73 fF to VDD and BLB 2.36 fF. When we reran the
+bench's decks with this equalized, the offset moved by about 0.5 mV, which is
+one bisection step.
+
+Each mirror of the timer is one run of units on a shared gate: the poly bar under the units
 is continuous, and only the run's first unit has a gate contact, so RBL and
 the NMOS mirror gate carry one gate stub each instead of one a unit. The PMOS
 mirror interleaves its four diode and two feed units with the ramp source in
@@ -58,24 +115,88 @@ and RBL stays short.
 
 ## Results
 
-From the run of `make test` in CI on commit c029aaf (`signoff run
-signoff/core.toml`: drc, lvs, pex, spec and faults pass), with the read bench
-benches/core_read.sp, which raises BIASEN 300 ps ahead of RWL and fires SAE a
-fixed 120 ps after RWL:
+`signoff run signoff/core.toml` passes on this drawing (drc, lvs, pex, spec,
+and the layout fault is caught). The table compares it with the drawing
+before the sense amplifier was mirrored (commit 44ebc33, same command). The
+read bench is benches/core_read.sp, which raises BIASEN 300 ps ahead of RWL
+and fires SAE a fixed 120 ps after RWL.
 
 | figure | ff_hot | tt | ss_cold |
 | --- | --- | --- | --- |
-| RWL to DONE (ps) | 927 | 1093 | 1690 |
-| split at SAE (mV, smallest of three reads) | 28.2 | 26.1 | 18.3 |
-| wrong DOUT bits over three reads | 0 | 0 | 0 |
+| RWL to DONE (ps) | 894 (894) | 1050 (1050) | 1624 (1624) |
+| split at SAE (mV, smallest of three reads) | 31.5 (29.9) | 28.9 (27.4) | 20.1 (18.7) |
+| wrong DOUT bits over three reads | 0 (0) | 0 (0) | 0 (0) |
 
-The core measures 4212 um2 and carries 319 fF of wiring (core.area_um2 and
-core.wiring_fF of that run). In the same CI run the layout rule script gave
-12.36 um as the largest distance to a substrate tie (LU.b allows 20 um) and
-no wide-metal spacing violation.
+The core measures 4226 um2 (4279 before) and carries 311 fF of wiring
+(core.area_um2 and core.wiring_fF). `python3 scripts/check_rules.py
+build/gds/core.gds --top core` gives 12.37 um as the largest distance to a
+substrate tie (LU.b allows 20 um) and no wide-metal spacing violation. The
+timer's cells are unchanged.
 
-The drawn wiring on the timer's nets, summed over the run's extracted netlist,
-against the estimates that the schematic carried until it was drawn:
+The nominal offset (`signoff sim signoff/glowread.toml offset --corner tt
+--samples 0`, with `--schematic` for the schematic core) is found by
+bisection in steps of 0.47 mV:
+
+| core | offset (mV) |
+| --- | --- |
+| schematic | 4.99 |
+| extracted, before | -16.28 |
+| extracted, mirrored | 2.63 |
+
+The extracted core does not come back to exactly the schematic's figure, and
+no symmetric drawing would. The schematic's offset comes from the latch,
+whose set and reset sides load setl and resr differently, and how much this
+shifts the decision depends on the load on the latch nodes. The schematic has
+no wire load on these nodes. When we reran the bench's decks with every
+wiring capacitor that touches sl, sr, outl, outr, BL or BLB replaced by the
+mean of itself and its mirror image, the offset came out at 2.15 mV for this
+drawing and 1.21 mV for the one before. With every wiring capacitor on sl,
+sr, outl, outr, cs, setl, resr, SAE, BL and BLB removed, it came out at
+5.46 mV. The old drawing's asymmetry was therefore worth about -17.5 mV, and
+this one's about +0.5 mV (one bisection step).
+
+The 30-sample offset run on the extracted core (`signoff sim
+signoff/glowread.toml offset --corner tt`) has a sigma of 5.68 mV and a mean
+of 2.06 mV, with a standard error of 1.04 mV. On commit 0efdd5e the mean was
+-9.3 mV. No 30-sample run of the old drawing was made on the same commit, so
+the two sigmas were not compared.
+
+Wiring capacitance of the sense amplifier's nets, from the cells.spice that
+the nominal extracted runs leave in spec/offset/tt/ (fF). The totals sum
+every capacitor on the net in the core subcircuit:
+
+| net | before | mirrored |
+| --- | --- | --- |
+| DOUT | 8.22 | 5.91 |
+| SAE | 13.99 | 13.14 |
+| PREB | 9.14 | 6.02 |
+| BL | 13.76 | 13.52 |
+| BLB | 15.17 | 12.86 |
+| outl | 15.30 | 15.04 |
+| outr | 13.94 | 15.04 |
+| sl | 5.96 | 7.12 |
+| sr | 6.62 | 7.20 |
+
+| coupling | before | mirrored |
+| --- | --- | --- |
+| sr to outl, sl to outr | 1.02, 0.15 | 0.13, 0.13 |
+| sl to outl, sr to outr | 1.24, 1.09 | 0.97, 0.99 |
+| outl, outr to VSS | 4.74, 5.80 | 5.75, 5.75 |
+| SAE to outl, outr | 0.35, 0.24 | 0.92, 0.91 |
+| BL to sl, sr | 0.27, 0.10 | 0.19, 0.04 |
+| BLB to sl, sr | 0.52, 0.52 | 0.06, 0.19 |
+| BL, BLB to cs | 0.42, 0.28 | 0.23, 0.24 |
+| BL, BLB to SAE | 0.06, 0.03 | 0.03, 0.08 |
+| BL, BLB to PREB | 0.24, 0.09 | 0.22, 0.11 |
+| BL, BLB to VDD | 1.75, 3.19 | 3.73, 2.36 |
+
+The latch nodes get somewhat more wiring than before (sl and sr gain about
+1 fF, mostly to the shields), but DOUT, SAE, PREB and the bitlines all get
+less. The read's split at SAE grew by about 1.5 mV at every corner.
+
+The drawn wiring on the timer's nets, summed over the extracted netlist of
+commit c029aaf, against the estimates that the schematic carried until it was
+drawn:
 
 | net | drawn (fF) | schematic estimate (fF) |
 | --- | --- | --- |
@@ -85,15 +206,6 @@ against the estimates that the schematic carried until it was drawn:
 | rbl | 16.7 | 4 |
 | ng | 5.8 | 4 |
 | DONE | 14.5 | 5 |
-
-The offset run on the extracted core (30 samples at tt, `signoff sim
-signoff/glowread.toml offset --corner tt` on commit 0efdd5e) has a mean of
--9.3 mV, where the schematic's is within its sampling error of zero. That is
-the drawn sense amplifier's systematic offset. Rerunning one sample's decision
-decks on the extracted netlist with the couplings between outl or outr and sl
-or sr removed moved that sample's offset by about 13 mV, so these couplings
-are its main cause; a first attempt to order the tracks symmetrically made it
-worse and was not kept.
 
 ## Failures met
 
@@ -174,3 +286,14 @@ the top channel, and DOUT alone carried 13 fF, 3 fF of it to SAE. That made
 column 15 the slowest output by more than a nanosecond at ss_cold. Raising the
 block to the timer's top cut DOUT to 8 fF and the bitlines' wire from 18 to
 14 fF (the note on access time).
+
+**Bitlines coupled to cs and SAE.** When the bitline tracks first got
+mirrored extents, BLB lay on the track right above cs. With
+1.20 fF from BLB to cs against 0.33 fF from BL, the extracted offset was
+-3.0 mV, and cs, which falls as SAE rises, was kicking BLB down. Moving the
+bitlines between shields at the top of the channel brought this to 0.23 and
+0.24 fF, but then the offset was 6.9 mV. The rest came from SAE, which coupled
+1.26 fF to BLB and 0.83 fF to BL through the tail's stub between the quad's
+inner gates. With Metal3 guards on VSS beside that stub these couplings are
+0.08 and 0.03 fF, and the offset is 2.6 mV (`signoff sim signoff/glowread.toml
+offset --corner tt --samples 0` after each change).

@@ -21,7 +21,7 @@ on them.
 The crossing at ff 1.08 V 125 C is still over the 10 mV row, so it stays in
 signoff/pending.
 
-## Which devices carry the offset
+## Which devices carry the offset (drawing before the symmetric one)
 
 We reran the offset search of samples 1 to 8 of the tt run above (their
 headers, benches/offset.py) on copies of the extracted netlist in which every
@@ -41,7 +41,7 @@ cross-coupled NMOS conduct as soon as SL and SR start to fall, and the input
 pair integrates for only a short time before the latch takes over. The wide
 tail (1.5u, for access time) shortens that time further.
 
-## Attempt at the 6 mV stretch row
+## First attempt at the 6 mV stretch row
 
 The first ten samples of the tt run, on copies of the extracted netlist with
 one change each (run outside the repository, as above):
@@ -60,8 +60,27 @@ SL and SR to VDD. The wider cross-coupled NMOS double the largest load on outl
 and outr, about 200 fJ over the 16 columns (note on read energy), while read
 energy is already over its row.
 
-The drawn core's systematic offset comes from its wiring. The extracted core
-couples SR to outl by 1.02 fF but SL to outr by only 0.15 fF, and outl carries
-1.4 fF more than outr. A sense amplifier drawn with mirror-symmetric
-channels would remove most of the -16 mV, and only then can the SL and SR
-resets come back.
+The drawn core's systematic offset came from its wiring. The extracted core
+coupled SR to outl by 1.02 fF but SL to outr by only 0.15 fF, and outl carried
+1.4 fF more than outr.
+
+## Symmetric drawing
+
+The sense amplifier is now drawn mirror-symmetric about one axis (note on the
+core's layout): partner devices mirrored, partner nets on adjacent tracks
+between supply shields, and partner spines at mirrored columns. SR to outl
+and SL to outr are now 0.13 fF each, and outl and outr carry 15.04 fF each.
+
+| run | nominal offset | sigma, 30 samples | mean, 30 samples |
+| --- | --- | --- | --- |
+| schematic core (`offset --corner tt --samples 0 --schematic`) | 4.99 mV | | |
+| extracted core as drawn before (`offset --corner tt --samples 0`) | -16.28 mV | 8.15 mV | -15.66 mV |
+| extracted core, symmetric (`offset --corner tt --samples 0`, and 30 samples) | 2.63 mV | 5.68 mV | 2.06 mV |
+
+The 30-sample figures of the symmetric drawing come from `signoff sim
+signoff/glowread.toml offset --corner tt` on commit 8b018d1. With the
+systematic offset gone, the spread also fell, from 8.15 to 5.68 mV, below
+the 6 mV stretch row. The remaining 2.4 mV between schematic and drawing is
+about one step of the bisection from the drawing's residual asymmetry, and
+the rest is the symmetric wire load on the latch nodes, which the schematic
+does not have.

@@ -74,10 +74,11 @@ all five corners); unmet rows are listed in signoff/pending.
        own instance, and cross-coupled NMOS of 3u/0.5u. The 30-sample
        mismatch run on the extracted core, with the bitlines floating
        through the decision as in the column, gives a sigma of @OSIG@ mV
-       at tt, inside the 10 mV row but over the 6 mV stretch row since the
-       tail was widened for access time. The cross-coupled NMOS carry more
-       of it than the input pair (the note on offset sources). Its mean,
-       @OMEAN@ mV, is the drawn core's systematic offset from rest. Without
+       at tt and a mean of @OMEAN@ mV. The cross-coupled NMOS carry more of
+       the offset than the input pair, and the drawn sense amplifier is
+       mirror-symmetric, since the earlier drawing's lopsided wiring added
+       a systematic offset of about -21 mV and widened the spread (the note
+       on offset sources). Without
        resets on sl and sr, the offset could depend on the previous
        decision; the history bench fires twice 6 ns apart and finds no shift
        between the two previous decisions, to its 0.63 mV resolution (row

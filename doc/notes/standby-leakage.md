@@ -7,10 +7,15 @@ state to stay under 1 uA at ff_hot (ff, 1.32 V, 125 C). The standby bench
 writes and reads once, raises STBY at 32.5 ns and averages the IP's supply
 current from 62.5 to 72.5 ns. The CI run of commit 6b20fea gave 8.51 uA.
 
-Most of that current leaked from the precharged bitlines into the cells. A
-source rail under the array, raised in standby, now cuts it off, and the
-bench reads 3.51 uA. The row is still missed, because the rest sits mostly in
-the sense amplifiers and the timer, which are part of the drawn core.
+Most of that current leaks from the precharged bitlines into the cells. As
+one attempt at the row, a copy of the design with a source rail under the
+array, raised in standby, cut it off, and the bench read 3.51 uA. That is
+still over the row, because the rest sits mostly in the sense amplifiers and
+the timer, which are part of the drawn core. The attempt is not in the
+design: it was run at tt and, for standby, at ff_hot only, the cells' data
+retention over the corners rests on operating-point runs, and the row would
+stay missed with it. It is described below so that it can be taken up with
+the core's share.
 
 ## Where the current went
 
@@ -56,9 +61,9 @@ leaks 0.004 nA. A negative gate-source voltage on the access devices is
 therefore worth more than three orders of magnitude, and we get it by
 raising the cells' source rail rather than touching the cell.
 
-## Array source rail
+## The attempt: an array source rail
 
-The cells' pull-down sources now sit on their own rail, VSSA. In the control
+The cells' pull-down sources were put on their own rail, VSSA. In the control
 block a footer NMOS (48u/0.13u in eight fingers) ties VSSA to VSS whenever
 STBY is low, driven by an inverter on STBY. In standby the footer opens and
 the cells' own leakage lifts VSSA. Every cell's low node rides up with it,
@@ -117,7 +122,7 @@ On leaving standby the footer pulled VSSA from 49 mV to below 10 mV within
 0.3 ns of the STBY source's edge, before the bench's first access. During the
 write and the read at ff_hot VSSA rose by at most 5 mV.
 
-## Figures
+## Figures of the attempt
 
 | figure | command | before | after |
 | --- | --- | --- | --- |
@@ -133,7 +138,7 @@ bd9d704, whose circuit is that of 6b20fea, and the rw, bias and timer ones
 come from the CI run of 6b20fea. All figures use the extracted core. The
 other corners were not run.
 
-The costs are small. The split falls by 1.7 mV because the footer's 4 mV
+The costs were small. The split falls by 1.7 mV because the footer's 4 mV
 under a read lowers the cells' current against the replica cells', whose
 sources are on VSS. Read energy fell by 0.005 pJ and access time did not
 move. The footer adds 48 um of NMOS width beside the array, and the bitcell
@@ -141,8 +146,8 @@ has one more pin.
 
 ## What is left
 
-The ground side of the same split, on the new circuit (the supply side was
-not run again):
+The ground side of the same split, on the copy with the source rail (the
+supply side was not run again):
 
 | block | into VSS (uA) |
 | --- | --- |

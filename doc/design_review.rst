@@ -6,7 +6,7 @@ R12, and case S1 on the ramp capacitance), and through a second review of the
 built schematic circuit (findings R13 to R18). This table records how the
 circuit answers each finding and which run covers it. A run that does not
 exist yet is marked as not run. Unless a row says otherwise, every figure
-comes from the CI run of commit 6b20fea (``make test``; extracted core in the
+comes from the CI run of commit a5a41c9 (``make test``; extracted core in the
 whole-circuit, bias and offset benches, schematic timer in the timer bench,
 all five corners); unmet rows are listed in signoff/pending.
 
@@ -29,7 +29,7 @@ all five corners); unmet rows are listed in signoff/pending.
        inverters and an RC stage. RST parks RBL at VDD, and the NMOS mirror
        gate is held at VSS while BIASEN is low. The lead of the settled
        mirror gates over RWL, the smallest after idle times of 0, 10 and
-       30 ns, is 159.7 ps at tt and 37.6 (ff_hot) to 388.1 (ss_cold) ps over the
+       30 ns, is 158.7 ps at tt and 36.7 (ff_hot) to 386.7 (ss_cold) ps over the
        corners.
      - bias bench, bias_startup row at every corner; split bench
    * - R2
@@ -57,15 +57,15 @@ all five corners); unmet rows are listed in signoff/pending.
        model bench measures the ramps' source and sink currents on the
        extracted core at each corner and carries them into the model's
        split, which agrees with its own transistor read of column 15 within
-       @MODEL_ERR_RANGE@ over the five corners.
+       6.1 to 9.2 % over the five corners.
      - timer bench (k_ratio, k_sink_ratio); model bench, model_split at every
        corner
    * - R5
      - The split was budgeted at DONE, not at the SAE crossing.
      - serious
      - The split bench takes column 15's split at its SAE crossing and prints
-       the wordline-to-SAE time of each read: 204.4 to 207.2 mV at tt, 186.7 (fs_hot)
-       to 213.3 mV (ff_hot) over the corners.
+       the wordline-to-SAE time of each read: 208.5 to 214.6 mV at tt, 193.3 (fs_hot)
+       to 218.0 mV (ff_hot) over the corners.
      - split bench, split_min and split_max at every corner
    * - R6
      - The offset budget counted threshold mismatch only.
@@ -73,16 +73,16 @@ all five corners); unmet rows are listed in signoff/pending.
      - Input devices of 11u/0.15u (1.65 um2) in four fingers, each side its
        own instance, and cross-coupled NMOS of 3u/0.5u. The 30-sample
        mismatch run on the extracted core, with the bitlines floating
-       through the decision as in the column, gives a sigma of @OSIG@ mV
-       at tt and a mean of @OMEAN@ mV. The cross-coupled NMOS carry more of
+       through the decision as in the column, gives a sigma of 5.68 mV
+       at tt and a mean of 2.06 mV. The cross-coupled NMOS carry more of
        the offset than the input pair, and the drawn sense amplifier is
        mirror-symmetric, since the earlier drawing's lopsided wiring added
        a systematic offset of about -21 mV and widened the spread (the note
        on offset sources). Without
        resets on sl and sr, the offset could depend on the previous
-       decision; the history bench fires twice 6 ns apart and finds no shift
-       between the two previous decisions, to its 0.63 mV resolution (row
-       offset_history).
+       decision; the history bench fires twice 6 ns apart and finds a shift
+       of 0.63 mV, one step of its search, between the two previous
+       decisions (row offset_history, at most 2 mV).
      - offset bench, 30 samples at tt, extracted core; history bench at tt
    * - R7
      - Reads that change no output let a dead sense amplifier pass.
@@ -106,7 +106,7 @@ all five corners); unmet rows are listed in signoff/pending.
        through gm/I of the input pair), the timer's sigma, the access
        device's threshold sigma from the kit's mismatch coefficient and a
        noise estimate into a per-bit and per-frame failure probability. The
-       worst frame figure is 10^@PWORST@, at @PWHERE@.
+       worst frame figure is 10^-139.7, at sf, 1.32 V and 125 C.
      - model bench at every corner (p_frame_worst_log10)
    * - R10
      - A planted mirror fault is caught by no row.
@@ -115,7 +115,7 @@ all five corners); unmet rows are listed in signoff/pending.
        (caught by bias_startup), the second half of the left input device
        drawn on BLB (caught by lvs of the core), and the rising ramp's
        capacitor drawn four times its area, which moves the model's split at
-       tt from @MODEL_TT@ to @MODEL_FAULT_TT@ mV and is caught by
+       tt from 225.4 to 272.7 mV and is caught by
        slice_split_max, the split of the model bench's transistor slice.
      - faults of both configurations
    * - R11
@@ -137,7 +137,9 @@ all five corners); unmet rows are listed in signoff/pending.
        38.6 ps at ss 1.08 V 125 C, over the 30 ps of the project's row. With
        the bitlines floating in the offset bench, the offset sigma there is
        10.65 mV (``signoff sim crossings/crossings.toml offset --corner
-       ff_hot_low`` on commit 583bdde), still over the row.
+       ff_hot_low`` on commit 583bdde), and 7.43 mV with the symmetric sense
+       amplifier (the same command on commit ca5e3e1), inside the row. The
+       timer sigma at ss 1.08 V 125 C is not mended.
      - crossings run (crossings key in signoff/pending)
    * - S1
      - A ramp capacitance of about 2 fF is smaller than its own node's
@@ -171,7 +173,7 @@ all five corners); unmet rows are listed in signoff/pending.
        mirror from two feed units. k is 0.95 at tt. The bias is switched
        off by DONE, the event that closes the wordline, which is how we read
        the specification's "turns off once the wordline closes". The split's
-       spread over the corners, max over min, is 1.14.
+       spread over the corners, max over min, is 1.13.
      - timer bench (k, ramp rows); split bench (split rows)
    * - R15
      - Timer mismatch is in no run.
@@ -191,16 +193,17 @@ all five corners); unmet rows are listed in signoff/pending.
      - CI needs more than 160 CPU-minutes.
      - serious
      - Trapezoidal rule with steps of up to 200 ps in the top-level decks,
-       rw as two decks run side by side, offset decisions of 4.5 ns and the
-       bias bench with steps of up to 5 ps (the note on bench run time). The
-       CI log's last line prints wall and CPU time: 22.1 minutes and 147.2
-       CPU-minutes on 8 cores for commit 6b20fea, within the 35 minutes and
-       160 CPU-minutes allowed, with one other ngspice run sharing the machine.
+       rw as two decks run side by side, offset decisions that end once the
+       latch has turned, and the bias bench with steps of up to 5 ps (the
+       note on bench run time). The model bench and its planted fault add
+       about 8 CPU-minutes. The CI log's last line prints wall and CPU time:
+       20.6 minutes and 146.2 CPU-minutes on 8 cores for commit a5a41c9,
+       within the 35 minutes and 160 CPU-minutes allowed.
      - the CI log
    * - R18
      - The wordline stays open long after DONE.
      - minor
      - A wider DONE inverter, WLEN pull-down, wordline driver enable, DONE
        driver and DONE NAND. The split bench prints DONE to the wordline's
-       close: 280.8 ps at tt, at most 437.5 (ss_cold) ps over the corners.
+       close: 281.0 ps at tt, at most 437.7 (ss_cold) ps over the corners.
      - split bench at every corner

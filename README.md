@@ -47,7 +47,7 @@ corner. The datasheet is doc/datasheet.md.
 | clock period | 10 ns | 100 MHz, high and low phases of 5 ns each |
 | set-up of A, WE, STBY and DIN to the rising clock edge | 2.5 ns | as every bench applies them |
 | hold of A, WE, STBY and DIN after the rising clock edge | 7.5 ns | as every bench holds them, until 2.5 ns after the falling edge |
-| access time, rising clock edge to DOUT | at most 4 ns (specification) | 2.48 ns at tt, 3.79 ns at ss_cold, the slowest corner |
+| access time, rising clock edge to DOUT | at most 4 ns (specification) | 2.48 ns at tt, 3.78 ns at ss_cold, the slowest corner |
 
 The benches change every input a quarter period before the rising edge and
 keep it for a whole period, so these set-up and hold times are the ones the
@@ -56,28 +56,28 @@ design is signed off with. Shorter ones have not been characterised.
 ## Results
 
 Every figure below comes from the CI run (`.ci/run` on a clean clone of commit
-@COMMIT@, 8 cores), unless its row says otherwise. Whole-circuit
+a5a41c9, 8 cores), unless its row says otherwise. Whole-circuit
 figures (rw, split, energy, standby), the bias lead and the offset rows come
 from the extracted core; the timer rows from the schematic timer; read SNM from the
 schematic bitcell. Rows not met stand in signoff/pending with their best
-figure. That run took @WALL@ minutes of wall time and @CPU@ CPU-minutes on
+figure. That run took 20.6 minutes of wall time and 146.2 CPU-minutes on
 8 cores (its last line).
 
 | row | bench | limit | tt | over the corners |
 | --- | --- | --- | --- | --- |
 | function_typical, function | rw | errors = 0 | 0 | 0 at every corner |
-| access_time | rw | at most 4 ns | 2.48 ns | 1.99 (ff_hot) to 3.79 ns (ss_cold) |
-| split_min, split_max | split | 60 to 240 mV | 204.4 to 207.2 mV | 186.7 (fs_hot) to 213.3 mV (ff_hot), spread 1.14 |
-| bias_startup | bias | lead at least 0 | 159.7 ps | 37.6 (ff_hot) to 388.1 ps (ss_cold) |
+| access_time | rw | at most 4 ns | 2.48 ns | 1.99 (ff_hot) to 3.78 ns (ss_cold) |
+| split_min, split_max | split | 60 to 240 mV | 208.5 to 214.6 mV | 193.3 (fs_hot) to 218.0 mV (ff_hot), spread 1.13 |
+| bias_startup | bias | lead at least 0 | 158.7 ps | 36.7 (ff_hot) to 386.7 ps (ss_cold) |
 | ramp_up_cap, ramp_dn_cap (own rows) | timer | at least 8 and 24 fF | 8.86 and 28.17 fF | at least 8.41 and 26.34 fF (ff_hot) |
 | timer_sigma (own row) | timer | sigma at most 30 ps | 18.50 ps over 30 samples | tt only |
-| offset_sigma, offset_sigma_stretch | offset | sigma at most 10 and 6 mV | @OSIG@ mV over 30 samples, mean @OMEAN@ mV; the stretch row is missed | tt only |
-| offset_history (own row) | history | shift at most 2 mV | 0.00 mV | tt only |
+| offset_sigma, offset_sigma_stretch | offset | sigma at most 10 and 6 mV | 5.68 mV over 30 samples, mean 2.06 mV; both rows met | tt only |
+| offset_history (own row) | history | shift at most 2 mV | 0.63 mV | tt only |
 | read_snm | snm | at least 120 mV at 1.08 V | | 236.9 (ff_hot, 125 C) to 288.3 mV (sf_cold, -40 C) |
-| read_energy | energy | at most 3.5 pJ | 4.147 pJ, missed | tt only |
-| standby_leakage (stretch) | standby | at most 1 uA at ff_hot | | 8.51 uA at ff_hot, missed |
-| model_split | model | error at most 15 % (model against transistors) | @MERR_TT@ % | @MERR_RANGE@ |
-| slice_split_max (own row) | model | at most 240 mV | @SLICE_TT@ mV | at most @SLICE_MAX@ |
+| read_energy | energy | at most 3.5 pJ | 4.148 pJ, missed | tt only |
+| standby_leakage (stretch) | standby | at most 1 uA at ff_hot | | 8.52 uA at ff_hot, missed (one attempt in the note on standby leakage) |
+| model_split | model | error at most 15 % (model against transistors) | 6.11 % | 6.50 (sf_cold) to 9.23 % (ff_hot) |
+| slice_split_max (own row) | model | at most 240 mV | 216.4 mV | at most 219.9 mV (ff_hot) |
 
 glowread has no synthesised logic, so there is no logic bench, logic flow or
 logic fault.

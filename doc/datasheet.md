@@ -11,7 +11,7 @@ and column-offset tables, where a read must be right from -40 to 125 C and
 
 Every figure below names the run that made it and says whether it comes from
 the model, the schematic or the extracted layout of the core. Unless a row
-says otherwise, the run is the CI run of commit @COMMIT@ (`.ci/run` on a
+says otherwise, the run is the CI run of commit a5a41c9 (`.ci/run` on a
 clean clone, `make test`), in which the core (column 15's precharge and sense
 amplifier and the sense timer) is the extracted layout and the other blocks
 are schematics with estimated wire loads.
@@ -66,15 +66,15 @@ applies; shorter ones have not been characterised.
 | parameter | condition | value | source |
 | --- | --- | --- | --- |
 | access time, clock to DOUT | tt | 2.48 ns | transistors, extracted core |
-| access time, clock to DOUT | worst corner (ss_cold) | 3.79 ns, limit 4 ns | transistors, extracted core |
+| access time, clock to DOUT | worst corner (ss_cold) | 3.78 ns, limit 4 ns | transistors, extracted core |
 | bit errors, checkerboard and inverse | every corner | 0 | transistors, extracted core |
-| bitline split at SAE | tt | 204.4 to 207.2 mV | transistors, extracted core |
-| bitline split at SAE | over the corners | 186.7 mV (fs_hot) to 213.3 mV (ff_hot), limits 60 and 240 mV | transistors, extracted core |
-| sense-amplifier offset, untrimmed | tt, 30 samples | sigma 8.15 mV, mean -15.66 mV, limit 10 mV | transistors, extracted core |
+| bitline split at SAE | tt | 208.5 to 214.6 mV | transistors, extracted core |
+| bitline split at SAE | over the corners | 193.3 mV (fs_hot) to 218.0 mV (ff_hot), limits 60 and 240 mV | transistors, extracted core |
+| sense-amplifier offset, untrimmed | tt, 30 samples | sigma 5.68 mV, mean 2.06 mV, limit 10 mV | transistors, extracted core |
 | timer mismatch, RWL to DONE | tt, 30 samples | sigma 18.50 ps | transistors, schematic timer |
 | cell read static noise margin | 1.08 V, -40 and 125 C | 236.9 mV (ff_hot, 125 C) to 288.3 mV (sf_cold, -40 C), limit 120 mV | schematic cell |
-| read energy, 16-bit read | tt, every output flipping | 4.147 pJ, limit 3.5 pJ, not met | transistors, extracted core |
-| standby current | ff_hot, STBY high | 8.51 uA, stretch goal 1 uA, not met | transistors, extracted core |
+| read energy, 16-bit read | tt, every output flipping | 4.148 pJ, limit 3.5 pJ, not met | transistors, extracted core |
+| standby current | ff_hot, STBY high | 8.52 uA, stretch goal 1 uA, not met | transistors, extracted core |
 | input noise of the sense amplifier | over the corners | 0.13 to 0.21 mV, an estimate | .noise of the input pair |
 
 The offset's mean is the drawn core's systematic offset from rest. The noise
@@ -97,22 +97,22 @@ with its own transistor read of column 15 (row model_split, at most 15 %).
 
 | corner | model split | slice split | error | inverter-chain split |
 | --- | --- | --- | --- | --- |
-| tt | 221.6 mV | 207.1 and 207.9 mV | 7.0 % | 222.5 mV |
-| ss_cold | 210.5 mV | 195.9 and 196.4 mV | 7.5 % | 232.0 mV |
-| ff_hot | 231.3 mV | 215.1 and 207.4 mV | 11.5 % | 199.1 mV |
-| sf_cold | 205.8 mV | 193.0 and 193.5 mV | 6.6 % | 226.9 mV |
-| fs_hot | 207.1 mV | 194.9 and 190.6 mV | 8.7 % | 193.5 mV |
+| tt | 225.4 mV | 212.5 and 216.4 mV | 6.1 % | 226.2 mV |
+| ss_cold | 213.2 mV | 199.2 and 202.6 mV | 7.0 % | 235.7 mV |
+| ff_hot | 235.3 mV | 219.9 and 215.4 mV | 9.2 % | 202.6 mV |
+| sf_cold | 209.5 mV | 196.7 and 200.3 mV | 6.5 % | 230.7 mV |
+| fs_hot | 210.7 mV | 199.0 and 197.5 mV | 6.6 % | 196.7 mV |
 
 The model runs each corner's process over the nine points of supply and
 temperature as well. Over all 45 points the split ranges by a factor of 1.48
-(178 to 263 mV) with the replica timer, and by 1.87 (156 to 292 mV) with an
+(181 to 268 mV) with the replica timer, and by 1.87 (158 to 296 mV) with an
 inverter chain of 21 sg13g2_buf_1 that gives the same wordline-to-SAE time at
 tt. At the five corners alone the factors are 1.12 and 1.20. At tt and 1.2 V
-the chain's split falls from 257 mV at -40 C to 179 mV at 125 C, because the
+the chain's split falls from 261 mV at -40 C to 182 mV at 125 C, because the
 cells' current falls faster with temperature than the chain's delay grows.
 The replica timer's ramps are charged by copies of the cells' current, so
 only its fixed part (comparator, DONE latch and SAE driver) behaves like the
-chain, and its split falls from 233 to 203 mV over the same range. That is
+chain, and its split falls from 237 to 207 mV over the same range. That is
 what the replica timer is for.
 
 The probability that a bit reads wrong is
@@ -125,7 +125,7 @@ split sigma from the timer's mismatch run and the access device's threshold
 mismatch (the kit's coefficient). A frame of 256 bits fails with
 p_frame = 1 - (1 - p_bit)^256. Over supplies of 1.08, 1.2 and 1.32 V and
 temperatures of -40, 27 and 125 C at the five process corners, the worst
-frame failure probability is 10^-67.5, at sf, 1.32 V and 125 C.
+frame failure probability is 10^-139.7, at sf, 1.32 V and 125 C.
 
 ![log10 of the frame failure probability over supply and temperature](model_p_frame.png)
 
@@ -147,8 +147,7 @@ The other blocks are schematics.
 
 ## Open items
 
-The read energy is over its limit, and the two stretch rows (offset sigma at
-most 6 mV, standby current under 1 uA) are not met. At the crossings outside
-the five corners, the offset sigma at ff 1.08 V 125 C and the timer sigma at
-ss 1.08 V 125 C are over their limits. signoff/pending lists each with its
-best figure and the notes that explain it.
+The read energy is over its limit, and so is the standby current against its
+stretch goal. At the crossings outside the five corners, the timer's sigma at
+ss 1.08 V 125 C is over the project's own 30 ps. signoff/pending lists each
+with its best figure and the notes that explain it.

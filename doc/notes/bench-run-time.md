@@ -322,3 +322,21 @@ most 5 ps.
 
 The bench's setting is within 20 ps of the finer one and errs on the slow
 side. The finer run took 1472 CPU-seconds against 294.
+
+## Offset decisions and the model bench
+
+Each offset decision now ends at a `stop when` breakpoint once either latch
+output is below 0.1 V, where the latch can no longer turn, and runs to 4.5 ns
+only when it has not decided. `/usr/bin/time signoff sim
+signoff/glowread.toml offset --corner tt` gave the same 8.15 mV over the 30
+samples (the drawn core of that time) in 9.4 CPU-minutes against 19.0 before.
+
+The model bench (note on the model bench) costs about 48 CPU-seconds a corner,
+and the planted ramp-capacitor fault reruns it at every corner. Its reads stop
+at the same kind of breakpoint on column 15's latch, with 7 ns as the limit,
+so that the slower timer of the fault still fires inside the run at ss_cold.
+
+CPU time grows when other simulations share the machine: the CI run of commit
+ca5e3e1, with up to six other ngspice runs beside it, printed 166.1
+CPU-minutes, and the same work alone prints 146.2 (CI run of commit
+a5a41c9).

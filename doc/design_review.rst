@@ -131,15 +131,14 @@ all five corners); unmet rows are listed in signoff/pending.
      - ``make crossings`` runs snm, timer, offset, bias and split once at
        ss 1.08 V 125 C, ff 1.32 V -40 C, ff 1.08 V 125 C, and ss and ff
        transistors with wiring at bcs and wcs, and writes
-       crossings/results.md. The run on commit e800872 met the bias and
-       split rows at all five crossings, but gave an offset sigma of
-       11.73 mV at ff 1.08 V 125 C, over the 10 mV row, and a timer sigma of
-       38.6 ps at ss 1.08 V 125 C, over the 30 ps of the project's row. With
-       the bitlines floating in the offset bench, the offset sigma there is
-       10.65 mV (``signoff sim crossings/crossings.toml offset --corner
-       ff_hot_low`` on commit 583bdde), and 7.43 mV with the symmetric sense
-       amplifier (the same command on commit ca5e3e1), inside the row. The
-       timer sigma at ss 1.08 V 125 C is not mended.
+       crossings/results.md. The run on commit 1207ef6 met bias (lead at
+       least 64.9 ps), split (175.3 to 234.0 mV), offset_sigma (5.13 to
+       7.43 mV) and read_snm at all five crossings. The timer sigma at ss
+       1.08 V 125 C, 38.6 ps, is over the 30 ps of the project's row and is
+       not mended. An earlier run on commit e800872 had also found the
+       offset sigma over its row at ff 1.08 V 125 C (11.73 mV), before the
+       offset bench's bitlines floated and the sense amplifier was drawn
+       symmetric.
      - crossings run (crossings key in signoff/pending)
    * - S1
      - A ramp capacitance of about 2 fF is smaller than its own node's

@@ -1,4 +1,4 @@
-"""Split bench post script: column 15 bitline split at sense enable, and DONE to wordline close."""
+"""Split bench post script: every column's bitline split at sense enable, and DONE to wordline close."""
 
 import sys
 
@@ -8,9 +8,10 @@ from .sequence import BITS, PERIOD, SequenceError, parse_wave_arguments, reads, 
 from .waves import WaveError, read_waves
 
 SENSE_WINDOW = 5e-9
-COLUMN = BITS - 1
+COLUMNS = range(BITS)
 PROBED_ROWS = (0, 15)
-VECTORS = ["v(clk)", "v(xtop.sae)", "v(xtop.done)", "v(xtop.bl15)", "v(xtop.blb15)", "v(xtop.wl0)", "v(xtop.wl15)"]
+BITLINES = [f"v(xtop.{name}{column})" for column in COLUMNS for name in ("bl", "blb")]
+VECTORS = ["v(clk)", "v(xtop.sae)", "v(xtop.done)", "v(xtop.wl0)", "v(xtop.wl15)"] + BITLINES
 
 
 def wordline_close(waves, cycle, vdd, clock, opened):
@@ -32,7 +33,10 @@ def wordline_close(waves, cycle, vdd, clock, opened):
 
 
 def measure_read(waves, cycle, vdd):
-    """Signed split (V), wordline-to-sense delay (s) and DONE-to-close delay (s) of one read."""
+    """Signed split (V) of each column, wordline-to-sense delay (s) and DONE-to-close delay (s) of one read.
+
+    SAE is one net for all 16 sense amplifiers, so every column is sampled at its crossing.
+    """
     clock = clock_edge(waves, cycle, vdd)
     stop = clock + SENSE_WINDOW
 
@@ -43,10 +47,12 @@ def measure_read(waves, cycle, vdd):
     if wordline is None:
         raise MeasureError(f"{cycle.describe()}: wl{cycle.row} does not rise within 5 ns of the clock")
 
-    difference = float(sample(waves.time, waves["v(xtop.bl15)"], sense)
-                       - sample(waves.time, waves["v(xtop.blb15)"], sense))
-    sign = 1 if cycle.data >> COLUMN & 1 else -1
-    return sign * difference, sense - wordline, wordline_close(waves, cycle, vdd, clock, wordline)
+    splits = []
+    for column in COLUMNS:
+        difference = float(sample(waves.time, waves[f"v(xtop.bl{column})"], sense)
+                           - sample(waves.time, waves[f"v(xtop.blb{column})"], sense))
+        splits.append(difference if cycle.data >> column & 1 else -difference)
+    return splits, sense - wordline, wordline_close(waves, cycle, vdd, clock, wordline)
 
 
 def measure(waves, cycles, vdd):
@@ -57,6 +63,12 @@ def measure(waves, cycles, vdd):
         if cycle.row not in PROBED_ROWS:
             raise SequenceError(f"{cycle.describe()}: only rows 0 and 15 have probed wordlines")
     return [(cycle, *measure_read(waves, cycle, vdd)) for cycle in read_cycles]
+
+
+def extreme(results, pick):
+    """(split, column, cycle) of the smallest or largest split over every column and read."""
+    return pick(((splits[column], column, cycle) for cycle, splits, _, _ in results for column in COLUMNS),
+                key=lambda item: item[0])
 
 
 def main(argv=None):
@@ -70,13 +82,21 @@ def main(argv=None):
         print(f"split: {error}", file=sys.stderr)
         return 1
 
-    for cycle, split, delay, close in results:
-        bit = cycle.data >> COLUMN & 1
-        print(f"{cycle.describe()}: bit15 {bit} split {split * 1e3:.2f} mV wl_to_sae {delay * 1e12:.1f} ps "
+    for cycle, splits, delay, close in results:
+        low = min(COLUMNS, key=lambda column: splits[column])
+        high = max(COLUMNS, key=lambda column: splits[column])
+        print(f"{cycle.describe()}: split {splits[low] * 1e3:.2f} mV (column {low}) to {splits[high] * 1e3:.2f} mV "
+              f"(column {high}), column 15 {splits[15] * 1e3:.2f} mV, wl_to_sae {delay * 1e12:.1f} ps, "
               f"done_to_wl_close {close * 1e12:.1f} ps")
-    splits = [split for _, split, _, _ in results]
-    print(f"split_min_mv = {min(splits) * 1e3:.2f}")
-    print(f"split_max_mv = {max(splits) * 1e3:.2f}")
+        print("  by column (mV): " + " ".join(f"{split * 1e3:.1f}" for split in splits))
+
+    low, high = extreme(results, min), extreme(results, max)
+    for word, (split, column, cycle) in (("smallest", low), ("largest", high)):
+        print(f"{word} split at column {column} in {cycle.describe()}")
+    print(f"split_min_mv = {low[0] * 1e3:.2f}")
+    print(f"split_max_mv = {high[0] * 1e3:.2f}")
+    if low[0] > 0:
+        print(f"split_spread = {high[0] / low[0]:.3f}")
     print(f"done_to_wl_close_ps = {max(close for *_, close in results) * 1e12:.1f}")
     return 0
 

@@ -58,6 +58,7 @@ test: check-generated pytest layout
 # signoff run of glowread.toml (matplotlib needed)
 model-report:
 	$(PYTHON) scripts/model_report.py build/signoff/glowread --plot doc
+	$(PYTHON) scripts/datasheet_plots.py build/signoff/glowread --plot doc
 
 # each block's shortest bench at the crossings outside the five corners
 crossings: build layout

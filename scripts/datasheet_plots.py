@@ -205,12 +205,15 @@ def report_lines(data):
         f"rsnm_worst_mv = {snm['rsnm_mv']:.2f} at {snm['corner']} {snm['temp']:g} C {snm['vdd']:g} V "
         f"(of {data['snm_runs']} runs)",
         "",
-        "| parameter | min | typ | max | condition |",
+        "| parameter | min | typ | max | source |",
         "| --- | --- | --- | --- | --- |",
-        f"| set-up of A, WE, STBY and DIN to the rising clock edge | {data['setup_ns']:g} ns | | | every corner |",
-        f"| hold of A, WE, STBY and DIN after the rising clock edge | {data['hold_ns']:g} ns | | | every corner |",
+        f"| set-up of A, WE, STBY, DIN to the rising clock edge | {data['setup_ns']:g} ns | | | "
+        "as every bench applies it |",
+        f"| hold of A, WE, STBY, DIN after the rising clock edge | {data['hold_ns']:g} ns | | | "
+        "as every bench applies it |",
         f"| access time, rising clock edge to DOUT | | {data['access'][typical]:.2f} ns ({typical}) | "
-        f"{data['access'][worst]:.2f} ns ({worst}) | limit {data['access_limit']:g} ns |",
+        f"{data['access'][worst]:.2f} ns ({worst}), limit {data['access_limit']:g} ns | "
+        "transistors, extracted core |",
     ]
     return lines
 

@@ -51,9 +51,10 @@ def test_known_answer(capsys):
     assert found["offset_mean_mv"] == "1.000"
     assert found["offset_sigma_mv"] == "4.000"
     assert found["rsnm_worst_mv"] == "215.97 at ff_hot 125 C 1.08 V (of 6 runs)"
-    assert "| set-up of A, WE, STBY and DIN to the rising clock edge | 2.5 ns | | | every corner |" in out
-    assert "| hold of A, WE, STBY and DIN after the rising clock edge | 7.5 ns | | | every corner |" in out
-    assert "| access time, rising clock edge to DOUT | | 2.50 ns (tt) | 3.80 ns (ss_cold) | limit 4 ns |" in out
+    assert "| set-up of A, WE, STBY, DIN to the rising clock edge | 2.5 ns | | | as every bench applies it |" in out
+    assert "| hold of A, WE, STBY, DIN after the rising clock edge | 7.5 ns | | | as every bench applies it |" in out
+    assert ("| access time, rising clock edge to DOUT | | 2.50 ns (tt) | 3.80 ns (ss_cold), limit 4 ns | "
+            "transistors, extracted core |") in out
 
 
 def test_specification_is_the_locked_one():

@@ -52,21 +52,44 @@ the bias off, and DOUT keeps its value.
 | supply VDD | 1.08 V | 1.2 V | 1.32 V |
 | temperature | -40 C | 27 C | 125 C |
 | clock frequency | | 100 MHz | 100 MHz |
-| set-up of A, WE, STBY, DIN to the rising clock edge | 2.5 ns | | |
-| hold of A, WE, STBY, DIN after the rising clock edge | 7.5 ns | | |
 | load on each DOUT | | one sg13g2_inv_1 and 5 fF | |
 
 The signed-off corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, wiring
 at wcs), ff_hot (1.32 V, 125 C, wiring at bcs), sf_cold (1.08 V, -40 C) and
-fs_hot (1.08 V, 125 C). The set-up and hold times are those that every bench
-applies; shorter ones have not been characterised.
+fs_hot (1.08 V, 125 C).
+
+## Timing
+
+A read or a write starts at the rising clock edge. A0..A3, WE, STBY and DIN
+must be stable from the set-up time before that edge until the hold time after
+it. DOUT takes the new word an access time after the edge and keeps it until
+the next read.
+
+| parameter | min | typ | max | source |
+| --- | --- | --- | --- | --- |
+| set-up of A, WE, STBY, DIN to the rising clock edge | 2.5 ns | | | as every bench applies it |
+| hold of A, WE, STBY, DIN after the rising clock edge | 7.5 ns | | | as every bench applies it |
+| access time, rising clock edge to DOUT | | 2.48 ns (tt) | 3.78 ns (ss_cold), limit 4 ns | transistors, extracted core |
+
+The benches change every input a quarter period before the rising edge and
+hold it for three quarters of a period, until 2.5 ns after the falling edge.
+These are the set-up and hold times the design is signed off with, and
+shorter ones have not been characterised. The access time is that of the
+slowest bit of any read in the read-write bench.
+
+![timing of a read](timing.png)
+
+The diagram is drawn, not simulated. It shows the order of the edges in a
+read, with the set-up and hold of the table and the access time of the run
+named under it. The wordline and SAE edges are placed only to show their
+order.
+
+![access time at the five corners against the 4 ns limit](access_time.png)
 
 ## Characteristics
 
 | parameter | condition | value | source |
 | --- | --- | --- | --- |
-| access time, clock to DOUT | tt | 2.48 ns | transistors, extracted core |
-| access time, clock to DOUT | worst corner (ss_cold) | 3.78 ns, limit 4 ns | transistors, extracted core |
 | bit errors, checkerboard and inverse | every corner | 0 | transistors, extracted core |
 | bitline split at SAE | tt | 208.5 to 214.6 mV | transistors, extracted core |
 | bitline split at SAE | over the corners | 193.3 mV (fs_hot) to 218.0 mV (ff_hot), limits 60 and 240 mV | transistors, extracted core |
@@ -81,6 +104,21 @@ The offset's mean is the drawn core's systematic offset from rest. The noise
 figure comes from `.noise` of the sense amplifier's input pair biased as it
 is while the amplifier integrates. ngspice has no periodic noise analysis, so
 it is an estimate (note on the model bench).
+
+![offset of the 30 mismatch samples at tt](offset_histogram.png)
+
+The histogram holds the untrimmed offset of each of the 30 mismatch samples at
+tt, with the normal curve of the same mean and sigma.
+
+![read butterfly at the corner and temperature with the smallest margin](read_butterfly.png)
+
+The butterfly is the half cell's transfer curve and its mirror at the corner
+and temperature with the smallest read static noise margin. The square is the
+largest one that fits in the smaller lobe, and its side is the margin.
+
+These two plots, the access time plot and the timing diagram are written by
+`python3 scripts/datasheet_plots.py BUILD --plot doc` (`make model-report`),
+and each names the build folder and the commit it was read from.
 
 ## Read-failure model
 

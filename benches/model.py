@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT))
 from glowread.bench import environment  # noqa: E402
 from glowread.blocks import (  # noqa: E402
     NetlistError, TableError, bitline_capacitance, cell_current, chain_delay, check_log, check_point,
-    core_names, integrated_noise, meter_ramps, read_table, slice_read, timer_figures, typical_header,
+    core_names, device_sizes, integrated_noise, meter_ramps, read_table, slice_read, timer_figures, typical_header,
 )
 from glowread.edges import MeasureError  # noqa: E402
 from glowread.offset import parse_figures, stdcell_netlist  # noqa: E402
@@ -89,6 +89,14 @@ xcblb blb 0 cap_cmim w=6u l=6u
 xwbl bl 0 cparasitic c=12f
 xwblb blb 0 cparasitic c=12f
 xload dout_load dout vddb 0 sg13g2_inv_1"""
+
+
+def input_pair(left_drain, right_drain):
+    """The sense amplifier's tail and input pair, sized as in spice/sense_amp.spice, with the tail fully on."""
+    sizes = device_sizes((ROOT / "spice/sense_amp.spice").read_text(), "sense_amp", ("xtail", "xinl", "xinr"))
+    return (f"xtail cs vdd 0 0 sg13_lv_nmos {sizes['xtail']}\n"
+            f"xinl {left_drain} inl cs 0 sg13_lv_nmos {sizes['xinl']}\n"
+            f"xinr {right_drain} inr cs 0 sg13_lv_nmos {sizes['xinr']}")
 
 
 def point_name(vdd, temp):
@@ -172,9 +180,7 @@ vbench vddb 0 {{vdd}}
 * noiseless B source gives the difference of their currents.
 vinl inl 0 dc {{vdd - 0.05}} ac 1
 vinr inr 0 dc {{vdd - 0.05}}
-xtail cs vdd 0 0 sg13_lv_nmos w=1.5u l=0.13u ng=1
-xinl dl inl cs 0 sg13_lv_nmos w=11u l=0.15u ng=4
-xinr dr inr cs 0 sg13_lv_nmos w=11u l=0.15u ng=4
+{input_pair("dl", "dr")}
 vdl vdd dl 0
 vdr vdd dr 0
 bout pair_out 0 v=(i(vdl) - i(vdr)) * 1k
@@ -209,9 +215,7 @@ def typical_pair_deck(header, netlist, vdd, temp):
 vdd vdd 0 {vdd}
 vinl inl 0 {vdd - 0.05}
 vinr inr 0 {vdd - 0.05}
-xtail cs vdd 0 0 sg13_lv_nmos w=1.5u l=0.13u ng=1
-xinl vdd inl cs 0 sg13_lv_nmos w=11u l=0.15u ng=4
-xinr vdd inr cs 0 sg13_lv_nmos w=11u l=0.15u ng=4
+""" + input_pair("vdd", "vdd") + """
 
 .control
 set num_threads=1
@@ -330,6 +334,97 @@ def slice_deck(header, netlist, vdd, temp, names, row, name):
 set num_threads=1
 {save_lines(name, ["v(clk)", "v(sae)", f"v(wl{row})", "v(bl)", "v(blb)",
                     f"v(xcore.{names.sense_amp}outl)", f"v(xcore.{names.sense_amp}outr)"], latch_stop(names))}.endc
+.end
+"""
+
+
+def column_loads():
+    """The bitline capacitors and wires of a schematic column (spice/column.spice), on nets bl and blb."""
+    nets = {"BL": "bl", "BLB": "blb", "VSS": "0"}
+    lines, inside = [], False
+    for line in (ROOT / "spice/column.spice").read_text().splitlines():
+        fields = line.split()
+        if fields[:2] == [".subckt", "column"]:
+            inside = True
+        elif fields[:1] == [".ends"]:
+            inside = False
+        elif inside and len(fields) > 3 and fields[3] in ("cap_cmim", "cparasitic"):
+            lines.append(" ".join([f"{fields[0]}"] + [nets.get(net, net) for net in fields[1:3]] + fields[3:]))
+    if not lines:
+        raise BenchError("spice/column.spice: no bitline capacitors in subcircuit column")
+    return "\n".join(lines)
+
+
+# Two schematic sense amplifiers' worth of reads: one column with its 16 cells,
+# precharge and write driver, its sense amplifier on a supply of its own. SAE
+# follows the wordline by the slice's own wl-to-SAE time at this corner and the
+# wordline closes 300 ps after it. Reads of rows 0 and 15 alternate, so the
+# latch flips every time, and the supply is integrated over the second and
+# third reads, reset included.
+ENERGY_PERIOD = 10e-9
+ENERGY_READS = 3
+
+
+def sense_energy_deck(header, netlist, vdd, temp, wl_to_sae, name):
+    def pulses(start, stop, cycles):
+        points = ["0 0"]
+        for cycle in cycles:
+            begin, end = cycle * ENERGY_PERIOD + start, cycle * ENERGY_PERIOD + stop
+            points += [f"{begin * 1e9 - 0.05:.4f}n 0", f"{begin * 1e9 + 0.05:.4f}n {{vdd}}",
+                       f"{end * 1e9 - 0.05:.4f}n {{vdd}}", f"{end * 1e9 + 0.05:.4f}n 0"]
+        return " ".join(points)
+
+    clock, reset = 0.5e-9, 5.5e-9
+    wordline = clock + 1.0e-9
+    sense = wordline + wl_to_sae
+    cycles = range(ENERGY_READS)
+    cells = []
+    for row in range(16):
+        line = {0: "wl0", 15: "wl15"}.get(row, "wloff")
+        q, qb = ("{vdd}", "0") if SLICE_BITS[row] else ("0", "{vdd}")
+        cells += [f"xcell{row} bl blb {line} vdd 0 bitcell", f".ic v(xcell{row}.q)={q} v(xcell{row}.qb)={qb}"]
+    cells = "\n".join(cells)
+    start, stop = ENERGY_PERIOD, ENERGY_READS * ENERGY_PERIOD
+    return preamble("sense amplifier energy, one schematic column", header, netlist, vdd, temp) + f"""
+vdd vdd 0 {{vdd}}
+vsa vsa 0 {{vdd}}
+vbench vddb 0 {{vdd}}
+
+* PREB and SAE from the clock, the wordlines of rows 0 and 15 in turn
+vpreb preb_source 0 pwl({pulses(clock, reset, cycles)})
+vsae sae_source 0 pwl({pulses(sense, reset, cycles)})
+vwl0 wl0_source 0 pwl({pulses(wordline, sense + 0.3e-9, cycles[0::2])})
+vwl15 wl15_source 0 pwl({pulses(wordline, sense + 0.3e-9, cycles[1::2])})
+xdpreb preb preb_source vddb 0 sg13g2_buf_2
+xdsae sae sae_source vddb 0 sg13g2_buf_2
+xdwl0 wl0 wl0_source vddb 0 sg13g2_buf_2
+xdwl15 wl15 wl15_source vddb 0 sg13g2_buf_2
+xdwloff wloff 0 vddb 0 sg13g2_buf_1
+xdwen wen 0 vddb 0 sg13g2_buf_1
+xddin din 0 vddb 0 sg13g2_buf_1
+
+{cells}
+{column_loads()}
+xpre bl blb preb vdd precharge
+xwd din wen bl blb vdd 0 write_driver
+xsa bl blb sae dout vsa 0 sense_amp
+xload dout_load dout vddb 0 sg13g2_inv_1
+xcload dout 0 cparasitic c=5f
+.ic v(xsa.q)={{vdd}} v(xsa.qb)=0
+
+.option klu
+.tran 20p {stop * 1e9:g}n 0 100p
+.control
+set num_threads=1
+save v(vdd) v(temp_check) v(vsa) i(vsa) v(dout)
+run
+{POINT_CHECK}let sense_power = -i(vsa) * v(vsa)
+meas tran sense_energy integ sense_power from={start * 1e9:g}n to={stop * 1e9:g}n
+let sense_amp_energy_fj = sense_energy / {ENERGY_READS - 1} * 1e15
+meas tran dout_first find v(dout) at={(ENERGY_PERIOD + reset) * 1e9 - 0.5:g}n
+meas tran dout_second find v(dout) at={(2 * ENERGY_PERIOD + reset) * 1e9 - 0.5:g}n
+print sense_amp_energy_fj dout_first dout_second
+.endc
 .end
 """
 
@@ -482,6 +577,18 @@ class Bench:
             raise BenchError(f"{name}: the split at SAE is {split * 1e3:.2f} mV, against the stored bit")
         self.reads[row] = split, wl_to_sae
 
+    def run_sense_energy(self):
+        """Energy a read of one schematic sense amplifier, with SAE timed as the slice's read of row 0."""
+        name = "sense_energy"
+        text = sense_energy_deck(self.header, self.netlist, self.vdd, self.temp, self.reads[SLICE_ROWS[0]][1], name)
+        figures = checked(run_deck(self.folder, name, text), name, self.vdd, self.temp,
+                          ("sense_amp_energy_fj", "dout_first", "dout_second"))
+        # Row 15 holds 1 and row 0 holds 0 on this column, so DOUT must follow.
+        if not (figures["dout_first"] > self.vdd / 2 > figures["dout_second"]):
+            raise BenchError(f"{name}: DOUT reads {figures['dout_first']:.3f} and {figures['dout_second']:.3f} V "
+                             "after rows 15 and 0, so the sense amplifier did not decide both ways")
+        self.sense_energy = figures["sense_amp_energy_fj"]
+
     def run_typical_pair(self):
         vdd, temp = typical_point()
         header = self.folder / "header_tt.spice"
@@ -524,6 +631,7 @@ def main():
         for point in points:
             jobs += [point.run_timer, point.run_cell, point.run_blocks]
         run_all(jobs)
+        bench.run_sense_energy()
         for point in points:
             point.integrate_noise()
 
@@ -584,6 +692,7 @@ def report(folder, bench, own, corner, grid, measured, result):
         "ramp_ps": own.timer.ramp * 1e12,
         "t_f_ps": own.timer.t_f * 1e12,
         "input_gm_over_i": own.input_gm_over_i,
+        "sense_amp_energy_fj": bench.sense_energy,
     }
     bad = [name for name, value in figures.items() if not math.isfinite(value)]
     if bad:

@@ -132,6 +132,29 @@ class CoreNames:
         return f"i(v.{scope}.{name})"
 
 
+def device_sizes(text, subckt, devices):
+    """{device: "w=.. l=.. ng=.."} of the named instances of one subcircuit, as written there."""
+    inside, found = False, {}
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        if fields[0].lower() == ".subckt":
+            inside = len(fields) > 1 and fields[1] == subckt
+        elif fields[0].lower() == ".ends":
+            inside = False
+        elif inside and fields[0] in devices:
+            sizes = {key: value for key, _, value in (field.partition("=") for field in fields) if value}
+            missing = [key for key in ("w", "l", "ng") if key not in sizes]
+            if missing:
+                raise NetlistError(f"{subckt}.{fields[0]}: no {', '.join(missing)}")
+            found[fields[0]] = " ".join(f"{key}={sizes[key]}" for key in ("w", "l", "ng"))
+    missing = [device for device in devices if device not in found]
+    if missing:
+        raise NetlistError(f"subcircuit {subckt} has no {', '.join(missing)}")
+    return found
+
+
 def core_names(netlist_text):
     if re.search(r"\bxsa_outl\b", netlist_text):
         return CoreNames(extracted=True)

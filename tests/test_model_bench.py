@@ -1,14 +1,16 @@
 import math
+import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from glowread import blocks
-from glowread.blocks import MeasureError, NetlistError, TableError
+from glowread.blocks import MeasureError, NetlistError, TableError, device_sizes
 from glowread.offset import parse_figures
 from glowread.waves import WaveError, read_waves, write_waves
 
+ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
 VDD = 1.2
 EXTRACTED = blocks.CoreNames(extracted=True)
@@ -381,3 +383,44 @@ def test_slice_without_its_wordline_fails(tmp_path):
     waves = write_slice(tmp_path / "slice.txt")
     with pytest.raises(WaveError, match="wl15"):
         blocks.slice_read(waves, VDD, 0.0, 15, 1)
+
+
+SENSE_AMP_TEXT = """* a sense amplifier
+.subckt other A B
+xinl a b c d sg13_lv_nmos w=9u l=9u ng=9
+.ends other
+.subckt sense_amp BL BLB SAE DOUT VDD VSS
+* xinl commented out w=1u l=1u ng=1
+xtail cs SAE VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xinl sl BL cs VSS sg13_lv_nmos w=4u l=0.4u ng=2
+xinr sr BLB cs VSS sg13_lv_nmos l=0.4u w=4.2u ng=2
+.ends sense_amp
+"""
+
+
+def test_device_sizes_of_one_subcircuit():
+    sizes = device_sizes(SENSE_AMP_TEXT, "sense_amp", ("xtail", "xinl", "xinr"))
+    assert sizes == {"xtail": "w=1u l=0.13u ng=1", "xinl": "w=4u l=0.4u ng=2", "xinr": "w=4.2u l=0.4u ng=2"}
+
+
+@pytest.mark.parametrize("text, message", [
+    (SENSE_AMP_TEXT.replace("xinr sr", "xinx sr"), "no xinr"),
+    (SENSE_AMP_TEXT.replace(" ng=2\n.ends sense_amp", "\n.ends sense_amp"), "no ng"),
+    (SENSE_AMP_TEXT.replace(".subckt sense_amp", ".subckt sense_amp2"), "no xtail"),
+])
+def test_device_sizes_missing_fails(text, message):
+    with pytest.raises(NetlistError, match=message):
+        device_sizes(text, "sense_amp", ("xtail", "xinl", "xinr"))
+
+
+def test_model_bench_reads_the_sense_amplifier_and_column():
+    # The model bench's decks take the input pair and the bitline load from the design's own files.
+    sys.path.insert(0, str(ROOT / "benches"))
+    import model as model_bench
+    pair = model_bench.input_pair("dl", "dr")
+    sizes = device_sizes((ROOT / "spice/sense_amp.spice").read_text(), "sense_amp", ("xtail", "xinl", "xinr"))
+    assert f"xinl dl inl cs 0 sg13_lv_nmos {sizes['xinl']}" in pair.splitlines()
+    loads = model_bench.column_loads().splitlines()
+    column = (ROOT / "spice/column.spice").read_text()
+    assert len(loads) == sum(1 for line in column.splitlines() if " cap_cmim " in line or " cparasitic " in line)
+    assert all(line.split()[1] in ("bl", "blb") and line.split()[2] == "0" for line in loads)

@@ -650,7 +650,7 @@ def main():
         print(f"model: the model failed: {error}", file=sys.stderr)
         return 1
 
-    return report(folder, bench, own[0], corner, grid, measured, result)
+    return report(folder, bench, own[0], corner, grid, measured, result, model)
 
 
 def write_json(path, data):
@@ -664,7 +664,7 @@ def plain(value):
     raise TypeError(f"{type(value).__name__} is not JSON serializable")
 
 
-def report(folder, bench, own, corner, grid, measured, result):
+def report(folder, bench, own, corner, grid, measured, result, model):
     split_model = float(result["split_mv"])
     slices = {row: bench.reads[row][0] * 1e3 for row in SLICE_ROWS}
     errors = {row: 100 * abs(split_model - split) / split for row, split in slices.items()}
@@ -672,6 +672,7 @@ def report(folder, bench, own, corner, grid, measured, result):
     worst_log10 = float(worst["log10_p_frame"]) if "log10_p_frame" in worst else math.log10(worst["p_frame"])
 
     # Both reads are held to the model, so the judged error is the larger one.
+    smallest, largest = model.split_extremes(result["grid"])
     figures = {
         "split_slice_mv": min(slices.values()),
         "split_slice_max_mv": max(slices.values()),
@@ -693,6 +694,8 @@ def report(folder, bench, own, corner, grid, measured, result):
         "t_f_ps": own.timer.t_f * 1e12,
         "input_gm_over_i": own.input_gm_over_i,
         "sense_amp_energy_fj": bench.sense_energy,
+        "split_grid_min_mv": smallest["split_mv"],
+        "split_grid_max_mv": largest["split_mv"],
     }
     bad = [name for name, value in figures.items() if not math.isfinite(value)]
     if bad:
@@ -714,6 +717,7 @@ def report(folder, bench, own, corner, grid, measured, result):
     print(f"noise is an estimate: .noise of the input pair from {NOISE_FROM / 1e6:g} MHz to "
           f"{own.band / 1e9:.2f} GHz, since ngspice has no periodic noise analysis")
     print(f"worst frame failure of the {bench.process} grid at {worst['vdd']:g} V and {worst['temp']:g} C")
+    print(f"largest model split of the {bench.process} grid at {largest['vdd']:g} V and {largest['temp']:g} C")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print(cpu_summary())

@@ -282,6 +282,13 @@ def worst(points):
             "vdd": found["vdd"], "temp": found["temp"], "tied": len(tied)}
 
 
+def split_extremes(points):
+    """The points with the smallest and the largest split."""
+    if not points:
+        raise ModelError("no points to search for the split's extremes")
+    return min(points, key=lambda point: point["split_mv"]), max(points, key=lambda point: point["split_mv"])
+
+
 def evaluate(corner, grid, measured):
     """Split, spreads and failure probabilities at the corner and at each grid point.
 

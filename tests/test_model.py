@@ -430,3 +430,15 @@ def test_model_report_plot(report_folder, tmp_path):
         assert code == 0
         for name in ("model_p_frame.png", "model_split.png"):
             assert (tmp_path / "plots" / name).read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+@pytest.mark.parametrize("splits", [(120.0, 95.5, 180.25), (180.25, 120.0, 95.5), (95.5, 180.25, 120.0)])
+def test_split_extremes_in_any_order(splits):
+    points = [{"split_mv": split, "vdd": vdd} for split, vdd in zip(splits, (1.08, 1.2, 1.32))]
+    smallest, largest = model.split_extremes(points)
+    assert smallest["split_mv"] == 95.5 and largest["split_mv"] == 180.25
+
+
+def test_split_extremes_of_nothing_fails():
+    with pytest.raises(model.ModelError):
+        model.split_extremes([])

@@ -9,9 +9,10 @@ xwd DIN WEN BL BLB VDD VSS write_driver
 xcbl BL VSS cap_cmim w=6u l=6u
 xcblb BLB VSS cap_cmim w=6u l=6u
 
-* Periphery wiring. Only column 15 is drawn, and its extraction puts 13.5 fF
-* on BL15 and 12.9 fF on BLB15 (sum of the extracted wire capacitance on the
-* core's BL and BLB ports), so the schematic columns carry the same.
-xwbl BL VSS cparasitic c=13f
-xwblb BLB VSS cparasitic c=13f
+* Periphery wiring. Only column 15 is drawn, and the model bench's C_BL of
+* column 15 at tt is 98.3 fF with the extracted core against 78.8 fF with the
+* schematic core (signoff sim of the model bench at tt, with and without
+* --schematic, commit 078c7d9), so the schematic columns carry the difference.
+xwbl BL VSS cparasitic c=19.5f
+xwblb BLB VSS cparasitic c=19.5f
 .ends column

@@ -114,3 +114,22 @@ def test_cell_ratio_at_least_two():
     down, access = sizes["xdown"], sizes["xaccess"]
     ratio = (microns(down["w"]) / microns(down["l"])) / (microns(access["w"]) / microns(access["l"]))
     assert ratio >= 2
+
+
+BITLINE_CAPACITOR_FILES = ["spice/glowread.spice", "benches/model.py", "benches/history.py", "benches/bias.sp",
+                           "benches/offset.py", "benches/core_read.sp"]
+
+
+def bitline_capacitors(path):
+    """Sizes of the cap_cmim instances named xcbl* in a file."""
+    return {" ".join(field for field in line.split() if field[:2] in ("w=", "l="))
+            for line in (ROOT / path).read_text().splitlines()
+            if line.split()[:1] and line.split()[0].startswith("xcbl") and "cap_cmim" in line}
+
+
+@pytest.mark.parametrize("path", BITLINE_CAPACITOR_FILES)
+def test_bitline_capacitors_match_the_column(path):
+    # Column 15 and the block benches' bitlines must carry the column's own MIM capacitors.
+    column = bitline_capacitors("spice/column.spice")
+    assert len(column) == 1
+    assert bitline_capacitors(path) == column

@@ -581,7 +581,7 @@ tm xrep4 *replica_cell BIASEN VDD VSS rbl
 - tap ptap1 VSS
 """, """
 - tap ntap1 VDD
-tm xrblrst pmos 0.3 0.13 1 rbl resetb VDD
+tm xrblrst pmos 0.3 0.13 1 rbl BIASEN VDD
 """ + PMOS_MIRROR + """
 tm xdnrst pmos 0.6 0.13 1 dn RWL VDD
 tm xloada pmos 0.8 0.13 1 co db VDD

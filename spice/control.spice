@@ -87,12 +87,17 @@ xwe6 wenb stbyb VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1
 xwenn WEN wenb VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xwenp WEN wenb VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
 
-* SAE from DONE, tapered for 16 tails and wire. Only the rising edge is timed,
-* so the devices that lower SAE at the end of the cycle are small.
-xsa1n saeb DONE VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
-xsa1p saeb DONE VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1
-xsa2n SAE saeb VSS VSS sg13_lv_nmos w=2.5u l=0.13u ng=1
-xsa2p SAE saeb VDD VDD sg13_lv_pmos w=10u l=0.13u ng=1
+* SAE = DONE and CLK, for 16 tails and wire. The clock's fall lowers SAE
+* through the wide clki PMOS, together with the precharge, rather than waiting
+* for the timer to reset DONE, so SAE falls as fast as it rises and the SAE
+* inverter sees no slow input edge. DONE sits next to the output because it
+* arrives last.
+xsa1n saeb DONE sam VSS sg13_lv_nmos w=3u l=0.13u ng=1
+xsa1c sam clki VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1
+xsa1p saeb DONE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+xsa1q saeb clki VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xsa2n SAE saeb VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
+xsa2p SAE saeb VDD VDD sg13_lv_pmos w=12u l=0.13u ng=1
 
 * RST = not CLK or STBY
 xrs1 RST clki rsm VSS sg13_lv_nmos w=1u l=0.13u ng=1

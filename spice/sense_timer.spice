@@ -22,8 +22,9 @@ xdiode2 rbl rbl VDD VDD sg13_lv_pmos w=1u l=0.16u ng=1
 xdiode3 rbl rbl VDD VDD sg13_lv_pmos w=1u l=0.16u ng=1
 xdiode4 rbl rbl VDD VDD sg13_lv_pmos w=1u l=0.16u ng=1
 
-* RBL parked at VDD between reads, so every read starts the same
-xrblrst rbl resetb VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+* RBL parked at VDD while BIASEN is low, so every read starts the same. The
+* park lets go on the same edge that turns the replica cells on.
+xrblrst rbl BIASEN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 * rising ramp source, one unit: the 4:1 mirror gives one cell current
 xsrcup up rbl VDD VDD sg13_lv_pmos w=1u l=0.16u ng=1

@@ -16,29 +16,16 @@ xwep web WE VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 xdonen doneb DONE VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
 xdonep doneb DONE VDD VDD sg13_lv_pmos w=1.6u l=0.13u ng=1
 
-* Clock to WLEN delayed by eight inverters and an RC stage, so the replica
-* bias settles before the wordlines open. The NMOS mirror gate settles last, at ff_hot.
-xdl1n dl1 clki VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-xdl1p dl1 clki VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-xdl2n dl2 dl1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-xdl2p dl2 dl1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-xdl3n dl3 dl2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-xdl3p dl3 dl2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-xdl4n dl4 dl3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-xdl4p dl4 dl3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-xdl5n dl5 dl4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-xdl5p dl5 dl4 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-xdl6n dl6 dl5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-xdl6p dl6 dl5 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-xdl7n dl7 dl6 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-xdl7p dl7 dl6 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-* RC stage of a poly resistor and a MIM capacitor. Its delay hardly moves
-* with the transistor corner, so the lead at ff_hot grows without slowing
-* ss_cold by as much again.
-xrdl dl7 dlr VSS rppd w=0.5u l=18u
+* WLEN delay, so the replica bias settles before the wordlines open. The NMOS
+* mirror gate settles last, at ff_hot, and the resistor's length sets the lead
+* there. The delay is an RC stage of a poly resistor and a MIM capacitor fed
+* from the first clock stage, because it slows from ff_hot to ss_cold by about
+* a fifth where an inverter chain doubles.
+xrdl clkb dlr VSS rppd w=0.5u l=44u
 xcdl dlr VSS cap_cmim w=3.6u l=3.6u
-xdl8n clkd dlr VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-xdl8p clkd dlr VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
+* Wide PMOS, so the slow falling edge of dlr switches it early at ss_cold
+xdl8n clkd dlr VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xdl8p clkd dlr VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1
 
 * WLEN = CLK and not STBY and not DONE, for 17 driver inputs and wire. The
 * DONE pull-up and the WLEN pull-down are wide because DONE closes the wordline.
@@ -54,7 +41,7 @@ xwlen WLEN wlenb VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
 xwlep WLEN wlenb VDD VDD sg13_lv_pmos w=6u l=0.13u ng=1
 
 * BIASEN = CLK and not (STBY or DONE or WE). It is a NOR from the first clock
-* stage, ten gates and an RC stage ahead of WLEN, so the bias settles during the WLEN delay and
+* stage, ahead of the WLEN delay, so the bias settles during that delay and
 * the decoder.
 xbd1 bdis stbyb bdm1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
 xbd2 bdm1 doneb bdm2 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
@@ -62,10 +49,10 @@ xbd3 bdm2 web VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
 xbd4 bdis stbyb VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1
 xbd5 bdis doneb VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1
 xbd6 bdis web VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1
-* wide series pull-up, so that BIASEN rises sharply into the replica cells
-* and the bias start-up counts from a clean edge
-xbi1 bim clkb VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
-xbi2 BIASEN bdis bim VDD sg13_lv_pmos w=4u l=0.13u ng=1
+* Wide series pull-up, so that BIASEN rises sharply into the replica cells
+* and about 40 fF of drawn wiring. At 4u the edge took 190 ps at ff_hot.
+xbi1 bim clkb VDD VDD sg13_lv_pmos w=8u l=0.13u ng=1
+xbi2 BIASEN bdis bim VDD sg13_lv_pmos w=8u l=0.13u ng=1
 xbi3 BIASEN clkb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xbi4 BIASEN bdis VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
@@ -92,12 +79,12 @@ xwenp WEN wenb VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
 * for the timer to reset DONE, so SAE falls as fast as it rises and the SAE
 * inverter sees no slow input edge. DONE sits next to the output because it
 * arrives last.
-xsa1n saeb DONE sam VSS sg13_lv_nmos w=3u l=0.13u ng=1
-xsa1c sam clki VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1
+xsa1n saeb DONE sam VSS sg13_lv_nmos w=4u l=0.13u ng=1
+xsa1c sam clki VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
 xsa1p saeb DONE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 xsa1q saeb clki VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
-xsa2n SAE saeb VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
-xsa2p SAE saeb VDD VDD sg13_lv_pmos w=12u l=0.13u ng=1
+xsa2n SAE saeb VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1
+xsa2p SAE saeb VDD VDD sg13_lv_pmos w=16u l=0.13u ng=1
 
 * RST = not CLK or STBY
 xrs1 RST clki rsm VSS sg13_lv_nmos w=1u l=0.13u ng=1

@@ -297,3 +297,18 @@ bitlines between shields at the top of the channel brought this to 0.23 and
 inner gates. With Metal3 guards on VSS beside that stub these couplings are
 0.08 and 0.03 fF, and the offset is 2.6 mV (`signoff sim signoff/glowread.toml
 offset --corner tt --samples 0` after each change).
+
+**Ramp wiring.** The rising ramp carries 6.6 fF of drawn wiring against about
+8.9 fF of its own on the schematic. To see where it sits we extracted the
+drawing with one item left out at a time (Magic on the flattened core, outside
+the repository). Without the ramp capacitor up carried 4.55 fF, and without
+the two reset devices 5.50 fF, while dn fell from 6.44 to 4.26 fF. About 2 fF
+of up is therefore the capacitor's lead and its own channel, 1 fF the reset
+device's stub and track, and the rest the connection from the ramp source in
+the PMOS row to the comparator's gate in the NMOS row. Placing the capacitors
+right above the NMOS row, without their own channel, made up 6.97 fF, because
+its track in the comparator's channel had to reach out to the capacitor's pin,
+and it broke M3.b where a joint met a gate stub (`signoff run
+signoff/core.toml --only drc,lvs`). The capacitors keep their own channel. A
+shorter ramp needs the ramp source, the comparator input and the capacitor
+brought together in one column.

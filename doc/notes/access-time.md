@@ -142,3 +142,12 @@ first five samples (for example 17.27 against 1.92 mV for sample 1). The
 sense amplifier's offset therefore depends on how long it has rested, not on
 what it decided last. The first read after a long idle sees the settled
 figure, so the offset row keeps it.
+
+## Shorter WLEN delay
+
+The WLEN delay now comes from an RC stage fed from the first clock stage
+(the note on bias start-up with the drawn core), and SAE is lowered by the
+clock's fall. `signoff sim signoff/glowread.toml rw --corner ss_cold` gives
+3.636 ns at the worst read, with no bit errors, against 3.788 ns before. In a
+copy of the bias deck at ss_cold, clock to WLEN went from 1180 to 1068 ps and
+DONE to SAE from 165 to 154 ps, with the lumped SAE load of that deck.

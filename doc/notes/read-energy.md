@@ -237,3 +237,14 @@ symmetric (about -0.17 pJ net), gives an estimate near 3.8 pJ. The remaining
 current, WLEN delay and drivers are set by the bias lead at ff_hot and the
 access time at ss_cold. We found no circuit that holds offset_sigma,
 access_time and bias_startup and reaches 3.5 pJ.
+
+## SAE lowered by the clock
+
+SAE used to fall only after the timer had reset DONE, 1121 ps after the
+clock's fall at tt, and its first stage let saeb rise slowly, so the SAE
+inverter drew crossover current. The first stage is now a NAND of DONE and
+the buffered clock with a 2u PMOS on the clock, and SAE falls 316 ps after the
+clock's fall, 47 ps ahead of PREB (a copy of the bias deck at tt, extracted
+core). SAE rises 96 ps after DONE there. With the WLEN delay and the BIASEN
+pull-up changed as well, `signoff sim signoff/glowread.toml energy --corner tt`
+gives 4.055 pJ against 4.148 pJ.

@@ -1,33 +1,39 @@
 glowread sense timer alone
-* One read of the schematic timer with BIASEN and RWL from kit buffers, RWL 350 ps
-* after BIASEN as the decoder gives it at tt. A bitcell reading a bitline held at VDD
-* gives the cell current for k. The post script prints RWL to DONE, the crossing,
-* k and the charge over swing of each ramp.
+* One read of the schematic timer behind the control block and the row decoder, so
+* BIASEN leads RWL by what the circuit gives at each corner. A bitcell reading a bitline
+* held at VDD gives the cell current for k. The post script prints RWL to DONE, the
+* crossing, k and the charge over swing of each ramp.
 vdd vdd 0 {vdd}
 vbench vddb 0 {vdd}
 
 * pins
-vrst rst_src 0 pwl(0 {vdd} 4.95n {vdd} 5.05n 0)
+vclk clk_src 0 pwl(0 0 4.95n 0 5.05n {vdd})
 vstby stby_src 0 pwl(0 {vdd} 2.45n {vdd} 2.55n 0)
-vbias biasen_src 0 pwl(0 0 5.05n 0 5.15n {vdd})
-vrwl rwl_src 0 pwl(0 0 5.4n 0 5.5n {vdd})
-xdrst rst rst_src vddb 0 sg13g2_buf_2
+xdclk clk clk_src vddb 0 sg13g2_buf_4
 xdstby stby stby_src vddb 0 sg13g2_buf_2
-xdbias biasen biasen_src vddb 0 sg13g2_buf_4
-xdrwl rwl rwl_src vddb 0 sg13g2_buf_8
+xdwe we 0 vddb 0 sg13g2_buf_2
+xda0 a0 0 vddb 0 sg13g2_buf_2
+xda1 a1 0 vddb 0 sg13g2_buf_2
+xda2 a2 0 vddb 0 sg13g2_buf_2
+xda3 a3 0 vddb 0 sg13g2_buf_2
 
+xctl clk we stby done preb wlen ren biasen wen sae rst vdd 0 control
+xdec a0 a1 a2 a3 wlen ren wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13
++ wl14 wl15 rwl vdd 0 row_decoder
 xtimer biasen rwl rst stby done vdd 0 sense_timer
 
-* loads: a row's access gates on RWL, the SAE driver's input on DONE
-xcrwl rwl 0 cparasitic c=55f
-xdone sae_in done vddb 0 sg13g2_buf_8
+* loads: the open row, and lumped estimates of the columns on SAE, PREB and WEN
+xcwl0 wl0 0 cparasitic c=55f
+xcsae sae 0 cparasitic c=65f
+xcpreb preb 0 cparasitic c=50f
+xcwen wen 0 cparasitic c=40f
 
 * one cell reading a bitline held at VDD, for the ratio k
 vcellbl cellbl 0 {vdd}
 xcell cellbl vdd rwl vdd 0 bitcell
 .ic v(xcell.q)=0 v(xcell.qb)={vdd}
 
-.tran 2p 8n
+.tran 2p 9n
 .control
 set num_threads=1
 save v(rwl) v(done) v(xtimer.up) v(xtimer.dn) i(vcellbl)

@@ -36,3 +36,23 @@ Runs: `signoff sim signoff/glowread.toml bias --corner tt` and `--corner
 ff_hot`, and `signoff sim signoff/glowread.toml timer --corner tt --samples 30`,
 schematic, each on a copy of the design with that step's change. Empty cells
 were not run for that step.
+
+## Timer bench behind the control block
+
+The timer bench used to raise RWL 350 ps after BIASEN from kit buffers, while
+the whole circuit gives about 800 ps at tt. It now runs the schematic timer
+behind the control block and the row decoder, so the bias starts from the
+state the circuit gives at each corner. `signoff sim signoff/glowread.toml
+timer --corner tt` gives a sigma of 20.4 ps for RWL to DONE over 30 samples
+(18.5 ps with the old drive). The ramp rows at the five corners:
+
+| corner | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+| --- | --- | --- | --- | --- | --- |
+| ramp_up_ff | 8.69 | 9.42 | 8.02 | 9.08 | 8.53 |
+| ramp_dn_ff | 28.62 | 30.61 | 27.69 | 27.81 | 29.94 |
+| k_ratio | 1.125 | 1.132 | 1.125 | 1.164 | 1.024 |
+
+RWL now rises through the decoder's driver, as slowly as a wordline, and the
+bench's cell sits on RWL, so it draws less charge between RWL's mid-point and
+the crossing than the ramp source does. That is why k_ratio reads above one.
+The rising ramp at ff_hot is only 0.02 fF above its row.

@@ -15,7 +15,8 @@ ERROR_LINE = re.compile(r"\berror\b|\baborted\b|\binterrupted\b|timestep too sma
 
 
 STOPPED = "condition met: stop"
-BREAKPOINT_END = ("doAnalyses: Too many iterations without convergence", "run simulation interrupted")
+BREAKPOINT_END = ("doAnalyses: Too many iterations without convergence", "doAnalyses: pause requested",
+                  "run simulation interrupted")
 
 
 class NetlistError(ValueError):

@@ -66,6 +66,12 @@ def test_stop_at_breakpoint_passes():
     blocks.check_log(log, "slice")
 
 
+def test_stop_with_pause_message_passes():
+    log = ("Circuit: x\n11: condition met: stop  when v(xcore.xsa_outr) < 0.1\n"
+           "doAnalyses: pause requested\n\nrun simulation interrupted\nvdd_check = 1.2\n")
+    blocks.check_log(log, "slice")
+
+
 def test_breakpoint_does_not_excuse_a_later_failure():
     log = ("Circuit: x\n11: condition met: stop  when v(xcore.xsa_outr) < 0.1\n"
            "doAnalyses: Too many iterations without convergence\nvdd_check = 1.2\n"

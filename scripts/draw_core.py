@@ -508,7 +508,7 @@ sa xnl nmos 1.5 0.3 2 outl outr sl
 sa dummy nmos 5.8 0.14 2 VSS VSS VSS
 sa xinl_a nmos 5.8 0.14 2 sl BL cs
 sa xinr_a nmos 5.8 0.14 2 sr BLB cs
-sa xtail nmos 1 0.13 1 cs SAE VSS
+sa xtail nmos 1.3 0.13 1 cs SAE VSS
 sa xinr_b *nmos 5.8 0.14 2 sr BLB cs
 sa xinl_b *nmos 5.8 0.14 2 sl BL cs
 sa dummy *nmos 5.8 0.14 2 VSS VSS VSS
@@ -530,20 +530,20 @@ sa xqbp1 *pmos 0.3 0.13 1 qbm setl VDD
 - edge axis
 sa xrstl pmos 0.5 0.13 1 outl SAE VDD
 sa xpl pmos 0.3 0.2 1 outl outr VDD
-sa xbuflp pmos 0.5 0.13 1 setl outl VDD
-sa xbufrp *pmos 0.5 0.13 1 resr outr VDD
+sa xbuflp pmos 0.8 0.13 1 setl outl VDD
+sa xbufrp *pmos 0.8 0.13 1 resr outr VDD
 sa xpr *pmos 0.3 0.2 1 outr outl VDD
 sa xrstr *pmos 0.5 0.13 1 outr SAE VDD
 - edge axis
 sa xqp1 pmos 0.3 0.13 1 qm resr VDD
 sa xqp2 pmos 0.3 0.13 1 q qb qm
-sa xoutp pmos 1.5 0.13 1 dp qb VDD
-sa xoutp2 pmos 1.5 0.13 1 DOUT resr dp
+sa xoutp pmos 2 0.13 2 dp qb VDD
+sa xoutp2 pmos 2 0.13 2 DOUT resr dp
 - tap ntap1 VDD
 """, """
 - tap ptap1 VSS
 sa xqbn2 nmos 0.3 0.13 1 qb q VSS
-sa xqbn1 *nmos 0.5 0.13 1 qb setl VSS
+sa xqbn1 *nmos 0.8 0.13 1 qb setl VSS
 - edge axis
 sa xbufln nmos 0.4 0.13 1 setl outl VSS
 sa xbufrn *nmos 0.4 0.13 1 resr outr VSS
@@ -551,7 +551,7 @@ sa xbufrn *nmos 0.4 0.13 1 resr outr VSS
 sa xqn1 nmos 0.3 0.13 1 q resr VSS
 sa xqn2 nmos 0.3 0.13 1 q qb VSS
 sa xoutn nmos 0.3 0.13 1 DOUT qb VSS
-sa xoutn2 nmos 0.6 0.13 1 DOUT resr VSS
+sa xoutn2 nmos 1 0.13 1 DOUT resr VSS
 - tap ptap1 VSS
 """]
 

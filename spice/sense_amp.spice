@@ -1,8 +1,9 @@
 * StrongARM sense amplifier with NOR SR latch and output buffer
 .subckt sense_amp BL BLB SAE DOUT VDD VSS
 
-* tail
-xtail cs SAE VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+* tail. Wider than the input pair's share of the offset would like, because
+* the drawn core's latch wiring needs the time at ss_cold.
+xtail cs SAE VSS VSS sg13_lv_nmos w=1.3u l=0.13u ng=1
 
 * input pair, 1.62 um2 each for the offset budget, one instance a side so each
 * draws its own mismatch. The bitlines sit near VDD, so the pair is in triode
@@ -26,16 +27,17 @@ xpr outr outl VDD VDD sg13_lv_pmos w=0.3u l=0.2u ng=1
 xrstl outl SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 xrstr outr SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 
-* output inverters, equal loads on outl and outr whatever the latch holds; the
-* low trip point keeps both low while the outputs pass mid-rail together
+* output inverters, equal loads on outl and outr whatever the latch holds. The
+* losing output dips to about 0.7 V at 60 mV of split, so the trip point can
+* sit above mid-rail, and the PMOS drive the latch wiring of the drawn core.
 xbufln setl outl VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1
-xbuflp setl outl VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+xbuflp setl outl VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1
 xbufrn resr outr VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1
-xbufrp resr outr VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+xbufrp resr outr VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1
 
 * NOR SR latch: outl falling (BL above BLB) sets q. Only qb falling is on the
 * read path; the latch otherwise just holds DOUT while SAE is low.
-xqbn1 qb setl VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xqbn1 qb setl VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
 xqbn2 qb q VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 xqbp1 qbm setl VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 xqbp2 qb q qbm VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
@@ -47,11 +49,11 @@ xqp2 q qb qm VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 * output driver, DOUT follows q, for an output pin: a gate load and 10 to 15 fF
 * of wire. resr also drives DOUT low directly and cuts its pull-up, so a falling
 * DOUT does not wait for the latch, and xoutn only holds DOUT low. resr swings
-* on half the reads, so the stacked PMOS are only as wide as the rising edge
-* at ss_cold needs.
+* on half the reads, so the stacked PMOS are only as wide as column 15's rising
+* edge at ss_cold needs.
 xoutn DOUT qb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-xoutn2 DOUT resr VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-xoutp dp qb VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1
-xoutp2 DOUT resr dp VDD sg13_lv_pmos w=1.5u l=0.13u ng=1
+xoutn2 DOUT resr VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xoutp dp qb VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2
+xoutp2 DOUT resr dp VDD sg13_lv_pmos w=2u l=0.13u ng=2
 
 .ends sense_amp

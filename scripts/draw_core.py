@@ -529,24 +529,24 @@ sa xqbp2 *pmos 0.3 0.13 1 qb q qbm
 sa xqbp1 *pmos 0.3 0.13 1 qbm setl VDD
 - edge axis
 sa xrstl pmos 0.5 0.13 1 outl SAE VDD
-sa xpl pmos 0.3 0.2 1 outl outr VDD
+sa xpl pmos 0.3 0.15 1 outl outr VDD
 sa xbuflp pmos 0.8 0.13 1 setl outl VDD
 sa xbufrp *pmos 0.8 0.13 1 resr outr VDD
-sa xpr *pmos 0.3 0.2 1 outr outl VDD
+sa xpr *pmos 0.3 0.15 1 outr outl VDD
 sa xrstr *pmos 0.5 0.13 1 outr SAE VDD
 - edge axis
 sa xqp1 pmos 0.3 0.13 1 qm resr VDD
 sa xqp2 pmos 0.3 0.13 1 q qb qm
-sa xoutp pmos 2 0.13 2 dp qb VDD
-sa xoutp2 pmos 2 0.13 2 DOUT resr dp
+sa xoutp pmos 1.5 0.13 1 dp qb VDD
+sa xoutp2 pmos 1.5 0.13 1 DOUT resr dp
 - tap ntap1 VDD
 """, """
 - tap ptap1 VSS
 sa xqbn2 nmos 0.3 0.13 1 qb q VSS
 sa xqbn1 *nmos 0.8 0.13 1 qb setl VSS
 - edge axis
-sa xbufln nmos 0.4 0.13 1 setl outl VSS
-sa xbufrn *nmos 0.4 0.13 1 resr outr VSS
+sa xbufln nmos 0.3 0.13 1 setl outl VSS
+sa xbufrn *nmos 0.3 0.13 1 resr outr VSS
 - edge axis
 sa xqn1 nmos 0.3 0.13 1 q resr VSS
 sa xqn2 nmos 0.3 0.13 1 q qb VSS
@@ -555,13 +555,14 @@ sa xoutn2 nmos 1 0.13 1 DOUT resr VSS
 - tap ptap1 VSS
 """]
 
-# Lowest tracks of each channel, bottom up; "a|b" share a height. The
-# partners lie next to each other between shields, so each sees the same
-# neighbours, and the nets of the latch are packed above them.
+# Lowest tracks of each channel, bottom up; "a|b" share a height. Every
+# track of a pair has the same neighbours, and the nets of the latch are
+# packed above them. outl and outr run on either side of a shield, because
+# side by side they coupled 3.4 fF, which the latch sees twice while it turns.
 SENSE_AMP_TRACKS = [
-    "cs VSS sl sr VSS outl outr VSS BL BLB VSS SAE",
+    "cs VSS sl sr VSS outl VSS outr VSS BL BLB VSS SAE",
     "PREB VDD BL BLB VDD",
-    "VDD outr outl VDD SAE setl|resr",
+    "VDD outr VDD outl VDD SAE setl|resr",
     "VSS outl|outr VSS setl|resr",
 ]
 

@@ -18,8 +18,8 @@ xinr sr BLB cs VSS sg13_lv_nmos w=11.6u l=0.14u ng=4
 * gates are the largest load on outl and outr.
 xnl outl outr sl VSS sg13_lv_nmos w=1.5u l=0.3u ng=2
 xnr outr outl sr VSS sg13_lv_nmos w=1.5u l=0.3u ng=2
-xpl outl outr VDD VDD sg13_lv_pmos w=0.3u l=0.2u ng=1
-xpr outr outl VDD VDD sg13_lv_pmos w=0.3u l=0.2u ng=1
+xpl outl outr VDD VDD sg13_lv_pmos w=0.3u l=0.15u ng=1
+xpr outr outl VDD VDD sg13_lv_pmos w=0.3u l=0.15u ng=1
 
 * Outputs reset while SAE is low. SL and SR have no reset devices: the cross
 * NMOS pull them up to a threshold below VDD, which takes less charge a read
@@ -30,9 +30,9 @@ xrstr outr SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 * output inverters, equal loads on outl and outr whatever the latch holds. The
 * losing output dips to about 0.7 V at 60 mV of split, so the trip point can
 * sit above mid-rail, and the PMOS drive the latch wiring of the drawn core.
-xbufln setl outl VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1
+xbufln setl outl VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 xbuflp setl outl VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1
-xbufrn resr outr VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1
+xbufrn resr outr VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 xbufrp resr outr VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1
 
 * NOR SR latch: outl falling (BL above BLB) sets q. Only qb falling is on the
@@ -53,7 +53,7 @@ xqp2 q qb qm VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 * edge at ss_cold needs.
 xoutn DOUT qb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 xoutn2 DOUT resr VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xoutp dp qb VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2
-xoutp2 DOUT resr dp VDD sg13_lv_pmos w=2u l=0.13u ng=2
+xoutp dp qb VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1
+xoutp2 DOUT resr dp VDD sg13_lv_pmos w=1.5u l=0.13u ng=1
 
 .ends sense_amp

@@ -4,10 +4,12 @@ xpre BL BLB PREB VDD precharge
 xsa BL BLB SAE DOUT VDD VSS sense_amp
 xwd DIN WEN BL BLB VDD VSS write_driver
 
-* bitline capacitors bring C_BL near 80 fF, so the split is mostly ramp and the
-* ramp capacitors stay well above their own parasitics
-xcbl BL VSS cap_cmim w=6u l=6u
-xcblb BLB VSS cap_cmim w=6u l=6u
+* Bitline capacitors bring C_BL near 170 fF, which puts the split near 120 mV
+* at tt with the wordline pulse that the timer gives (note on the split of
+* every column). Larger than the 6u squares first used, which read about
+* 210 mV; the charge a bitline loses is I_cell t_w whatever C_BL is.
+xcbl BL VSS cap_cmim w=9.2u l=9.2u
+xcblb BLB VSS cap_cmim w=9.2u l=9.2u
 
 * Periphery wiring. Only column 15 is drawn, and the model bench's C_BL of
 * column 15 at tt is 98.3 fF with the extracted core against 78.8 fF with the

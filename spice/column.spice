@@ -12,9 +12,9 @@ xcbl BL VSS cap_cmim w=9.2u l=9.2u
 xcblb BLB VSS cap_cmim w=9.2u l=9.2u
 
 * Periphery wiring. Only column 15 is drawn, and the model bench's C_BL of
-* column 15 at tt is 98.3 fF with the extracted core against 78.8 fF with the
-* schematic core (signoff sim of the model bench at tt, with and without
-* --schematic, commit 078c7d9), so the schematic columns carry the difference.
+* column 15 at tt is 171.7 fF with the extracted core against 152.3 fF with
+* the schematic core (signoff sim of the model bench at tt, with and without
+* --schematic, commit ff4d13a), so the schematic columns carry the difference.
 xwbl BL VSS cparasitic c=19.5f
 xwblb BLB VSS cparasitic c=19.5f
 .ends column

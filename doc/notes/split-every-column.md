@@ -21,3 +21,21 @@ cparasitic on both bitlines (spice/column.spice).
 The split bench saves all 32 bitlines and takes each column's split at the
 SAE crossing. It prints the smallest and largest over every column and read,
 with the column and the read of each.
+
+## Re-centred near 120 mV
+
+With the wire load in place every column read 207.6 to 214.5 mV at tt, far
+above the 80 to 200 mV window that the design aims for over the corners and
+crossings. The split is I_cell t_w / C_BL. The wordline pulse t_w is mostly
+the ramp time, which the ramp rows (8 and 24 fF on the schematic timer) hold
+near its present length, so we raised C_BL instead. The bitline MIM
+capacitors went from 6u to 9.2u on a side in every column, in the model
+bench's slice and in the core benches, for a C_BL of 171.7 fF on column 15
+(152.3 fF with the schematic core, so the 19.5 fF wire load still holds).
+The charge that a bitline loses a read is I_cell t_w either way, so the
+read energy barely moves.
+
+| run (tt) | split, every column | t_w |
+| --- | --- | --- |
+| `signoff sim signoff/glowread.toml split --corner tt`, commit ff4d13a | 119.3 to 121.7 mV | |
+| `signoff sim signoff/glowread.toml model --corner tt`, commit ff4d13a (slice, column 15) | 120.8 to 122.7 mV | 1116.5 ps |

@@ -623,8 +623,8 @@ tm xholdn2 nmos 0.3 0.13 1 hmid resetb VSS
 tm xrnor2 nmos 0.3 0.13 1 resetb STBY VSS
 tm xrnor1 nmos 0.3 0.13 1 resetb RST VSS
 - tap ptap1 VSS
-""", "", ("below", """
-- gap to 10
+""", ("below", """
+- gap to 6.82
 tm xcdn cmim 4.6 4.6 dn VSS
 tm xcup cmim 1.2 1.2 up VSS
 """)]

@@ -490,9 +490,11 @@ def dummy(kind, w, l):
 
 # Mirrors: every unit of one gate side by side on a shared gate, each
 # group centred, a dummy at each end.
+# The rising ramp's source sits at the end next to the NMOS row's comparator,
+# because every femtofarad on its short ramp node lengthens the pulse.
 PMOS_MIRROR = "\n".join([dummy("pmos", 1, 0.16)] + interleave("pmos", 1, 0.16, {
-    "xdiode": (4, "rbl rbl VDD"), "xfeed": (2, "ng rbl VDD"), "xsrcup": (1, "up rbl VDD")})
-    + [dummy("pmos", 1, 0.16)])
+    "xdiode": (4, "rbl rbl VDD"), "xfeed": (2, "ng rbl VDD")})
+    + ["tm xsrcup1 pmos 1 0.16 1 up =rbl VDD", dummy("pmos", 1, 0.16)])
 NMOS_MIRROR = "\n".join([dummy("nmos", 0.4, 0.3)] + interleave("nmos", 0.4, 0.3, {
     "xndiode": (2, "ng ng VSS"), "xsinkdn": (1, "dn ng VSS")}) + [dummy("nmos", 0.4, 0.3)])
 
@@ -582,6 +584,7 @@ tm xrep4 *replica_cell BIASEN VDD VSS rbl
 - tap ptap1 VSS
 """, """
 - tap ntap1 VDD
+tm xkickp pmos 0.3 0.13 1 kick biasenb VDD
 tm xrblrst pmos 0.3 0.13 1 rbl BIASEN VDD
 """ + PMOS_MIRROR + """
 tm xdnrst pmos 0.6 0.13 1 dn RWL VDD
@@ -603,7 +606,8 @@ tm xrnor3 pmos 0.6 0.13 1 rmid RST VDD
 - tap ntap1 VDD
 """, """
 - tap ptap1 VSS
-tm xngrst nmos 0.3 0.13 1 ng biasenb VSS
+tm xkickn nmos 0.6 0.13 1 kick biasenb VSS
+tm xngrst nmos 0.3 0.13 1 ng =biasenb VSS
 """ + NMOS_MIRROR + """
 tm xinb nmos 2 0.2 1 db dn cs
 tm xtail nmos 1 0.3 1 cs RWL tail
@@ -624,7 +628,9 @@ tm xrnor2 nmos 0.3 0.13 1 resetb STBY VSS
 tm xrnor1 nmos 0.3 0.13 1 resetb RST VSS
 - tap ptap1 VSS
 """, ("below", """
-- gap to 6.82
+- gap to 1.4
+tm xckick cmim 1.9 1.9 ng kick
+- gap to 8.23
 tm xcdn cmim 4.6 4.6 dn VSS
 tm xcup cmim 1.2 1.2 up VSS
 """)]

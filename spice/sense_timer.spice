@@ -42,6 +42,14 @@ xbiasinvn biasenb BIASEN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 xbiasinvp biasenb BIASEN VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 xngrst ng biasenb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
+* NG kick. NG would rise from VSS on the feed current alone, the slowest
+* step of the bias start-up at every corner. Once the park lets go, kick
+* rises and puts about two thirds of NG's settled voltage on it through the
+* capacitor. The inverter trips low, so the park is off before kick rises.
+xkickn kick biasenb VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+xkickp kick biasenb VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+xckick ng kick cap_cmim w=1.9u l=1.9u
+
 * falling ramp sink, one unit. The falling ramp sets about a quarter of the
 * crossing time, so the NMOS units stay small to keep NG fast.
 xsinkdn dn ng VSS VSS sg13_lv_nmos w=0.4u l=0.3u ng=1

@@ -42,8 +42,8 @@ xcwl14 wl14 0 cparasitic c=55f
 xcwl15 wl15 0 cparasitic c=55f
 
 * lumped estimates of the bitline and of the other columns on SAE, PREB and WEN
-xcbl bl 0 cap_cmim w=9.2u l=9.2u
-xcblb blb 0 cap_cmim w=9.2u l=9.2u
+xcbl bl 0 cap_cmim w=8.7u l=8.7u
+xcblb blb 0 cap_cmim w=8.7u l=8.7u
 xcsae sae 0 cparasitic c=65f
 xcpreb preb 0 cparasitic c=50f
 xcwen wen 0 cparasitic c=40f

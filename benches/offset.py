@@ -43,8 +43,8 @@ vpos pos 0 {{vcm + vd/2}}
 vneg neg 0 {{vcm - vd/2}}
 xrpos pos bl 0 rhigh w=0.5u l=50u
 xrneg neg blb 0 rhigh w=0.5u l=50u
-xcbl bl 0 cap_cmim w=9.2u l=9.2u
-xcblb blb 0 cap_cmim w=9.2u l=9.2u
+xcbl bl 0 cap_cmim w=8.7u l=8.7u
+xcblb blb 0 cap_cmim w=8.7u l=8.7u
 
 * SAE fires once; precharge off, timer held in standby
 vsae sae_src 0 pwl(0 0 0.45n 0 0.55n {{vdd}})

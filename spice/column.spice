@@ -4,12 +4,12 @@ xpre BL BLB PREB VDD precharge
 xsa BL BLB SAE DOUT VDD VSS sense_amp
 xwd DIN WEN BL BLB VDD VSS write_driver
 
-* Bitline capacitors bring C_BL near 170 fF, which puts the split near 120 mV
+* Bitline capacitors bring C_BL near 160 fF, which puts the split near 120 mV
 * at tt with the wordline pulse that the timer gives (note on the split of
 * every column). Larger than the 6u squares first used, which read about
 * 210 mV; the charge a bitline loses is I_cell t_w whatever C_BL is.
-xcbl BL VSS cap_cmim w=9.2u l=9.2u
-xcblb BLB VSS cap_cmim w=9.2u l=9.2u
+xcbl BL VSS cap_cmim w=8.7u l=8.7u
+xcblb BLB VSS cap_cmim w=8.7u l=8.7u
 
 * Periphery wiring. Only column 15 is drawn, and the model bench's C_BL of
 * column 15 at tt is 171.7 fF with the extracted core against 152.3 fF with

@@ -39,3 +39,9 @@ read energy barely moves.
 | --- | --- | --- |
 | `signoff sim signoff/glowread.toml split --corner tt`, commit ff4d13a | 119.3 to 121.7 mV | |
 | `signoff sim signoff/glowread.toml model --corner tt`, commit ff4d13a (slice, column 15) | 120.8 to 122.7 mV | 1116.5 ps |
+
+The shorter ramp wires of the drawn timer (note on the ramp wiring) then
+took t_w at tt to 1017.7 ps and the slice's split to 109 to 112 mV, so the
+capacitors went to 8.7u on a side: C_BL of column 15 is 158.2 fF, and the
+slice reads 118.2 to 120.8 mV (`signoff sim signoff/glowread.toml model
+--corner tt`, commit 4bc5048 with the 8.7u capacitors).

@@ -505,13 +505,13 @@ SENSE_AMP = ["""
 - edge axis
 - tap ptap1 VSS
 sa xnl nmos 1.5 0.3 2 outl outr sl
-sa dummy nmos 5.8 0.14 2 VSS VSS VSS
-sa xinl_a nmos 5.8 0.14 2 sl BL cs
-sa xinr_a nmos 5.8 0.14 2 sr BLB cs
+sa dummy nmos 6.2 0.13 2 VSS VSS VSS
+sa xinl_a nmos 6.2 0.13 2 sl BL cs
+sa xinr_a nmos 6.2 0.13 2 sr BLB cs
 sa xtail nmos 1.3 0.13 1 cs SAE VSS
-sa xinr_b *nmos 5.8 0.14 2 sr BLB cs
-sa xinl_b *nmos 5.8 0.14 2 sl BL cs
-sa dummy *nmos 5.8 0.14 2 VSS VSS VSS
+sa xinr_b *nmos 6.2 0.13 2 sr BLB cs
+sa xinl_b *nmos 6.2 0.13 2 sl BL cs
+sa dummy *nmos 6.2 0.13 2 VSS VSS VSS
 sa xnr *nmos 1.5 0.3 2 outr outl sr
 - tap ptap1 VSS
 - edge axis

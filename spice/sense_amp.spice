@@ -5,13 +5,14 @@
 * the drawn core's latch wiring needs the time at ss_cold.
 xtail cs SAE VSS VSS sg13_lv_nmos w=1.3u l=0.13u ng=1
 
-* input pair, 1.62 um2 each for the offset budget, one instance a side so each
+* input pair, 1.61 um2 each for the offset budget, one instance a side so each
 * draws its own mismatch. The bitlines sit near VDD, so the pair is in triode
-* once the cross NMOS conduct. Wide and short keeps its share of the decision
-* against the cross NMOS: 4u/0.4u of the same area gave them twice the weight.
+* once the cross NMOS conduct. Wide and at minimum length keeps its share of the
+* decision against the cross NMOS: at the same area 4u/0.4u and 8u/0.2u gave a
+* larger offset, and 12.4u/0.13u a smaller one than 11.6u/0.14u.
 * Four fingers put the small inner diffusions on SL and SR.
-xinl sl BL cs VSS sg13_lv_nmos w=11.6u l=0.14u ng=4
-xinr sr BLB cs VSS sg13_lv_nmos w=11.6u l=0.14u ng=4
+xinl sl BL cs VSS sg13_lv_nmos w=12.4u l=0.13u ng=4
+xinr sr BLB cs VSS sg13_lv_nmos w=12.4u l=0.13u ng=4
 
 * cross-coupled pair. A threshold error on an NMOS reaches the input at about
 * 0.8 of its size, so these set most of the offset and are no smaller. Their

@@ -84,3 +84,70 @@ the 6 mV stretch row. The remaining 2.4 mV between schematic and drawing is
 about one step of the bisection from the drawing's residual asymmetry, and
 the rest is the symmetric wire load on the latch nodes, which the schematic
 does not have.
+
+## Input pair at minimum length
+
+On commit 46d30c4 the extracted core read 10.24 mV of sigma (mean 2.00 mV)
+over the 30 samples of `signoff sim signoff/glowread.toml offset --corner tt
+-j 4`, just over the 10 mV row. We screened single changes on the schematic
+core first, with `signoff sim signoff/glowread.toml offset --corner tt
+--schematic -j 4` and `signoff sim signoff/glowread.toml model --corner tt
+--schematic` on copies of 46d30c4's sense_amp.spice (run outside the
+repository, as above). With every device but one group set to mm_ok=0, the
+schematic's 8.46 mV splits as follows.
+
+| group with mismatch | sigma, 30 samples |
+| --- | --- |
+| input pair | 4.41 mV |
+| cross-coupled NMOS | 6.32 mV |
+| cross-coupled PMOS | 1.51 mV |
+| tail, resets, inverters, latch and output stage | 1.71 mV |
+
+The delay column is SAE to DOUT at ss_cold, rising and falling, from the
+deck of `signoff sim signoff/core.toml read --corner ss_cold` with SAE moved
+to 0.8 ns after RWL (about 75 mV of split). The schematic model run reads
+86.38 fJ on 46d30c4 against 83.99 fJ with the extracted core, so its energy
+figures compare only with each other.
+
+| schematic, change from 46d30c4 | sigma | sense_amp_energy_fj | SAE to DOUT |
+| --- | --- | --- | --- |
+| none | 8.46 mV | 86.38 | 369 / 324 ps |
+| cross PMOS 0.6u/0.3u | 8.68 mV | 89.40 | 381 / 338 ps |
+| cross PMOS 0.45u/0.15u | 8.51 mV (29 samples resolved) | 86.65 | 368 / 325 ps |
+| SL and SR reset PMOS 0.3u/0.13u | 9.99 mV | 92.99 | 382 / 337 ps |
+| tail 1.0u | 7.95 mV | 85.01 | 390 / 346 ps |
+| cross NMOS 2u/0.3u | 7.83 mV | 90.48 | 372 / 326 ps |
+| cross NMOS 3u/0.3u, four fingers | 7.08 mV | 97.32 | 380 / 336 ps |
+| input pair 8u/0.2u | 10.87 mV | 83.55 | 375 / 331 ps |
+| input pair 12.4u/0.13u, cross NMOS 2u/0.3u | 7.45 mV | 90.96 | 371 / 325 ps |
+
+Every change that helped the offset by area or by a weaker tail cost energy
+or delay. The cross PMOS are not the cheap lever they look like, because a
+longer or wider PMOS slows the latch and adds to the dip of the losing
+output. Cross NMOS of 2.1u/0.42u and 1.5u/0.6u were slower still (417 and
+543 ps rising) and took 99.96 and 103.39 fJ, so their offset was not run.
+
+The input pair at minimum length (12.4u/0.13u, 1.61 um2 as before) was then
+drawn and run on the extracted core. The schematic and the extracted core do
+not draw the same samples, because the extractor writes each finger as a
+device of its own, and the kit's width and length mismatch (4 nm and 2 nm a
+device) does not shrink with area. Sigmas therefore compare only within one
+kind of netlist.
+
+| extracted core | 46d30c4 | ec5c142 (input 12.4u/0.13u) | and cross NMOS 2u/0.3u |
+| --- | --- | --- | --- |
+| offset sigma, 30 samples | 10.24 mV | 6.04 mV | 4.85 mV |
+| offset mean, 30 samples | 2.00 mV | 2.23 mV | 1.79 mV |
+| sense_amp_energy_fj | 83.99 | 84.54 | 88.31 |
+| read_energy_pj | 3.539 | 3.549 | not run |
+| SAE to DOUT at ss_cold | 626 / 541 ps | 625 / 539 ps | 599 / 514 ps |
+| history_shift_mv | | 0 | |
+
+Offset comes from `signoff sim signoff/glowread.toml offset --corner tt -j 4`,
+energy from the model bench and `signoff sim signoff/glowread.toml energy
+--corner tt`, the shift from `signoff sim signoff/glowread.toml history
+--corner tt`, and delay from the deck above on the extracted core. The
+commit keeps the cross NMOS at 1.5u/0.3u, since 2u would take the amplifier
+past 88 fJ. `make layout && signoff run signoff/core.toml` passes on
+ec5c142. Read energy was already over the 3.5 pJ row on 46d30c4 and rises
+by 10 fJ.

@@ -493,10 +493,10 @@ def dummy(kind, w, l):
 # The rising ramp's source sits at the end next to the NMOS row's comparator,
 # because every femtofarad on its short ramp node lengthens the pulse.
 PMOS_MIRROR = "\n".join([dummy("pmos", 1, 0.16)] + interleave("pmos", 1, 0.16, {
-    "xdiode": (4, "rbl rbl VDD"), "xfeed": (2, "ng rbl VDD")})
+    "xdiode": (4, "rbl rbl VDD"), "xfeed": (1, "ng rbl VDD")})
     + ["tm xsrcup1 pmos 1 0.16 1 up =rbl VDD", dummy("pmos", 1, 0.16)])
 NMOS_MIRROR = "\n".join([dummy("nmos", 0.4, 0.3)] + interleave("nmos", 0.4, 0.3, {
-    "xndiode": (2, "ng ng VSS"), "xsinkdn": (1, "dn ng VSS")}) + [dummy("nmos", 0.4, 0.3)])
+    "xndiode": (1, "ng ng VSS"), "xsinkdn": (1, "dn ng VSS")}) + [dummy("nmos", 0.4, 0.3)])
 
 # Sense amplifier and precharge, rows from the bottom, each drawn in mirror
 # order about one axis: the input pair as a common-centroid quad, each side's
@@ -629,8 +629,8 @@ tm xrnor1 nmos 0.3 0.13 1 resetb RST VSS
 - tap ptap1 VSS
 """, ("below", """
 - gap to 1.4
-tm xckick cmim 1.9 1.9 ng kick
-- gap to 8.23
+tm xckick cmim 1.6 1.6 ng kick
+- gap to 6.65
 tm xcdn cmim 4.6 4.6 dn VSS
 tm xcup cmim 1.2 1.2 up VSS
 """)]

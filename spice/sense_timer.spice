@@ -29,12 +29,11 @@ xrblrst rbl BIASEN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 * rising ramp source, one unit: the 4:1 mirror gives one cell current
 xsrcup up rbl VDD VDD sg13_lv_pmos w=1u l=0.16u ng=1
 
-* NMOS mirror feed, two units into two diode units, so the falling ramp's
-* sink still carries a quarter of the replica current at half the feed current
+* NMOS mirror feed, one unit into one diode unit, so the falling ramp's sink
+* carries one cell current. A second pair cost 37 fJ a read of bias current
+* and settled NG no sooner once the kick below was in.
 xfeed1 ng rbl VDD VDD sg13_lv_pmos w=1u l=0.16u ng=1
-xfeed2 ng rbl VDD VDD sg13_lv_pmos w=1u l=0.16u ng=1
 xndiode1 ng ng VSS VSS sg13_lv_nmos w=0.4u l=0.3u ng=1
-xndiode2 ng ng VSS VSS sg13_lv_nmos w=0.4u l=0.3u ng=1
 
 * NG parked at VSS while BIASEN is low. Released by BIASEN itself rather than
 * RST, which comes two gates later, so NG starts to rise with RBL.
@@ -48,7 +47,7 @@ xngrst ng biasenb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 * capacitor. The inverter trips low, so the park is off before kick rises.
 xkickn kick biasenb VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
 xkickp kick biasenb VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-xckick ng kick cap_cmim w=1.9u l=1.9u
+xckick ng kick cap_cmim w=1.6u l=1.6u
 
 * falling ramp sink, one unit. The falling ramp sets about a quarter of the
 * crossing time, so the NMOS units stay small to keep NG fast.

@@ -30,8 +30,8 @@ xrblrst rbl BIASEN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 xsrcup up rbl VDD VDD sg13_lv_pmos w=1u l=0.16u ng=1
 
 * NMOS mirror feed, one unit into one diode unit, so the falling ramp's sink
-* carries one cell current. A second pair cost 37 fJ a read of bias current
-* and settled NG no sooner once the kick below was in.
+* carries one cell current. A second pair drew about 37 fJ a read more, and
+* the kick below makes up for the slower NG.
 xfeed1 ng rbl VDD VDD sg13_lv_pmos w=1u l=0.16u ng=1
 xndiode1 ng ng VSS VSS sg13_lv_nmos w=0.4u l=0.3u ng=1
 
@@ -43,8 +43,9 @@ xngrst ng biasenb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * NG kick. NG would rise from VSS on the feed current alone, the slowest
 * step of the bias start-up at every corner. Once the park lets go, kick
-* rises and puts about two thirds of NG's settled voltage on it through the
+* rises and puts about half of NG's settled voltage on it through the
 * capacitor. The inverter trips low, so the park is off before kick rises.
+* A larger step overshoots, and NG then settles slowly from above.
 xkickn kick biasenb VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
 xkickp kick biasenb VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 xckick ng kick cap_cmim w=1.6u l=1.6u

@@ -25,10 +25,19 @@ above.
 | 2.2u square | 123.6 | 207.9 | 181.7 | | | 165.4 |
 | 2.2u, biasenb inverter NMOS 0.8u | 245.7 | 96.9 | 385.2 | | | -37.7 |
 | 1.9u square (commit 4bc5048) | 287.2 | 165.6 | 427.5 | 279.2 | 276.9 | 60.2 |
+| 1.9u, one feed unit into one NMOS diode | 116.6 | 42.2 | 237.3 | 293.1 | -60.5 | 167.7 |
+| 1.6u, one feed unit into one NMOS diode (commit 62a06a7) | 314.4 | 220.0 | 446.9 | 289.7 | 143.7 | 111.5 |
 
 Figures are lead_ps in ps from `signoff sim signoff/glowread.toml bias
 --corner C` (and the crossings configuration for ss 1.08 V 125 C), extracted
-core. The two middle rows ran on the working tree between those commits,
-with the rising ramp's source already moved. A faster biasenb fired the kick before the feed current had started,
+core. The second and third rows ran on the working tree between commits
+553c3de and 4bc5048, with the rising ramp's source already moved, and the
+fifth between commits 5b5549f and 62a06a7. A faster biasenb fired the kick before the feed current had started,
 and at 125 C the kicked charge leaked away through the NMOS diodes before it
 was used, so the inverter stays at 0.3u.
+
+With the NMOS mirror down to one feed unit and one diode unit (to save bias
+current), NG carries less capacitance, and the 1.9u kick overshot: NG rose
+18 mV past its settled value at fs_hot and took 600 ps to come back, since a
+single diode unit discharges it slowly. The 1.6u kick leaves every corner
+with 111 ps or more.

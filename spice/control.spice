@@ -17,11 +17,11 @@ xdonen doneb DONE VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
 xdonep doneb DONE VDD VDD sg13_lv_pmos w=1.6u l=0.13u ng=1
 
 * WLEN delay, so the replica bias settles before the wordlines open. The NMOS
-* mirror gate settles last, at ff_hot, and the resistor's length sets the lead
-* there. The delay is an RC stage of a poly resistor and a MIM capacitor fed
+* mirror gate settles last, hot at 1.08 V, and the resistor's length leaves
+* about 60 ps of lead there (note on the bias start-up when hot). The delay is an RC stage of a poly resistor and a MIM capacitor fed
 * from the first clock stage, because it slows from ff_hot to ss_cold by about
 * a fifth where an inverter chain doubles.
-xrdl clkb dlr VSS rppd w=0.5u l=44u
+xrdl clkb dlr VSS rppd w=0.5u l=40u
 xcdl dlr VSS cap_cmim w=3.6u l=3.6u
 * Wide PMOS, so the slow falling edge of dlr switches it early at ss_cold
 xdl8n clkd dlr VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1

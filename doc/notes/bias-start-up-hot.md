@@ -43,6 +43,6 @@ single diode unit discharges it slowly. The 1.6u kick leaves every corner
 with 111 ps or more.
 
 The lead gained went into the WLEN delay: its poly resistor went from 44 to
-40 um (commit after 62a06a7), which leaves 61.8 ps at ss 1.08 V 125 C, 105.7
+40 um (commit 68ec695), which leaves 61.8 ps at ss 1.08 V 125 C, 105.7
 ps at fs_hot and 96.6 ps with ss devices and fast wiring (the
 ss_fast_wires crossing), the three smallest.

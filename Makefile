@@ -6,7 +6,7 @@ export PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 SEQUENCES := rw_checkerboard rw_inverse split energy standby
-GENERATED := spice/array.spice benches/pins.inc $(SEQUENCES:%=benches/%_stimulus.inc)
+GENERATED := spice/array.spice spice/sense_amp_wired.spice benches/pins.inc $(SEQUENCES:%=benches/%_stimulus.inc)
 RW_LOG := build/signoff/glowread.sim.rw/spec/rw/tt/command.log
 
 .PHONY: all build check-generated rw pytest signoff test crossings model-report layout layout-image layout-rules clean
@@ -19,6 +19,7 @@ all: build layout
 build:
 	$(PYTHON) scripts/gen_array.py > spice/array.spice
 	$(PYTHON) scripts/gen_pins.py > benches/pins.inc
+	$(PYTHON) scripts/gen_sense_amp_wired.py > spice/sense_amp_wired.spice
 	for sequence in $(SEQUENCES); do \
 		$(PYTHON) -m glowread.stimulus $$sequence > benches/$${sequence}_stimulus.inc || exit 1; \
 	done

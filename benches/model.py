@@ -37,12 +37,13 @@ GM_DROP = 0.1
 
 # Loads of the 15 columns that the slice leaves out. Each is the charge that
 # one column's pin draws over a full edge at tt (one throw-away run of the
-# schematic cells), times 15, plus the wire that spice/glowread.spice and
-# spice/array.spice put on the net: SAE 4.94 fF a column and 20 fF of wire,
-# PREB 1.39 fF and 20 fF, WEN 3.73 fF and 15 fF, a bitcell's WL 1.38 fF and
-# 10 fF. The timer run, which has no column, puts column 15's own cell on each
-# wordline as well. The top level's other wire loads are taken as they are.
-OTHER_COLUMNS = {"sae": "94f", "preb": "41f", "wen": "71f"}
+# schematic cells) plus the column's own wire in spice/column.spice, times 15,
+# plus the wire that spice/glowread.spice and spice/array.spice put on the
+# net: SAE 4.94 and 13.4 fF a column and 20 fF of wire, PREB 1.39 and 5.9 fF
+# and 20 fF, WEN 3.73 fF and 15 fF, a bitcell's WL 1.38 fF and 10 fF. The
+# timer run, which has no column, puts column 15's own cell on each wordline
+# as well. The top level's other wire loads are taken as they are.
+OTHER_COLUMNS = {"sae": "295f", "preb": "129f", "wen": "71f"}
 OTHER_CELLS_WL = "31f"
 OWN_CELL_WL = "1.4f"
 TOP_WIRES = {"wlen": "10f", "biasen": "5f", "rst": "15f"}
@@ -339,8 +340,8 @@ set num_threads=1
 
 
 def column_loads():
-    """The bitline capacitors and wires of a schematic column (spice/column.spice), on nets bl and blb."""
-    nets = {"BL": "bl", "BLB": "blb", "VSS": "0"}
+    """The capacitors and wires of a schematic column (spice/column.spice), on the deck's nets."""
+    nets = {"BL": "bl", "BLB": "blb", "SAE": "sae", "PREB": "preb", "DOUT": "dout", "VSS": "0"}
     lines, inside = [], False
     for line in (ROOT / "spice/column.spice").read_text().splitlines():
         fields = line.split()
@@ -407,7 +408,7 @@ xddin din 0 vddb 0 sg13g2_buf_1
 {column_loads()}
 xpre bl blb preb vdd precharge
 xwd din wen bl blb vdd 0 write_driver
-xsa bl blb sae dout vsa 0 sense_amp
+xsa bl blb sae dout vsa 0 sense_amp_wired
 xload dout_load dout vddb 0 sg13g2_inv_1
 xcload dout 0 cparasitic c=5f
 .ic v(xsa.q)={{vdd}} v(xsa.qb)=0

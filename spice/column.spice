@@ -1,7 +1,7 @@
 * one column's periphery (columns 0 to 14; column 15's sits in the core)
 .subckt column BL BLB PREB SAE WEN DIN DOUT VDD VSS
 xpre BL BLB PREB VDD precharge
-xsa BL BLB SAE DOUT VDD VSS sense_amp
+xsa BL BLB SAE DOUT VDD VSS sense_amp_wired
 xwd DIN WEN BL BLB VDD VSS write_driver
 
 * Bitline capacitors bring C_BL near 160 fF, which puts the split near 120 mV
@@ -17,4 +17,12 @@ xcblb BLB VSS cap_cmim w=8.7u l=8.7u
 * --schematic, commit ff4d13a), so the schematic columns carry the difference.
 xwbl BL VSS cparasitic c=19.5f
 xwblb BLB VSS cparasitic c=19.5f
+
+* Column 15's drawn share of the SAE and PREB lines and its DOUT wire, the
+* extracted capacitance on the core's ports apart from the bitlines (the
+* core's extracted netlist in `signoff sim signoff/glowread.toml energy
+* --corner tt`, commit 62a06a7)
+xwsae SAE VSS cparasitic c=13.4f
+xwpreb PREB VSS cparasitic c=5.9f
+xwdout DOUT VSS cparasitic c=5.4f
 .ends column

@@ -133,3 +133,19 @@ def test_bitline_capacitors_match_the_column(path):
     column = bitline_capacitors("spice/column.spice")
     assert len(column) == 1
     assert bitline_capacitors(path) == column
+
+
+def test_wired_sense_amp_has_the_drawn_devices():
+    plain = devices(ROOT / "spice/sense_amp.spice", "sense_amp")
+    wired = devices(ROOT / "spice/sense_amp_wired.spice", "sense_amp_wired")
+    assert wired == plain
+
+
+def test_wired_sense_amp_refuses_a_missing_net():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("gen", ROOT / "scripts/gen_sense_amp_wired.py")
+    gen = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(gen)
+    text = (ROOT / "spice/sense_amp.spice").read_text().replace(" qbm ", " qbx ")
+    with pytest.raises(ValueError, match="qbm"):
+        gen.wired(text)

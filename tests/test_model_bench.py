@@ -429,4 +429,5 @@ def test_model_bench_reads_the_sense_amplifier_and_column():
     loads = model_bench.column_loads().splitlines()
     column = (ROOT / "spice/column.spice").read_text()
     assert len(loads) == sum(1 for line in column.splitlines() if " cap_cmim " in line or " cparasitic " in line)
-    assert all(line.split()[1] in ("bl", "blb") and line.split()[2] == "0" for line in loads)
+    assert all(line.split()[1] in ("bl", "blb", "sae", "preb", "dout") and line.split()[2] == "0" for line in loads)
+    assert {line.split()[1] for line in loads} >= {"bl", "blb"}

@@ -42,10 +42,11 @@ xcwl14 wl14 0 cparasitic c=55f
 xcwl15 wl15 0 cparasitic c=55f
 
 * lumped estimates of the bitline and of the other columns on SAE, PREB and WEN
+* (SAE and PREB as in the model bench: gate charge and drawn wire of 15 columns)
 xcbl bl 0 cap_cmim w=8.7u l=8.7u
 xcblb blb 0 cap_cmim w=8.7u l=8.7u
-xcsae sae 0 cparasitic c=65f
-xcpreb preb 0 cparasitic c=50f
+xcsae sae 0 cparasitic c=295f
+xcpreb preb 0 cparasitic c=129f
 xcwen wen 0 cparasitic c=40f
 xload dout_load dout vddb 0 sg13g2_inv_1
 

@@ -49,7 +49,7 @@ xcblb blb 0 cap_cmim w=8.7u l=8.7u
 * SAE fires once; precharge off, timer held in standby
 vsae sae_src 0 pwl(0 0 0.45n 0 0.55n {{vdd}})
 xdsae sae sae_src vddb 0 sg13g2_buf_4
-xcsae sae 0 cparasitic c=65f
+xcsae sae 0 cparasitic c=295f
 xdpreb preb vddb vddb 0 sg13g2_buf_1
 xdstby stby vddb vddb 0 sg13g2_buf_1
 xdrst rst vddb vddb 0 sg13g2_buf_1

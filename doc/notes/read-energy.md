@@ -248,3 +248,48 @@ clock's fall, 47 ps ahead of PREB (a copy of the bias deck at tt, extracted
 core). SAE rises 96 ps after DONE there. With the WLEN delay and the BIASEN
 pull-up changed as well, `signoff sim signoff/glowread.toml energy --corner tt`
 gives 4.055 pJ against 4.148 pJ.
+
+## The lean sense amplifier and the drawn wiring
+
+The lean StrongARM (cross NMOS 1.5u/0.3u, cross PMOS 0.3u/0.15u, tail 1.3u,
+no SL and SR resets, smaller inverters, latch and driver) took the read to
+3.447 pJ (`signoff sim signoff/glowread.toml energy --corner tt`, commit
+937a8ef). Re-centring the split with larger bitline capacitors added about
+90 fJ (3.539 pJ on commit 46d30c4, 3.5095 pJ with the shorter ramp wires):
+with 120 mV instead of 210 mV at SAE, each StrongARM's outputs fall further
+together before the latch splits them, and the winning side is pulled back
+to VDD. One feed unit into one NMOS diode unit instead of two saved about
+37 fJ, and with the input pair at 12.4u/0.13u the read was 3.465 pJ (commit
+after 5b5549f with the single feed unit; `energy --corner tt`).
+
+Those figures came from a circuit whose fifteen schematic columns carried
+none of the wiring that the drawn column shows. Column 15's extracted core
+puts 13.5 fF on each of outl and outr, 10.3 on qb, 8.9 on resr, 8.8 on q,
+6.5 to 6.8 on sl, sr and cs, 5.5 on setl and about 2 on each of qm, qbm and
+dp, and 13.4 fF on SAE, 5.9 on PREB and 5.4 on DOUT between its ports and the
+amplifier. The schematic columns now carry the same (spice/column.spice and
+the generated spice/sense_amp_wired.spice), and the read takes 4.939 pJ
+(`energy --corner tt`, commit 6b9bcbc). The model bench's sense amplifier,
+which now has the wiring too, takes 155 fJ a read against 84.5 fJ without
+it.
+
+A copy of the energy deck with one supply a block (run outside the
+repository on the deck of commit 6b9bcbc's parent, then with the wiring
+added to the copy's sense amplifier only) split the change as follows.
+
+| block | fJ a read, wire-free columns | with the drawn amplifier's inner wiring |
+| --- | --- | --- |
+| 15 schematic columns (sense amplifier, write driver) | 1280 | 2301 |
+| 15 schematic precharges | 404 | 404 |
+| core (timer, column 15's precharge and sense amplifier) | 761 | 761 |
+| control | 794 | 794 |
+| row decoder | 223 | 223 |
+| total | 3463 | 4484 |
+
+The SAE, PREB and DOUT wires add the rest, mostly through the SAE driver.
+The drawn sense amplifier is the cause. Its cross-coupled NMOS sit at the
+two ends of the input quad, so outl and outr cross the whole amplifier, and
+the NOR latch is split between the two sides, so q and qb cross it too. The
+row stays open until the amplifier is drawn compactly: the latch nets local
+to their devices, the NOR latch on one side, and SAE reaching the tail and
+the reset devices on a short spine.

@@ -259,8 +259,9 @@ no SL and SR resets, smaller inverters, latch and driver) took the read to
 with 120 mV instead of 210 mV at SAE, each StrongARM's outputs fall further
 together before the latch splits them, and the winning side is pulled back
 to VDD. One feed unit into one NMOS diode unit instead of two saved about
-37 fJ, and with the input pair at 12.4u/0.13u the read was 3.465 pJ (commit
-after 5b5549f with the single feed unit; `energy --corner tt`).
+37 fJ, and with the input pair at 12.4u/0.13u the read was 3.465 pJ
+(`energy --corner tt` on the working tree between commits 5b5549f and
+62a06a7, with the single feed unit and a 1.9u kick).
 
 Those figures came from a circuit whose fifteen schematic columns carried
 none of the wiring that the drawn column shows. Column 15's extracted core
@@ -273,9 +274,9 @@ the generated spice/sense_amp_wired.spice), and the read takes 4.939 pJ
 which now has the wiring too, takes 155 fJ a read against 84.5 fJ without
 it.
 
-A copy of the energy deck with one supply a block (run outside the
-repository on the deck of commit 6b9bcbc's parent, then with the wiring
-added to the copy's sense amplifier only) split the change as follows.
+A copy of that 3.465 pJ run's deck with one supply a block (run outside the
+repository, then again with the wiring added to the copy's sense amplifier
+only) split the change as follows.
 
 | block | fJ a read, wire-free columns | with the drawn amplifier's inner wiring |
 | --- | --- | --- |

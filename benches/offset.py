@@ -46,10 +46,13 @@ xrneg neg blb 0 rhigh w=0.5u l=50u
 xcbl bl 0 cap_cmim w=8.7u l=8.7u
 xcblb blb 0 cap_cmim w=8.7u l=8.7u
 
-* SAE fires once; precharge off, timer held in standby
+* SAE fires once; precharge off, timer held in standby. The buffer and the
+* lump give SAE a 10 to 90 % rise near the 175 ps that the control block's
+* driver gives the 16 columns at tt (the model bench's slice, commit 6b9bcbc),
+* since a slower edge reads a larger offset.
 vsae sae_src 0 pwl(0 0 0.45n 0 0.55n {{vdd}})
 xdsae sae sae_src vddb 0 sg13g2_buf_4
-xcsae sae 0 cparasitic c=295f
+xcsae sae 0 cparasitic c=90f
 xdpreb preb vddb vddb 0 sg13g2_buf_1
 xdstby stby vddb vddb 0 sg13g2_buf_1
 xdrst rst vddb vddb 0 sg13g2_buf_1

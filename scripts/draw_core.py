@@ -630,9 +630,9 @@ tm xrnor1 nmos 0.3 0.13 1 resetb RST VSS
 """, ("below", """
 - gap to 1.4
 tm xckick cmim 1.6 1.6 ng kick
-- gap to 6.65
+- gap to 6.6
 tm xcdn cmim 4.6 4.6 dn VSS
-tm xcup cmim 1.2 1.2 up VSS
+tm xcup cmim 1.3 1.3 up VSS
 """)]
 
 PORTS = "BL BLB PREB SAE DOUT BIASEN RWL RST STBY DONE VDD VSS".split()

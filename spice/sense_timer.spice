@@ -65,7 +65,7 @@ xdnrst dn RWL VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 * schematic ramps hold at least 8 and 24 fF at every corner, and the drawn
 * core's wiring adds about 6 fF to each. The falling ramp is the larger, so
 * the ramps cross near 0.7 VDD.
-xcup up VSS cap_cmim w=1.2u l=1.2u
+xcup up VSS cap_cmim w=1.3u l=1.3u
 xcdn dn VSS cap_cmim w=4.6u l=4.6u
 
 * comparator, NMOS pair at the top end of the ramps, 0.4 um2 each for matching

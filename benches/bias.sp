@@ -43,8 +43,8 @@ xcwl15 wl15 0 cparasitic c=55f
 
 * lumped estimates of the bitline and of the other columns on SAE, PREB and WEN
 * (SAE and PREB as in the model bench: gate charge and drawn wire of 15 columns)
-xcbl bl 0 cap_cmim w=8.7u l=8.7u
-xcblb blb 0 cap_cmim w=8.7u l=8.7u
+xcbl bl 0 cap_cmim w=9u l=9u
+xcblb blb 0 cap_cmim w=9u l=9u
 xcsae sae 0 cparasitic c=295f
 xcpreb preb 0 cparasitic c=129f
 xcwen wen 0 cparasitic c=40f

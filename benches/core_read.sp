@@ -32,8 +32,8 @@ xdstby stby 0 vddb 0 sg13g2_buf_2
 xcore bl blb preb sae dout biasen rwl rst stby done vdd 0 core
 
 * bitlines: the column's MIM load and one cell access device each
-xcbl bl 0 cap_cmim w=8.7u l=8.7u
-xcblb blb 0 cap_cmim w=8.7u l=8.7u
+xcbl bl 0 cap_cmim w=9u l=9u
+xcblb blb 0 cap_cmim w=9u l=9u
 xcella bl wla 0 0 sg13_lv_nmos w=0.15u l=0.9u ng=1
 xcellb blb wlb 0 0 sg13_lv_nmos w=0.15u l=0.9u ng=1
 xload dout_load dout vddb 0 sg13g2_inv_1

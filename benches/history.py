@@ -39,8 +39,8 @@ vpos pos 0 pwl(0 {{vcm + vh/2}} 5n {{vcm + vh/2}} 5.1n {{vcm + vd/2}})
 vneg neg 0 pwl(0 {{vcm - vh/2}} 5n {{vcm - vh/2}} 5.1n {{vcm - vd/2}})
 xrpos pos bl 0 rppd w=0.5u l=2u
 xrneg neg blb 0 rppd w=0.5u l=2u
-xcbl bl 0 cap_cmim w=8.7u l=8.7u
-xcblb blb 0 cap_cmim w=8.7u l=8.7u
+xcbl bl 0 cap_cmim w=9u l=9u
+xcblb blb 0 cap_cmim w=9u l=9u
 
 * two decisions 6 ns apart; precharge off, timer held in standby
 vsae sae_src 0 pwl(0 0 0.95n 0 1.05n {{vdd}} 3.95n {{vdd}} 4.05n 0 9.95n 0 10.05n {{vdd}})

@@ -85,8 +85,8 @@ CPU_SECONDS = {}
 
 # column 15's core on its bitlines, with the bitlines' wire as in the top level
 COLUMN_15 = """xcore bl blb preb sae dout biasen rwl rst stby done vdd 0 core
-xcbl bl 0 cap_cmim w=8.7u l=8.7u
-xcblb blb 0 cap_cmim w=8.7u l=8.7u
+xcbl bl 0 cap_cmim w=9u l=9u
+xcblb blb 0 cap_cmim w=9u l=9u
 xwbl bl 0 cparasitic c=12f
 xwblb blb 0 cparasitic c=12f
 xload dout_load dout vddb 0 sg13g2_inv_1"""

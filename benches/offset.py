@@ -43,8 +43,8 @@ vpos pos 0 {{vcm + vd/2}}
 vneg neg 0 {{vcm - vd/2}}
 xrpos pos bl 0 rhigh w=0.5u l=50u
 xrneg neg blb 0 rhigh w=0.5u l=50u
-xcbl bl 0 cap_cmim w=8.7u l=8.7u
-xcblb blb 0 cap_cmim w=8.7u l=8.7u
+xcbl bl 0 cap_cmim w=9u l=9u
+xcblb blb 0 cap_cmim w=9u l=9u
 
 * SAE fires once; precharge off, timer held in standby. The buffer and the
 * lump give SAE a 10 to 90 % rise near the 175 ps that the control block's

@@ -8,8 +8,8 @@ xwd DIN WEN BL BLB VDD VSS write_driver
 * at tt with the wordline pulse that the timer gives (note on the split of
 * every column). Larger than the 6u squares first used, which read about
 * 210 mV; the charge a bitline loses is I_cell t_w whatever C_BL is.
-xcbl BL VSS cap_cmim w=8.7u l=8.7u
-xcblb BLB VSS cap_cmim w=8.7u l=8.7u
+xcbl BL VSS cap_cmim w=9u l=9u
+xcblb BLB VSS cap_cmim w=9u l=9u
 
 * Periphery wiring. Only column 15 is drawn, and the model bench's C_BL of
 * column 15 at tt is 171.7 fF with the extracted core against 152.3 fF with

@@ -26,8 +26,8 @@ xcol14 bl14 blb14 preb sae wen DIN14 DOUT14 VDD VSS column
 * column 15, its precharge and sense amplifier in the core
 xcore bl15 blb15 preb sae DOUT15 biasen rwl rst STBY done VDD VSS core
 xwd15 DIN15 wen bl15 blb15 VDD VSS write_driver
-xcbl15 bl15 VSS cap_cmim w=8.7u l=8.7u
-xcblb15 blb15 VSS cap_cmim w=8.7u l=8.7u
+xcbl15 bl15 VSS cap_cmim w=9u l=9u
+xcblb15 blb15 VSS cap_cmim w=9u l=9u
 
 * wire loads
 xcsae sae VSS cparasitic c=20f

@@ -45,3 +45,9 @@ took t_w at tt to 1017.7 ps and the slice's split to 109 to 112 mV, so the
 capacitors went to 8.7u on a side: C_BL of column 15 is 158.2 fF, and the
 slice reads 118.2 to 120.8 mV (`signoff sim signoff/glowread.toml model
 --corner tt`, commit 4bc5048 with the 8.7u capacitors).
+
+The schematic columns then took the drawn column's SAE wiring (note on read
+energy), which slows SAE, and the rising ramp's capacitor went to 1.3u for
+the ramp_up_cap row at ff_hot. The slice read 125.9 to 128.2 mV at tt
+(`model --corner tt` on commit after 6b9bcbc with both changes), so the
+bitline capacitors went to 9u on a side.

@@ -49,5 +49,5 @@ slice reads 118.2 to 120.8 mV (`signoff sim signoff/glowread.toml model
 The schematic columns then took the drawn column's SAE wiring (note on read
 energy), which slows SAE, and the rising ramp's capacitor went to 1.3u for
 the ramp_up_cap row at ff_hot. The slice read 125.9 to 128.2 mV at tt
-(`model --corner tt` on commit after 6b9bcbc with both changes), so the
+(`model --corner tt`, commit e5c2e84), so the
 bitline capacitors went to 9u on a side.

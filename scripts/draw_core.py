@@ -506,7 +506,7 @@ NMOS_MIRROR = "\n".join([dummy("nmos", 0.4, 0.3)] + interleave("nmos", 0.4, 0.3,
 SENSE_AMP = ["""
 - edge axis
 - tap ptap1 VSS
-sa xnl nmos 1.5 0.3 2 outl outr sl
+sa xnl nmos 2 0.3 2 outl outr sl
 sa dummy nmos 6.2 0.13 2 VSS VSS VSS
 sa xinl_a nmos 6.2 0.13 2 sl BL cs
 sa xinr_a nmos 6.2 0.13 2 sr BLB cs
@@ -514,7 +514,7 @@ sa xtail nmos 1.3 0.13 1 cs SAE VSS
 sa xinr_b *nmos 6.2 0.13 2 sr BLB cs
 sa xinl_b *nmos 6.2 0.13 2 sl BL cs
 sa dummy *nmos 6.2 0.13 2 VSS VSS VSS
-sa xnr *nmos 1.5 0.3 2 outr outl sr
+sa xnr *nmos 2 0.3 2 outr outl sr
 - tap ptap1 VSS
 - edge axis
 """, """

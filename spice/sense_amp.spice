@@ -15,10 +15,11 @@ xinl sl BL cs VSS sg13_lv_nmos w=12.4u l=0.13u ng=4
 xinr sr BLB cs VSS sg13_lv_nmos w=12.4u l=0.13u ng=4
 
 * cross-coupled pair. A threshold error on an NMOS reaches the input at about
-* 0.8 of its size, so these set most of the offset and are no smaller. Their
-* gates are the largest load on outl and outr.
-xnl outl outr sl VSS sg13_lv_nmos w=1.5u l=0.3u ng=2
-xnr outr outl sr VSS sg13_lv_nmos w=1.5u l=0.3u ng=2
+* 0.8 of its size, so these set most of the offset. At 1.5u the 30-sample
+* sigma read 6.0 to 9.2 mV as other parts of the netlist changed the draws,
+* too close to the 10 mV row. Their gates are the largest load on outl and outr.
+xnl outl outr sl VSS sg13_lv_nmos w=2u l=0.3u ng=2
+xnr outr outl sr VSS sg13_lv_nmos w=2u l=0.3u ng=2
 xpl outl outr VDD VDD sg13_lv_pmos w=0.3u l=0.15u ng=1
 xpr outr outl VDD VDD sg13_lv_pmos w=0.3u l=0.15u ng=1
 

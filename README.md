@@ -22,11 +22,13 @@ process, supply and temperature.
  core = sense_timer + precharge and sense_amp of column 15, the column farthest from the decoder
 ```
 
-The core is drawn (doc/notes/core-layout.md) and its extracted netlist stands
+The core is drawn (see the note on the core's layout) and its extracted netlist stands
 in every whole-circuit bench; the other blocks are schematics with estimated
-wire loads. A Python model (glowread/model.py) gives the split and the
-read-failure probability over supply and temperature from block runs at each
-corner. The datasheet is doc/datasheet.md.
+wire loads. The fifteen schematic columns carry the wiring that the drawn
+column shows: on the bitlines, on the sense amplifier's inner nets (the
+generated spice/sense_amp_wired.spice) and on SAE, PREB and DOUT. A Python
+model (glowread/model.py) gives the split and the read-failure probability
+over supply and temperature from block runs at each corner. The datasheet sits in doc/.
 
 ## Pins
 

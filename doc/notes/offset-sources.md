@@ -151,3 +151,18 @@ commit keeps the cross NMOS at 1.5u/0.3u, since 2u would take the amplifier
 past 88 fJ. `make layout && signoff run signoff/core.toml` passes on
 ec5c142. Read energy was already over the 3.5 pJ row on 46d30c4 and rises
 by 10 fJ.
+
+## Cross-coupled NMOS at 2u
+
+The 30-sample sigma of the 1.5u/0.3u cross pair read 6.04 mV, 7.58 mV and
+9.19 mV on three netlists that differed only outside the sense amplifier
+(the timer and the offset bench's SAE edge), because each change reorders
+the mismatch draws. That spread is what 30 samples give, and 9.19 mV is too
+close to the 10 mV row. With the cross-coupled NMOS at 2u/0.3u the CI run of
+commit 797c464 reads 7.56 mV, mean 1.02 mV.
+
+The offset bench's SAE edge matters as well: with the bench's kit buffer
+driving 295 fF, SAE rose in 475 ps (10 to 90 %) and the sigma read 7.58 mV,
+against 6.04 mV with 65 fF. The bench now loads SAE with 90 fF, which gives
+about the 175 ps that the control block's driver gives the 16 columns at tt
+in the model bench's slice.

@@ -161,8 +161,8 @@ the mismatch draws. That spread is what 30 samples give, and 9.19 mV is too
 close to the 10 mV row. With the cross-coupled NMOS at 2u/0.3u the CI run of
 commit 797c464 reads 7.56 mV, mean 1.02 mV.
 
-The offset bench's SAE edge matters as well: with the bench's kit buffer
-driving 295 fF, SAE rose in 475 ps (10 to 90 %) and the sigma read 7.58 mV,
-against 6.04 mV with 65 fF. The bench now loads SAE with 90 fF, which gives
-about the 175 ps that the control block's driver gives the 16 columns at tt
-in the model bench's slice.
+The offset bench drives SAE from a kit buffer. With the 295 fF lump of the
+other columns that the bias and timer benches use, SAE rose in 475 ps (10 to
+90 %), far slower than in the circuit. The bench now loads SAE with 90 fF,
+which gives about the 175 ps that the control block's driver gives the 16
+columns at tt in the model bench's slice.

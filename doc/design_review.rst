@@ -2,13 +2,17 @@ Design review
 =============
 
 The design went through a review before any circuit was drawn (findings R1 to
-R12, and case S1 on the ramp capacitance), and through a second review of the
-built schematic circuit (findings R13 to R18). This table records how the
-circuit answers each finding and which run covers it. A run that does not
-exist yet is marked as not run. Unless a row says otherwise, every figure
-comes from the CI run of commit a5a41c9 (``make test``; extracted core in the
-whole-circuit, bias and offset benches, schematic timer in the timer bench,
-all five corners); unmet rows are listed in signoff/pending.
+R12, and case S1 on the ramp capacitance), through a second review of the
+built schematic circuit (findings R13 to R18), and through a third review of
+the circuit with its core drawn (findings R19 to R25). Finding R26 came up
+while those were mended. This table records how the circuit answers each
+finding and which run covers it. A run that does not exist yet is marked as
+not run. Rows R1 to R18 take their figures from the CI run of commit a5a41c9,
+rows R19 to R26 from the CI run of commit 797c464 (``make test``; extracted
+core in the whole-circuit, bias and offset benches, schematic timer in the
+timer bench, all five corners) and from ``make crossings`` on the same
+design, unless a row says otherwise. Unmet rows are listed in
+signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -206,3 +210,97 @@ all five corners); unmet rows are listed in signoff/pending.
        driver and DONE NAND. The split bench prints DONE to the wordline's
        close: 281.0 ps at tt, at most 437.7 (ss_cold) ps over the corners.
      - split bench at every corner
+   * - R19
+     - The split rows judge column 15 alone, and the schematic columns,
+       which lacked the drawn column's bitline wiring, read 256.2 to
+       264.3 mV at tt.
+     - serious
+     - The split bench saves all 32 bitlines, takes each column's split at
+       its SAE crossing and prints the smallest and largest with the column
+       and read of each. Each schematic bitline carries 19.5 fF, the C_BL
+       difference between the extracted and the schematic core in the model
+       bench (note on the split of every column). Every column reads 117.75
+       to 120.78 mV at tt and 98.0 (ss_cold) to 124.59 mV (ff_hot) over the
+       corners. Between the columns of one read the split differs by at
+       most 2.4 mV at tt and 7.0 mV at ss_cold.
+     - split bench at every corner, all 16 columns; crossings
+   * - R20
+     - The read energy misses its row: 4.148 pJ against 3.5 pJ.
+     - serious
+     - A leaner StrongARM (cross NMOS 2u/0.3u, cross PMOS 0.3u/0.15u, tail
+       1.3u, input pair 12.4u/0.13u of the same area, smaller inverters,
+       latch and driver), SAE lowered by the clock (R24) and one NMOS feed
+       unit took the read to 3.465 pJ with wire-free schematic columns. Once
+       those columns carry the drawn amplifier's wiring (R26) the read takes
+       5.000 pJ, so the row stays open (note on read energy). The offset
+       sigma is 7.56 mV over 30 samples, mean 1.02 mV; the 6 mV stretch row
+       is given up for the binding rows. The model bench's amplifier takes
+       158 fJ a read with its wiring.
+     - energy bench at tt; offset bench; rw at ss_cold; model bench
+   * - R21
+     - The split sits near 210 mV, far above what the read needs, and the
+       long wordline pulse costs time and charge.
+     - serious
+     - The ramp capacitors' pins now join the NMOS row's channel on the
+       ramps' own spines, and the rising ramp's source sits at the end of
+       the PMOS mirror, next to the comparator. That took t_w at tt from
+       1116.5 to 1019.3 ps and at ss 1.08 V 125 C from 1990.6 to 1796.6 ps
+       (note on the ramp wiring). The bitline capacitors went to 9u on a side (C_BL
+       near 165 fF) to put the split near 120 mV at tt. The slice holds the
+       design window in three rows of its own: at least 80 and at most 200 mV
+       at every corner, and 105 to 135 mV at tt. The split bench's spread
+       over the columns, the five corners and the crossings is printed in
+       crossings/results.md.
+     - split bench at every corner and crossing; model bench
+       (slice_split_low, slice_split_high, slice_split_typical)
+   * - R22
+     - The timer bench released the ramps 350 ps after BIASEN, a bias state
+       the circuit never has.
+     - moderate
+     - The timer bench runs the timer behind the control block and the row
+       decoder, so RWL follows BIASEN as in the circuit. timer_sigma is
+       20.35 ps at tt.
+     - timer bench, timer_sigma at tt; crossings
+   * - R23
+     - RBL's park was released late, on the path that sets the bias lead.
+     - moderate
+     - RBL is parked by BIASEN, as NG is. The NMOS mirror gate then set the
+       lead at every corner, and at ss 1.08 V 125 C the lead was -103.8 ps.
+       A kick (an inverter on biasenb into a 1.6u MIM capacitor on NG)
+       lifts NG once the park lets go, and the WLEN delay's resistor went
+       from 44 to 40 um with the lead gained (note on the bias start-up
+       when hot). The lead is 271.9 ps at tt and 106.3 (fs_hot) to 383.3 ps
+       (ss_cold) over the corners.
+     - bias bench at every corner and crossing; rw at ss_cold
+   * - R24
+     - SAE fell slowly, so the precharge and the resets fought the tails.
+     - moderate
+     - The SAE driver's first stage is a NAND of DONE and the buffered clock
+       with a 2u PMOS on the clock, so SAE falls with the clock's fall
+       rather than after DONE resets (note on read energy).
+     - energy bench at tt
+   * - R25
+     - The access time was judged at the five corners only, and at ss
+       1.08 V 125 C it was 4.015 to 4.108 ns.
+     - serious
+     - ``make crossings`` runs rw at ss 1.08 V 125 C with its own row
+       access_time_ss_hot (at most 3.7 ns). The shorter ramp wiring and the
+       WLEN delay bought back about 0.24 ns there; the drawn column's SAE
+       wiring on every column (R26) cost about 0.18 ns again. ss_cold reads
+       3.74 ns against the 4 ns row.
+     - rw at ss 1.08 V 125 C in the crossings run; rw at every corner
+   * - R26
+     - The fifteen schematic columns carried none of the wiring that the
+       drawn column shows beyond the bitlines: 13.5 fF on each of outl and
+       outr, 6.5 to 10.3 fF on the amplifier's other inner nets, and 13.4,
+       5.9 and 5.4 fF on SAE, PREB and DOUT between the core's ports and the
+       amplifier. Read energy and access time were judged on wire-free
+       amplifiers.
+     - serious
+     - Each schematic column now takes the generated sense_amp_wired, the
+       sense amplifier with the drawn amplifier's inner wiring, and the SAE,
+       PREB and DOUT wires; the model bench's slice and the bias and timer
+       benches lump the other columns' SAE and PREB with it. The read energy
+       rises from 3.465 to 5.000 pJ and stays open until the amplifier is
+       drawn compactly (note on read energy).
+     - energy bench at tt; rw at every corner; model bench

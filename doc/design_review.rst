@@ -148,12 +148,13 @@ signoff/pending.
      - A ramp capacitance of about 2 fF is smaller than its own node's
        parasitics, so the drawn timer would run late.
      - serious
-     - Each bitline carries a 6u by 6u MIM capacitor (C_BL near 80 fF), and
-       the ramp capacitors are 1.2 and 4.6 um squares. The timer bench
-       measures the charge that each ramp's source delivers over its swing on
-       the schematic timer: at least 8.41 and 26.34 fF over
-       the corners, against the project's own rows of 8 and 24 fF. The drawn
-       core adds about 6 fF of wiring to each ramp.
+     - Each bitline carries a MIM capacitor, now 9u square (C_BL near
+       165 fF, R21), and the ramp capacitors are 1.3 and 4.6 um squares. The
+       timer bench measures the charge that each ramp's source delivers over
+       its swing on the schematic timer: at least 8.37 and 27.78 fF over the
+       corners in the CI run of commit 797c464, against the project's own
+       rows of 8 and 24 fF. The drawn core adds about 4.4 fF of wiring to
+       the rising ramp (note on the ramp wiring).
      - timer bench, ramp_up_cap and ramp_dn_cap at every corner
    * - R13
      - The timer's inner nets carry no wire load. With 4 fF on ng and on rbl

@@ -49,7 +49,7 @@ over supply and temperature from block runs at each corner. The datasheet sits i
 | clock period | 10 ns | 100 MHz, high and low phases of 5 ns each |
 | set-up of A, WE, STBY and DIN to the rising clock edge | 2.5 ns | as every bench applies them |
 | hold of A, WE, STBY and DIN after the rising clock edge | 7.5 ns | as every bench holds them, until 2.5 ns after the falling edge |
-| access time, rising clock edge to DOUT | at most 4 ns (specification) | 2.48 ns at tt, 3.78 ns at ss_cold, the slowest corner |
+| access time, rising clock edge to DOUT | at most 4 ns (specification) | 2.45 ns at tt, 3.74 ns at ss_cold, the slowest corner |
 
 The benches change every input a quarter period before the rising edge and
 keep it for a whole period, so these set-up and hold times are the ones the
@@ -58,28 +58,39 @@ design is signed off with. Shorter ones have not been characterised.
 ## Results
 
 Every figure below comes from the CI run (`.ci/run` on a clean clone of commit
-a5a41c9, 8 cores), unless its row says otherwise. Whole-circuit
+797c464, 8 cores), unless its row says otherwise. Whole-circuit
 figures (rw, split, energy, standby), the bias lead and the offset rows come
-from the extracted core; the timer rows from the schematic timer; read SNM from the
+from the extracted core, with the fifteen schematic columns carrying the drawn
+column's wiring; the timer rows from the schematic timer; read SNM from the
 schematic bitcell. Rows not met stand in signoff/pending with their best
-figure. That run took 20.6 minutes of wall time and 146.2 CPU-minutes on
+figure. That run took 22.6 minutes of wall time and 149.8 CPU-minutes on
 8 cores (its last line).
 
 | row | bench | limit | tt | over the corners |
 | --- | --- | --- | --- | --- |
 | function_typical, function | rw | errors = 0 | 0 | 0 at every corner |
-| access_time | rw | at most 4 ns | 2.48 ns | 1.99 (ff_hot) to 3.78 ns (ss_cold) |
-| split_min, split_max | split | 60 to 240 mV | 208.5 to 214.6 mV | 193.3 (fs_hot) to 218.0 mV (ff_hot), spread 1.13 |
-| bias_startup | bias | lead at least 0 | 158.7 ps | 36.7 (ff_hot) to 386.7 ps (ss_cold) |
-| ramp_up_cap, ramp_dn_cap (own rows) | timer | at least 8 and 24 fF | 8.86 and 28.17 fF | at least 8.41 and 26.34 fF (ff_hot) |
-| timer_sigma (own row) | timer | sigma at most 30 ps | 18.50 ps over 30 samples | tt only |
-| offset_sigma, offset_sigma_stretch | offset | sigma at most 10 and 6 mV | 5.68 mV over 30 samples, mean 2.06 mV; both rows met | tt only |
-| offset_history (own row) | history | shift at most 2 mV | 0.63 mV | tt only |
+| access_time | rw | at most 4 ns | 2.45 ns | 1.94 (ff_hot) to 3.74 ns (ss_cold) |
+| split_min, split_max | split, all 16 columns | 60 to 240 mV | 117.75 to 120.78 mV | 98.0 (ss_cold) to 124.59 mV (ff_hot), spread 1.27 |
+| bias_startup | bias | lead at least 0 | 271.9 ps | 106.3 (fs_hot) to 383.3 ps (ss_cold) |
+| ramp_up_cap, ramp_dn_cap (own rows) | timer | at least 8 and 24 fF | 9.13 and 28.9 fF | at least 8.37 and 27.78 fF (ff_hot) |
+| timer_sigma (own row) | timer | sigma at most 30 ps | 20.35 ps over 30 samples | tt only |
+| offset_sigma, offset_sigma_stretch | offset | sigma at most 10 and 6 mV | 7.56 mV over 30 samples, mean 1.02 mV; the stretch row missed | tt only |
+| offset_history (own row) | history | shift at most 2 mV | 0 mV | tt only |
 | read_snm | snm | at least 120 mV at 1.08 V | | 236.9 (ff_hot, 125 C) to 288.3 mV (sf_cold, -40 C) |
-| read_energy | energy | at most 3.5 pJ | 4.148 pJ, missed | tt only |
-| standby_leakage (stretch) | standby | at most 1 uA at ff_hot | | 8.52 uA at ff_hot, missed (one attempt in the note on standby leakage) |
-| model_split | model | error at most 15 % (model against transistors) | 6.11 % | 6.50 (sf_cold) to 9.23 % (ff_hot) |
-| slice_split_max (own row) | model | at most 240 mV | 216.4 mV | at most 219.9 mV (ff_hot) |
+| read_energy | energy | at most 3.5 pJ | 5.000 pJ, missed | tt only |
+| standby_leakage (stretch) | standby | at most 1 uA at ff_hot | | 8.38 uA at ff_hot, missed (one attempt in the note on standby leakage) |
+| model_split | model | error at most 15 % (model against transistors) | 7.10 % | 6.54 (fs_hot) to 8.01 % (ff_hot) |
+| slice_split_max (own row) | model | at most 240 mV | 122.06 mV | at most 124.44 mV (ff_hot) |
+| slice_split_low, slice_split_high (own rows) | model | 80 to 200 mV | 119.86 to 122.06 mV | 111.2 (sf_cold) to 124.44 mV (ff_hot) |
+| slice_split_typical (own row) | model | 105 to 135 mV at tt | 122.06 mV | tt only |
+| model_grid_split_max (own row) | model | at most 240 mV | 139.6 mV | at most 152.2 mV (ff_hot) |
+
+Without the drawn column's wiring on the schematic columns the same design
+read 3.465 pJ (note on read energy); the drawn sense amplifier's inner wiring
+is what the read energy misses its row by. The planted faults are caught:
+input_half_swapped by the core's LVS, wlen_without_delay by bias_startup and
+ramp_cap_drawn_large by slice_split_typical. The crossings outside the five
+corners are in crossings/results.md.
 
 glowread has no synthesised logic, so there is no logic bench, logic flow or
 logic fault.

@@ -11,10 +11,12 @@ and column-offset tables, where a read must be right from -40 to 125 C and
 
 Every figure below names the run that made it and says whether it comes from
 the model, the schematic or the extracted layout of the core. Unless a row
-says otherwise, the run is the CI run of commit a5a41c9 (`.ci/run` on a
+says otherwise, the run is the CI run of commit CI_COMMIT (`.ci/run` on a
 clean clone, `make test`), in which the core (column 15's precharge and sense
 amplifier and the sense timer) is the extracted layout and the other blocks
-are schematics with estimated wire loads.
+are schematics with estimated wire loads. The fifteen schematic columns carry
+the wiring that the drawn column shows, on the bitlines, on the sense
+amplifier's inner nets and on SAE, PREB and DOUT.
 
 ## Operation
 
@@ -69,7 +71,7 @@ the next read.
 | --- | --- | --- | --- | --- |
 | set-up of A, WE, STBY, DIN to the rising clock edge | 2.5 ns | | | as every bench applies it |
 | hold of A, WE, STBY, DIN after the rising clock edge | 7.5 ns | | | as every bench applies it |
-| access time, rising clock edge to DOUT | | 2.48 ns (tt) | 3.78 ns (ss_cold), limit 4 ns | transistors, extracted core |
+| access time, rising clock edge to DOUT | | 2.45 ns (tt) | 3.74 ns (ss_cold), limit 4 ns | transistors, extracted core |
 
 The benches change every input a quarter period before the rising edge and
 hold it for three quarters of a period, until 2.5 ns after the falling edge.
@@ -91,14 +93,14 @@ order.
 | parameter | condition | value | source |
 | --- | --- | --- | --- |
 | bit errors, checkerboard and inverse | every corner | 0 | transistors, extracted core |
-| bitline split at SAE | tt | 208.5 to 214.6 mV | transistors, extracted core |
-| bitline split at SAE | over the corners | 193.3 mV (fs_hot) to 218.0 mV (ff_hot), limits 60 and 240 mV | transistors, extracted core |
-| sense-amplifier offset, untrimmed | tt, 30 samples | sigma 5.68 mV, mean 2.06 mV, limit 10 mV | transistors, extracted core |
-| timer mismatch, RWL to DONE | tt, 30 samples | sigma 18.50 ps | transistors, schematic timer |
+| bitline split at SAE, every column | tt | 117.75 to 120.78 mV | transistors, extracted core |
+| bitline split at SAE, every column | over the corners | 98.0 mV (ss_cold) to 124.59 mV (ff_hot), limits 60 and 240 mV | transistors, extracted core |
+| sense-amplifier offset, untrimmed | tt, 30 samples | sigma 7.56 mV, mean 1.02 mV, limit 10 mV | transistors, extracted core |
+| timer mismatch, RWL to DONE | tt, 30 samples | sigma 20.35 ps | transistors, schematic timer |
 | cell read static noise margin | 1.08 V, -40 and 125 C | 236.9 mV (ff_hot, 125 C) to 288.3 mV (sf_cold, -40 C), limit 120 mV | schematic cell |
-| read energy, 16-bit read | tt, every output flipping | 4.148 pJ, limit 3.5 pJ, not met | transistors, extracted core |
-| standby current | ff_hot, STBY high | 8.52 uA, stretch goal 1 uA, not met | transistors, extracted core |
-| input noise of the sense amplifier | over the corners | 0.13 to 0.21 mV, an estimate | .noise of the input pair |
+| read energy, 16-bit read | tt, every output flipping | 5.000 pJ, limit 3.5 pJ, not met | transistors, extracted core |
+| standby current | ff_hot, STBY high | 8.38 uA, stretch goal 1 uA, not met | transistors, extracted core |
+| input noise of the sense amplifier | over the corners | 0.12 to 0.20 mV, an estimate | .noise of the input pair |
 
 The offset's mean is the drawn core's systematic offset from rest. The noise
 figure comes from `.noise` of the sense amplifier's input pair biased as it
@@ -135,22 +137,22 @@ with its own transistor read of column 15 (row model_split, at most 15 %).
 
 | corner | model split | slice split | error | inverter-chain split |
 | --- | --- | --- | --- | --- |
-| tt | 225.4 mV | 212.5 and 216.4 mV | 6.1 % | 226.2 mV |
-| ss_cold | 213.2 mV | 199.2 and 202.6 mV | 7.0 % | 235.7 mV |
-| ff_hot | 235.3 mV | 219.9 and 215.4 mV | 9.2 % | 202.6 mV |
-| sf_cold | 209.5 mV | 196.7 and 200.3 mV | 6.5 % | 230.7 mV |
-| fs_hot | 210.7 mV | 199.0 and 197.5 mV | 6.6 % | 196.7 mV |
+| tt | 128.4 mV | 119.9 and 122.1 mV | 7.1 % | 133.9 mV |
+| ss_cold | 121.7 mV | 112.9 and 114.8 mV | 7.8 % | 137.9 mV |
+| ff_hot | 131.8 mV | 124.4 and 122.0 mV | 8.0 % | 120.3 mV |
+| sf_cold | 118.7 mV | 111.2 and 113.2 mV | 6.8 % | 136.6 mV |
+| fs_hot | 118.8 mV | 112.2 and 111.5 mV | 6.5 % | 116.1 mV |
 
 The model runs each corner's process over the nine points of supply and
-temperature as well. Over all 45 points the split ranges by a factor of 1.48
-(181 to 268 mV) with the replica timer, and by 1.87 (158 to 296 mV) with an
+temperature as well. Over all 45 points the split ranges by a factor of 1.49
+(102 to 152 mV) with the replica timer, and by 1.87 (94 to 175 mV) with an
 inverter chain of 21 sg13g2_buf_1 that gives the same wordline-to-SAE time at
-tt. At the five corners alone the factors are 1.12 and 1.20. At tt and 1.2 V
-the chain's split falls from 261 mV at -40 C to 182 mV at 125 C, because the
-cells' current falls faster with temperature than the chain's delay grows.
-The replica timer's ramps are charged by copies of the cells' current, so
-only its fixed part (comparator, DONE latch and SAE driver) behaves like the
-chain, and its split falls from 237 to 207 mV over the same range. That is
+tt. At the five corners alone the factors are 1.11 and 1.19. At tt and 1.2 V
+the chain's split falls from 154.5 mV at -40 C to 107.7 mV at 125 C, because
+the cells' current falls faster with temperature than the chain's delay
+grows. The replica timer's ramps are charged by copies of the cells' current,
+so only its fixed part (comparator, DONE latch and SAE driver) behaves like
+the chain, and its split falls from 135.2 to 116.4 mV over the same range. That is
 what the replica timer is for.
 
 The probability that a bit reads wrong is
@@ -185,7 +187,8 @@ The other blocks are schematics.
 
 ## Open items
 
-The read energy is over its limit, and so is the standby current against its
-stretch goal. At the crossings outside the five corners, the timer's sigma at
-ss 1.08 V 125 C is over the project's own 30 ps. signoff/pending lists each
-with its best figure and the notes that explain it.
+The read energy is over its limit: 5.000 pJ against 3.5 pJ, most of it in
+the wiring of the drawn sense amplifier, which every column carries. The
+standby current misses its stretch goal, and the offset misses its 6 mV
+stretch row. CROSSINGS_OPEN signoff/pending lists each with its best figure
+and the notes that explain it.

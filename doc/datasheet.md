@@ -11,7 +11,7 @@ and column-offset tables, where a read must be right from -40 to 125 C and
 
 Every figure below names the run that made it and says whether it comes from
 the model, the schematic or the extracted layout of the core. Unless a row
-says otherwise, the run is the CI run of commit CI_COMMIT (`.ci/run` on a
+says otherwise, the run is the CI run of commit 797c464 (`.ci/run` on a
 clean clone, `make test`), in which the core (column 15's precharge and sense
 amplifier and the sense timer) is the extracted layout and the other blocks
 are schematics with estimated wire loads. The fifteen schematic columns carry

@@ -190,5 +190,5 @@ The other blocks are schematics.
 The read energy is over its limit: 5.000 pJ against 3.5 pJ, most of it in
 the wiring of the drawn sense amplifier, which every column carries. The
 standby current misses its stretch goal, and the offset misses its 6 mV
-stretch row. CROSSINGS_OPEN signoff/pending lists each with its best figure
+stretch row. signoff/pending lists each with its best figure
 and the notes that explain it.

@@ -135,15 +135,16 @@ signoff/pending.
      - ``make crossings`` runs snm, timer, offset, bias and split once at
        ss 1.08 V 125 C, ff 1.32 V -40 C, ff 1.08 V 125 C, and ss and ff
        transistors with wiring at bcs and wcs, and writes
-       crossings/results.md. The run on commit 1207ef6 met bias (lead at
-       least 64.9 ps), split (175.3 to 234.0 mV), offset_sigma (5.13 to
-       7.43 mV) and read_snm at all five crossings. The timer sigma at ss
-       1.08 V 125 C, 38.6 ps, is over the 30 ps of the project's row and is
-       not mended. An earlier run on commit e800872 had also found the
-       offset sigma over its row at ff 1.08 V 125 C (11.73 mV), before the
-       offset bench's bitlines floated and the sense amplifier was drawn
-       symmetric.
-     - crossings run (crossings key in signoff/pending)
+       crossings/results.md; rw runs at ss 1.08 V 125 C as well (R25). The
+       run on commit 5f74ccc meets bias (lead at least 61.5 ps), split
+       (94.56 to 133.07 mV on every column), offset_sigma (6.69 to 9.98 mV,
+       the largest at ff 1.08 V 125 C) and read_snm at all five crossings.
+       The timer sigma at ss 1.08 V 125 C, 41.05 ps, is over the 30 ps of
+       the project's row and is not mended. An earlier run on commit e800872
+       had found the offset sigma over its row at ff 1.08 V 125 C
+       (11.73 mV), before the offset bench's bitlines floated and the sense
+       amplifier was drawn symmetric.
+     - crossings run (the crossings keys in signoff/pending)
    * - S1
      - A ramp capacitance of about 2 fF is smaller than its own node's
        parasitics, so the drawn timer would run late.
@@ -249,9 +250,10 @@ signoff/pending.
        (note on the ramp wiring). The bitline capacitors went to 9u on a side (C_BL
        near 165 fF) to put the split near 120 mV at tt. The slice holds the
        design window in three rows of its own: at least 80 and at most 200 mV
-       at every corner, and 105 to 135 mV at tt. The split bench's spread
-       over the columns, the five corners and the crossings is printed in
-       crossings/results.md.
+       at every corner, and 105 to 135 mV at tt. Over all 16 columns, the
+       five corners and the crossings the split runs from 94.56 mV (ss
+       1.08 V 125 C) to 133.07 mV (ff 1.32 V -40 C), a spread of 1.41,
+       printed in crossings/results.md.
      - split bench at every corner and crossing; model bench
        (slice_split_low, slice_split_high, slice_split_typical)
    * - R22
@@ -287,8 +289,10 @@ signoff/pending.
      - ``make crossings`` runs rw at ss 1.08 V 125 C with its own row
        access_time_ss_hot (at most 3.7 ns). The shorter ramp wiring and the
        WLEN delay bought back about 0.24 ns there; the drawn column's SAE
-       wiring on every column (R26) cost about 0.18 ns again. ss_cold reads
-       3.74 ns against the 4 ns row.
+       wiring on every column (R26) cost about 0.18 ns again, and the run
+       on commit 5f74ccc reads 3.890 ns there, within the specification's
+       4 ns but over the project's 3.7 ns (listed in signoff/pending).
+       ss_cold reads 3.74 ns against the 4 ns row.
      - rw at ss 1.08 V 125 C in the crossings run; rw at every corner
    * - R26
      - The fifteen schematic columns carried none of the wiring that the

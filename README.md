@@ -89,8 +89,16 @@ Without the drawn column's wiring on the schematic columns the same design
 read 3.465 pJ (note on read energy); the drawn sense amplifier's inner wiring
 is what the read energy misses its row by. The planted faults are caught:
 input_half_swapped by the core's LVS, wlen_without_delay by bias_startup and
-ramp_cap_drawn_large by slice_split_typical. The crossings outside the five
-corners are in crossings/results.md.
+ramp_cap_drawn_large by slice_split_typical.
+
+`make crossings` on commit 5f74ccc (the same design; its spread line reads
+the five corners from the CI run of commit 797c464) finds no bit error and
+every column's split between 94.56 and 133.07 mV at the five crossings, a
+spread of 1.41 with the corners included. The access time at ss 1.08 V
+125 C is 3.890 ns, within the specification's 4 ns but over the project's
+3.7 ns, and the timer's sigma there is 41.05 ps against the project's 30 ps;
+both stand in signoff/pending. The offset sigma reaches 9.98 mV at ff 1.08 V
+125 C, just inside its 10 mV row.
 
 glowread has no synthesised logic, so there is no logic bench, logic flow or
 logic fault.

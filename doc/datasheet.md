@@ -190,5 +190,8 @@ The other blocks are schematics.
 The read energy is over its limit: 5.000 pJ against 3.5 pJ, most of it in
 the wiring of the drawn sense amplifier, which every column carries. The
 standby current misses its stretch goal, and the offset misses its 6 mV
-stretch row. signoff/pending lists each with its best figure
+stretch row. At the crossings outside the five corners (`make crossings` on
+commit 5f74ccc), the access time at ss 1.08 V 125 C is 3.890 ns, within
+4 ns but over the project's 3.7 ns, and the timer's sigma there is 41.05 ps
+against the project's 30 ps. signoff/pending lists each with its best figure
 and the notes that explain it.

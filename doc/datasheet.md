@@ -120,7 +120,9 @@ largest one that fits in the smaller lobe, and its side is the margin.
 
 These two plots, the access time plot and the timing diagram are written by
 `python3 scripts/datasheet_plots.py BUILD --plot doc` (`make model-report`),
-and each names the build folder and the commit it was read from.
+and each names the build folder and the commit it was read from. They were
+written from the CI run of commit 5f74ccc, whose figures are those of the
+CI run of commit 797c464 above, on the same design.
 
 ## Read-failure model
 
@@ -165,14 +167,17 @@ split sigma from the timer's mismatch run and the access device's threshold
 mismatch (the kit's coefficient). A frame of 256 bits fails with
 p_frame = 1 - (1 - p_bit)^256. Over supplies of 1.08, 1.2 and 1.32 V and
 temperatures of -40, 27 and 125 C at the five process corners, the worst
-frame failure probability is 10^-139.7, at sf, 1.32 V and 125 C.
+frame failure probability is 10^-33.0, at sf, 1.32 V and 125 C (the model
+bench in the CI run of commit 5f74ccc, which takes the offset's sigma of
+7.56 mV and mean of 1.02 mV and the timer's sigma of 20.35 ps from the CI
+run of commit 797c464; the design is the same in both).
 
 ![log10 of the frame failure probability over supply and temperature](model_p_frame.png)
 
 ![split at sense time over the corners, replica timer against inverter chain](model_split.png)
 
 Both plots are written by `python3 scripts/model_report.py BUILD --plot doc`
-from the model bench's outputs of the run above.
+from the model bench's outputs of the CI run of commit 5f74ccc.
 
 ## Layout
 

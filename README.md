@@ -64,7 +64,10 @@ from the extracted core, with the fifteen schematic columns carrying the drawn
 column's wiring; the timer rows from the schematic timer; read SNM from the
 schematic bitcell. Rows not met stand in signoff/pending with their best
 figure. That run took 22.6 minutes of wall time and 149.8 CPU-minutes on
-8 cores (its last line).
+8 cores (its last line). The CI run of commit 5f74ccc, the same design with
+the model's offset inputs taken from that run, gave the same figures; it took
+32.7 minutes and 167.4 CPU-minutes because `make crossings` ran beside it
+on the same cores.
 
 | row | bench | limit | tt | over the corners |
 | --- | --- | --- | --- | --- |

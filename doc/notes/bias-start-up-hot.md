@@ -1,4 +1,4 @@
-# Bias start-up at ss 1.08 V 125 C
+# Bias start-up when hot
 
 After RBL was parked by BIASEN and the WLEN delay was shortened, the bias
 bench at the ss 1.08 V 125 C crossing gave a lead of -103.8 ps (`signoff sim

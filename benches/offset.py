@@ -48,8 +48,7 @@ xcblb blb 0 cap_cmim w=9u l=9u
 
 * SAE fires once; precharge off, timer held in standby. The buffer and the
 * lump give SAE a 10 to 90 % rise near the 175 ps that the control block's
-* driver gives the 16 columns at tt (the model bench's slice, commit 6b9bcbc),
-* since a slower edge reads a larger offset.
+* driver gives the 16 columns at tt (the model bench's slice, commit 6b9bcbc).
 vsae sae_src 0 pwl(0 0 0.45n 0 0.55n {{vdd}})
 xdsae sae sae_src vddb 0 sg13g2_buf_4
 xcsae sae 0 cparasitic c=90f

@@ -4,7 +4,7 @@ xpre BL BLB PREB VDD precharge
 xsa BL BLB SAE DOUT VDD VSS sense_amp_wired
 xwd DIN WEN BL BLB VDD VSS write_driver
 
-* Bitline capacitors bring C_BL near 160 fF, which puts the split near 120 mV
+* Bitline capacitors bring C_BL near 165 fF, which puts the split near 120 mV
 * at tt with the wordline pulse that the timer gives (note on the split of
 * every column). Larger than the 6u squares first used, which read about
 * 210 mV; the charge a bitline loses is I_cell t_w whatever C_BL is.

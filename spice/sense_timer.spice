@@ -63,7 +63,8 @@ xdnrst dn RWL VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 
 * Ramp capacitors. With the comparator's gates and the devices' junctions the
 * schematic ramps hold at least 8 and 24 fF at every corner, and the drawn
-* core's wiring adds about 6 fF to each. The falling ramp is the larger, so
+* core's wiring adds about 4.4 fF to the rising one. At 1.2u the rising ramp
+* held 7.97 fF at ff_hot, so it is 1.3u. The falling ramp is the larger, so
 * the ramps cross near 0.7 VDD.
 xcup up VSS cap_cmim w=1.3u l=1.3u
 xcdn dn VSS cap_cmim w=4.6u l=4.6u

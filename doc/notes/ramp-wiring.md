@@ -28,3 +28,11 @@ Packing the falling ramp's tracks below the NMOS mirror gate's, so that the
 two ramps no longer ran on neighbouring tracks, halved their coupling (0.81
 to 0.42 fF) but moved the tt ramp from 670.3 to 672.5 ps, so it was not
 kept.
+
+## The rising ramp's capacitor at ff_hot
+
+The shorter wiring and the single-unit NMOS mirror left the rising ramp's
+capacitance on the schematic timer at 7.97 fF at ff_hot, under the 8 fF
+ramp_up_cap row (`signoff run signoff/glowread.toml`, commit e90a83b). The
+capacitor went from 1.2u to 1.3u on a side, drawn on the rising ramp's spine
+as before, and the row reads 8.37 fF at ff_hot (CI run of commit 797c464).

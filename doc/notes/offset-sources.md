@@ -154,8 +154,10 @@ by 10 fJ.
 
 ## Cross-coupled NMOS at 2u
 
-The 30-sample sigma of the 1.5u/0.3u cross pair read 6.04 mV, 7.58 mV and
-9.19 mV on three netlists that differed only outside the sense amplifier
+The 30-sample sigma of the 1.5u/0.3u cross pair read 6.04 mV (`offset
+--corner tt`, commit ec5c142), 7.58 mV (`signoff run
+signoff/glowread.toml`, commit e90a83b) and 9.19 mV (`offset --corner tt`,
+commit e5c2e84) on netlists that differed only outside the sense amplifier
 (the timer and the offset bench's SAE edge), because each change reorders
 the mismatch draws. That spread is what 30 samples give, and 9.19 mV is too
 close to the 10 mV row. With the cross-coupled NMOS at 2u/0.3u the CI run of

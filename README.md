@@ -67,7 +67,9 @@ figure. That run took 22.6 minutes of wall time and 149.8 CPU-minutes on
 8 cores (its last line). The CI run of commit 5f74ccc, the same design with
 the model's offset inputs taken from that run, gave the same figures; it took
 32.7 minutes and 167.4 CPU-minutes because `make crossings` ran beside it
-on the same cores.
+on the same cores. The CI run of commit 6a3811e, alone, gave the same
+figures again in 23.2 minutes and 165.5 CPU-minutes, over the 160
+CPU-minutes that CI allows; that miss stands in signoff/pending.
 
 | row | bench | limit | tt | over the corners |
 | --- | --- | --- | --- | --- |

@@ -203,7 +203,10 @@ signoff/pending.
        note on bench run time). The model bench and its planted fault add
        about 8 CPU-minutes. The CI log's last line prints wall and CPU time:
        20.6 minutes and 146.2 CPU-minutes on 8 cores for commit a5a41c9,
-       within the 35 minutes and 160 CPU-minutes allowed.
+       within the 35 minutes and 160 CPU-minutes allowed. With the wired
+       columns, the window rows and the kick, commit 797c464 took 22.6
+       minutes and 149.8 CPU-minutes and commit 6a3811e, the same work,
+       23.2 minutes and 165.5 CPU-minutes, over the budget (signoff/pending).
      - the CI log
    * - R18
      - The wordline stays open long after DONE.

@@ -22,7 +22,7 @@ ROW_GAP = 1.2       # last track to the next row's origin
 QUIET = ["tm.rbl", "tm.ng", "tm.up", "tm.co", "tm.dn", "tm.db", "tm.cs", "BL", "BLB"]
 
 # sense amplifier: left nets and their right partners, and the net on the axis
-PAIRS = {"sa.sl": "sa.sr", "sa.outl": "sa.outr", "BL": "BLB", "sa.setl": "sa.resr"}
+PAIRS = {"sa.sl": "sa.sr", "sa.outl": "sa.outr", "BL": "BLB", "sa.q": "sa.qb", "sa.sq": "sa.rq"}
 MIRROR = {**PAIRS, **{right: left for left, right in PAIRS.items()}}
 AXIS = ["SAE"]
 GUARD = ("VSS", 0.5)    # net and offset of the Metal3 guards beside a stub on the axis
@@ -500,13 +500,14 @@ NMOS_MIRROR = "\n".join([dummy("nmos", 0.4, 0.3)] + interleave("nmos", 0.4, 0.3,
 
 # Sense amplifier and precharge, rows from the bottom, each drawn in mirror
 # order about one axis: the input pair as a common-centroid quad, each side's
-# device in two halves, with the tail in the middle and the cross-coupled pair
-# outside; precharge; PMOS; output NMOS. The NOR latch and the output driver
-# sit outside the mirrored runs, the set side left and the reset side right.
+# device in two halves, with the tail in the middle; the NMOS of the latch,
+# with the cross-coupled pair on the axis and the NAND latch outside it; their
+# PMOS in the same order; precharge. Only the output driver, on qb, sits
+# outside the mirrored runs. The cross-coupled pair next to the axis keeps
+# outl and outr short, since they swing on every read.
 SENSE_AMP = ["""
 - edge axis
 - tap ptap1 VSS
-sa xnl nmos 2 0.3 2 outl outr sl
 sa dummy nmos 6.2 0.13 2 VSS VSS VSS
 sa xinl_a nmos 6.2 0.13 2 sl BL cs
 sa xinr_a nmos 6.2 0.13 2 sr BLB cs
@@ -514,9 +515,36 @@ sa xtail nmos 1.3 0.13 1 cs SAE VSS
 sa xinr_b *nmos 6.2 0.13 2 sr BLB cs
 sa xinl_b *nmos 6.2 0.13 2 sl BL cs
 sa dummy *nmos 6.2 0.13 2 VSS VSS VSS
-sa xnr *nmos 2 0.3 2 outr outl sr
 - tap ptap1 VSS
 - edge axis
+""", """
+- edge axis
+- tap ptap1 VSS
+sa xsn2 nmos 1 0.13 1 q qb sq
+sa xsn1 nmos 1 0.13 1 sq outl VSS
+sa xnl nmos 2 0.3 2 outl outr sl
+sa xnr *nmos 2 0.3 2 outr outl sr
+sa xrn1 *nmos 1 0.13 1 rq outr VSS
+sa xrn2 *nmos 1 0.13 1 qb q rq
+- tap ptap1 VSS
+- edge axis
+sa xoutn nmos 1 0.13 1 DOUT qb VSS
+- tap ptap1 VSS
+""", """
+- edge axis
+- tap ntap1 VDD
+sa xsp2 pmos 0.3 0.13 1 q qb VDD
+sa xsp1 pmos 1.2 0.13 1 q outl VDD
+sa xrstl pmos 0.5 0.13 1 outl SAE VDD
+sa xpl pmos 0.3 0.15 1 outl outr VDD
+sa xpr *pmos 0.3 0.15 1 outr outl VDD
+sa xrstr *pmos 0.5 0.13 1 outr SAE VDD
+sa xrp1 *pmos 1.2 0.13 1 qb outr VDD
+sa xrp2 *pmos 0.3 0.13 1 qb q VDD
+- tap ntap1 VDD
+- edge axis
+sa xoutp pmos 2 0.13 1 DOUT qb VDD
+- tap ntap1 VDD
 """, """
 - edge axis
 - tap ntap1 VDD
@@ -525,36 +553,6 @@ pc xeq pmos 0.2 0.13 1 BLB =PREB BL
 pc xpullb *pmos 0.4 0.13 1 BLB PREB VDD
 - tap ntap1 VDD
 - edge axis
-""", """
-- tap ntap1 VDD
-sa xqbp2 *pmos 0.3 0.13 1 qb q qbm
-sa xqbp1 *pmos 0.3 0.13 1 qbm setl VDD
-- edge axis
-sa xrstl pmos 0.5 0.13 1 outl SAE VDD
-sa xpl pmos 0.3 0.15 1 outl outr VDD
-sa xbuflp pmos 0.8 0.13 1 setl outl VDD
-sa xbufrp *pmos 0.8 0.13 1 resr outr VDD
-sa xpr *pmos 0.3 0.15 1 outr outl VDD
-sa xrstr *pmos 0.5 0.13 1 outr SAE VDD
-- edge axis
-sa xqp1 pmos 0.3 0.13 1 qm resr VDD
-sa xqp2 pmos 0.3 0.13 1 q qb qm
-sa xoutp pmos 1.5 0.13 1 dp qb VDD
-sa xoutp2 pmos 1.5 0.13 1 DOUT resr dp
-- tap ntap1 VDD
-""", """
-- tap ptap1 VSS
-sa xqbn2 nmos 0.3 0.13 1 qb q VSS
-sa xqbn1 *nmos 0.8 0.13 1 qb setl VSS
-- edge axis
-sa xbufln nmos 0.3 0.13 1 setl outl VSS
-sa xbufrn *nmos 0.3 0.13 1 resr outr VSS
-- edge axis
-sa xqn1 nmos 0.3 0.13 1 q resr VSS
-sa xqn2 nmos 0.3 0.13 1 q qb VSS
-sa xoutn nmos 0.3 0.13 1 DOUT qb VSS
-sa xoutn2 nmos 1 0.13 1 DOUT resr VSS
-- tap ptap1 VSS
 """]
 
 # Lowest tracks of each channel, bottom up; "a|b" share a height. Every
@@ -562,10 +560,10 @@ sa xoutn2 nmos 1 0.13 1 DOUT resr VSS
 # packed above them. outl and outr run on either side of a shield, because
 # side by side they coupled 3.4 fF, which the latch sees twice while it turns.
 SENSE_AMP_TRACKS = [
-    "cs VSS sl sr VSS outl VSS outr VSS BL BLB VSS SAE",
+    "cs VSS sl sr VSS BL BLB VSS SAE",
+    "sl|sr VSS outl VSS outr VSS",
+    "VDD outr VDD outl VDD SAE",
     "PREB VDD BL BLB VDD",
-    "VDD outr VDD outl VDD SAE setl|resr",
-    "VSS outl|outr VSS setl|resr",
 ]
 
 # Sense timer, a block of its own so that its rows stay as low as its own

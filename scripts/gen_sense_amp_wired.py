@@ -12,8 +12,8 @@ ROOT = Path(__file__).resolve().parent.parent
 # core's extracted netlist in `signoff sim signoff/glowread.toml energy
 # --corner tt`, commit 62a06a7).
 WIRES = {
-    "outl": 13.54, "outr": 13.54, "sl": 6.52, "sr": 6.57, "cs": 6.81,
-    "setl": 5.45, "resr": 8.87, "q": 8.79, "qb": 10.26, "qm": 2.05, "qbm": 1.98, "dp": 1.85,
+    "outl": 8.90, "outr": 8.87, "sl": 6.60, "sr": 6.60, "cs": 6.80,
+    "q": 10.85, "qb": 10.80, "sq": 2.51, "rq": 2.51,
 }
 
 

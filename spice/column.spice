@@ -15,14 +15,14 @@ xcblb BLB VSS cap_cmim w=9u l=9u
 * column 15 at tt is 171.7 fF with the extracted core against 152.3 fF with
 * the schematic core (signoff sim of the model bench at tt, with and without
 * --schematic, commit ff4d13a), so the schematic columns carry the difference.
-xwbl BL VSS cparasitic c=19.5f
-xwblb BLB VSS cparasitic c=19.5f
+xwbl BL VSS cparasitic c=17.1f
+xwblb BLB VSS cparasitic c=17.1f
 
 * Column 15's drawn share of the SAE and PREB lines and its DOUT wire, the
 * extracted capacitance on the core's ports apart from the bitlines (the
 * core's extracted netlist in `signoff sim signoff/glowread.toml energy
 * --corner tt`, commit 62a06a7)
-xwsae SAE VSS cparasitic c=13.4f
-xwpreb PREB VSS cparasitic c=5.9f
-xwdout DOUT VSS cparasitic c=5.4f
+xwsae SAE VSS cparasitic c=12.25f
+xwpreb PREB VSS cparasitic c=3.95f
+xwdout DOUT VSS cparasitic c=5.77f
 .ends column

@@ -1,16 +1,17 @@
-* StrongARM sense amplifier with NOR SR latch and output buffer
+* StrongARM sense amplifier with NAND SR latch and output driver
 .subckt sense_amp BL BLB SAE DOUT VDD VSS
 
 * tail. Wider than the input pair's share of the offset would like, because
-* the drawn core's latch wiring needs the time at ss_cold.
+* access time at ss_cold needs it.
 xtail cs SAE VSS VSS sg13_lv_nmos w=1.3u l=0.13u ng=1
 
 * input pair, 1.61 um2 each for the offset budget, one instance a side so each
 * draws its own mismatch. The bitlines sit near VDD, so the pair is in triode
 * once the cross NMOS conduct. Wide and at minimum length keeps its share of the
 * decision against the cross NMOS: at the same area 4u/0.4u and 8u/0.2u gave a
-* larger offset, and 12.4u/0.13u a smaller one than 11.6u/0.14u.
-* Four fingers put the small inner diffusions on SL and SR.
+* larger offset. Its channel charge, drawn from VDD on every reset, is the
+* largest part of the amplifier's energy. Four fingers put the small inner
+* diffusions on SL and SR.
 xinl sl BL cs VSS sg13_lv_nmos w=12.4u l=0.13u ng=4
 xinr sr BLB cs VSS sg13_lv_nmos w=12.4u l=0.13u ng=4
 
@@ -29,33 +30,22 @@ xpr outr outl VDD VDD sg13_lv_pmos w=0.3u l=0.15u ng=1
 xrstl outl SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 xrstr outr SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 
-* output inverters, equal loads on outl and outr whatever the latch holds. The
-* losing output dips to about 0.7 V at 60 mV of split, so the trip point can
-* sit above mid-rail, and the PMOS drive the latch wiring of the drawn core.
-xbufln setl outl VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-xbuflp setl outl VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1
-xbufrn resr outr VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-xbufrp resr outr VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1
+* NAND SR latch straight on outl and outr: outl falling (BL above BLB) sets q.
+* The input devices sit at the foot of each stack, so that the load on outl
+* and outr is the same whatever the latch holds. DOUT rises three stages after
+* outl falls, so the input PMOS and the stacks are sized for that edge at
+* ss_cold.
+xsn1 sq outl VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xsn2 q qb sq VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xsp1 q outl VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
+xsp2 q qb VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+xrn1 rq outr VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xrn2 qb q rq VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xrp1 qb outr VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
+xrp2 qb q VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 
-* NOR SR latch: outl falling (BL above BLB) sets q. Only qb falling is on the
-* read path; the latch otherwise just holds DOUT while SAE is low.
-xqbn1 qb setl VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
-xqbn2 qb q VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-xqbp1 qbm setl VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-xqbp2 qb q qbm VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-xqn1 q resr VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-xqn2 q qb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-xqp1 qm resr VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-xqp2 q qb qm VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-
-* output driver, DOUT follows q, for an output pin: a gate load and 10 to 15 fF
-* of wire. resr also drives DOUT low directly and cuts its pull-up, so a falling
-* DOUT does not wait for the latch, and xoutn only holds DOUT low. resr swings
-* on half the reads, so the stacked PMOS are only as wide as column 15's rising
-* edge at ss_cold needs.
-xoutn DOUT qb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-xoutn2 DOUT resr VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xoutp dp qb VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1
-xoutp2 DOUT resr dp VDD sg13_lv_pmos w=1.5u l=0.13u ng=1
+* output driver, for an output pin: a gate load and 10 to 15 fF of wire
+xoutn DOUT qb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xoutp DOUT qb VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 
 .ends sense_amp

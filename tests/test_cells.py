@@ -146,6 +146,6 @@ def test_wired_sense_amp_refuses_a_missing_net():
     spec = importlib.util.spec_from_file_location("gen", ROOT / "scripts/gen_sense_amp_wired.py")
     gen = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(gen)
-    text = (ROOT / "spice/sense_amp.spice").read_text().replace(" qbm ", " qbx ")
-    with pytest.raises(ValueError, match="qbm"):
+    text = (ROOT / "spice/sense_amp.spice").read_text().replace(" rq ", " rx ")
+    with pytest.raises(ValueError, match="rq"):
         gen.wired(text)

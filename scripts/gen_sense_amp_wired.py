@@ -9,8 +9,8 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # Wire capacitance on each inner net of column 15's drawn sense amplifier, in
 # fF: the sum of the extracted capacitors on the net, coupling included (the
-# core's extracted netlist in `signoff sim signoff/glowread.toml energy
-# --corner tt`, commit 62a06a7).
+# core's extracted netlist in `signoff sim signoff/core.toml read --corner
+# tt`, commit 9261388).
 WIRES = {
     "outl": 8.90, "outr": 8.87, "sl": 6.60, "sr": 6.60, "cs": 6.80,
     "q": 10.85, "qb": 10.80, "sq": 2.51, "rq": 2.51,

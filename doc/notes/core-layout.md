@@ -26,7 +26,7 @@ they take the tracks nearest their devices.
 
 | block | rows, bottom to top |
 | --- | --- |
-| sense amplifier | cross-coupled NMOS, input quad and tail; precharge; latch PMOS of the set side, StrongARM PMOS and output inverters, latch PMOS of the reset side and output driver; the same order in NMOS |
+| sense amplifier | input quad and tail; NAND latch NMOS, cross-coupled NMOS and output driver NMOS; NAND latch PMOS, reset and cross-coupled PMOS and output driver PMOS; precharge |
 | sense timer | replica cells 1 and 2; replica cells 3 and 4; PMOS mirror, comparator loads, DONE latch and reset PMOS; NMOS mirror, comparator, DONE latch and reset NMOS; a channel of its own for the ramp capacitors; the ramp capacitors |
 
 The timer is a block of its own so that its rows are only as tall as its own
@@ -38,8 +38,8 @@ every run of NMOS.
 ## Matching
 
 The sense amplifier is drawn mirror-symmetric about one vertical axis: sl,
-outl, BL and setl on the left, and their partners sr, outr, BLB and resr on
-the right. Every wire that couples to a left net has a mirror image of the
+outl, BL, q and the set stack's node sq on the left, and their partners sr,
+outr, BLB, qb and rq on the right. Every wire that couples to a left net has a mirror image of the
 same size on its partner. The decision is very sensitive to this. When we
 reran the offset decks on the extracted netlist with one capacitor changed,
 1 fF between sr and outl moved the offset by about 25 mV, 1 fF from SAE to outl
@@ -52,30 +52,33 @@ partner's. `build()` shifts the rows so that the centres of their runs line
 up. Inside a run, a tap sits 0.6 um from the transistor on either side of it.
 
 The input pair is a common-centroid quad (xinl_a, xinr_a, xinr_b, xinl_b).
-Each side's 11u device is drawn as two 5.5u halves of two fingers, with a
+Each side's 12.4u device is drawn as two 6.2u halves of two fingers, with a
 shorted dummy at each end, and LVS merges the halves, so the schematic keeps
 one ng=4 instance a side. The tail sits on the axis in the middle of the
-quad, so that cs never leaves the first channel, and the cross-coupled NMOS
-close the row at both ends. The PMOS and NMOS rows above have the StrongARM
-devices and the output inverters in the middle. The NOR latch and the output
-driver cannot be mirrored. Their set side is placed to the left and their
-reset side and the driver to the right, so that setl and resr both leave
-outwards.
+quad, so that cs never leaves the first channel. The cross-coupled NMOS sit
+on the axis of the row above, next to each other, because outl and outr swing
+on every read and each one runs from one of them to the other's gate. The
+NAND latch's NMOS lie outside them, the set side left and the reset side
+right, and the PMOS row above repeats the order with the reset and
+cross-coupled PMOS in the middle. Only the output driver, an inverter on qb,
+sits outside the mirrored runs, at the right. Until the output stage became a
+NAND latch the cross-coupled NMOS closed the quad row at both ends, and outl
+and outr carried 13.5 fF each (note on read energy).
 
 Each channel of the sense amplifier lists its lowest tracks, bottom up
 (`SENSE_AMP_TRACKS`). The latch nets are packed above them.
 
 | channel above | tracks, bottom up |
 | --- | --- |
-| quad row | cs, VSS, sl, sr, VSS, outl, outr, VSS, BL, BLB, VSS, SAE |
+| quad row | cs, VSS, sl, sr, VSS, BL, BLB, VSS, SAE |
+| NMOS row | sl and sr on one height, VSS, outl, VSS, outr, VSS |
+| PMOS row | VDD, outr, outl, VDD, SAE |
 | precharge | PREB, VDD, BL, BLB, VDD |
-| PMOS row | VDD, outr, outl, VDD, SAE, setl and resr on one height |
-| NMOS row | VSS, outl and outr on one height, VSS, setl and resr on one height |
 
 Partners lie on adjacent tracks between two shields, so that each one has the
 other and a supply as its neighbours. A shield is a supply listed again, and
 it spans the whole channel. In the PMOS row's channel outr lies below outl,
-the reverse of the quad row's channel, so that neither latch node always
+the reverse of the NMOS row's channel, so that neither latch node always
 takes the upper track. Beyond the track order, the following rules hold for
 partners:
 
@@ -312,3 +315,29 @@ and it broke M3.b where a joint met a gate stub (`signoff run
 signoff/core.toml --only drc,lvs`). The capacitors keep their own channel. A
 shorter ramp needs the ramp source, the comparator input and the capacitor
 brought together in one column.
+
+## The drawing with the NAND latch
+
+With the NAND latch and the cross-coupled NMOS moved next to the axis, the
+sense amplifier is 22.7 um wide and 32.6 um tall (25.9 by 33.9 um before),
+and `signoff run signoff/core.toml` passes on it (commit 9261388; drc, lvs,
+pex, its rows and the layout fault), with core.area_um2 at 3565.8 and at most
+12.2 um from any N+ area to a substrate tie (scripts/check_rules.py). The
+sense amplifier's wiring from the extracted core of `signoff sim
+signoff/core.toml read --corner tt` on that commit, summed over every
+capacitor on the net (fF):
+
+| net | NOR latch, commit 62a06a7 | NAND latch |
+| --- | --- | --- |
+| outl, outr | 13.54, 13.54 | 8.90, 8.87 |
+| sl, sr | 6.52, 6.57 | 6.60, 6.60 |
+| cs | 6.81 | 6.80 |
+| q, qb | 8.79, 10.26 | 10.85, 10.80 |
+| setl, resr, qm, qbm, dp | 5.45, 8.87, 2.05, 1.98, 1.85 | |
+| sq, rq | | 2.51, 2.51 |
+| SAE, PREB, DOUT | 13.4, 5.9, 5.4 | 12.25, 3.95, 5.77 |
+
+Dropping the VSS shield under sl and sr in the NMOS row's channel took
+0.6 fF off sl and sr and 0.2 fF off outl and outr. Taking q and qb out of the
+mirror pairs left them as long (10.5 and 11.8 fF), because their tracks cross
+the whole row in both latch channels, so the pairs stay.

@@ -168,3 +168,27 @@ other columns that the bias and timer benches use, SAE rose in 475 ps (10 to
 90 %), far slower than in the circuit. The bench now loads SAE with 90 fF,
 which gives about the 175 ps that the control block's driver gives the 16
 columns at tt in the model bench's slice.
+
+## With the NAND latch
+
+The NAND latch (note on the NAND latch) moved the offset sigma on the
+extracted core to 7.88 mV (mean 2.09 mV) on the working tree of commit
+9261388 and to 8.47 mV (mean -0.04 mV) in the CI run of commit 1d541f2, whose
+drawing differs only by one shield in the NMOS row's channel. The two sets of
+30 offsets are uncorrelated (correlation -0.17), because the extractor writes
+the devices of a redrawn amplifier in another order, so each sample draws
+other mismatch. The difference is therefore within the spread of a 30-sample
+sigma (about 13 %), and we take the drawing's sigma to be near 8.2 mV.
+
+On the schematic core (`signoff sim signoff/glowread.toml offset --corner tt
+--schematic -j 2` on copies of commit 1d541f2, run outside the repository):
+
+| change from commit 1d541f2 | sigma, 30 samples |
+| --- | --- |
+| none | 7.33 mV |
+| tail 1u | 6.92 mV |
+| NAND input devices 0.6u | 7.31 mV |
+
+The NAND's size does not matter to the offset; the tail does, but a 1u tail
+costs about 90 ps at ss_cold (note on the NAND latch), where the access row
+has 0.25 ns to spare. The tail stays at 1.3u.

@@ -294,3 +294,54 @@ the NOR latch is split between the two sides, so q and qb cross it too. The
 row stays open until the amplifier is drawn compactly: the latch nets local
 to their devices, the NOR latch on one side, and SAE reaching the tail and
 the reset devices on a short spine.
+
+## The read after the NAND latch, and how far the row is
+
+The output stage is now a NAND latch straight on outl and outr (note on the
+NAND latch), and the cross-coupled NMOS are drawn next to the axis in the
+latch's row instead of at the ends of the input quad. The drawn amplifier's
+wiring, re-read from the new drawing, is 8.9 fF on outl and outr (13.5
+before), 6.6 on sl and sr, 6.8 on cs, 10.8 on q and qb, 2.5 on each stack node,
+12.25 on SAE, 3.95 on PREB and 5.8 on DOUT. The read takes 4.7505 pJ at tt
+against 5.000 pJ (`signoff sim signoff/glowread.toml energy --corner tt` on the
+working tree of commit 9261388).
+
+One supply a group of devices, on a copy of that run's deck (run outside the
+repository), gives per read:
+
+| group | energy |
+| --- | --- |
+| 15 StrongARMs (input pair, cross-coupled pairs, tail, resets) | 1539 fJ |
+| 15 NAND latches | 489 fJ |
+| 15 output drivers | 195 fJ |
+| core: column 15's precharge and sense amplifier | 160 fJ |
+| core: sense timer (replica cells 168, mirrors 123, comparator 154, DONE latch 89, the rest 51) | 585 fJ |
+| 15 precharges | 411 fJ |
+| row decoder | 223 fJ |
+| control: SAE driver 451, its first stage 83, PREB driver 159, BIASEN 116, clock buffers 111, WLEN 142, RST 52, the rest 33 | 1147 fJ |
+
+We looked for the rest on copies of the same kind of deck, on commit f231c73
+(5.000 pJ) unless said otherwise, each with one set of changes in the
+schematic columns only.
+
+| copy of the energy deck | read energy at tt |
+| --- | --- |
+| commit f231c73 as it is | 5.000 pJ |
+| no wiring on the 15 schematic columns (inner nets, SAE, PREB, DOUT) | 3.536 pJ |
+| the same, NAND latch at its first sizes (working tree before commit 9261388) | 3.409 pJ |
+| inner wiring at 0.3 of the drawn, SAE 4 fF, PREB 2 fF, DOUT 3 fF | 3.986 pJ |
+| and input pair 6.2u instead of 12.4u | 3.682 pJ |
+| and cross-coupled NMOS 1u instead of 2u | 3.885 pJ |
+| and tail 0.8u instead of 1.3u | 3.938 pJ |
+| and reset PMOS 0.3u instead of 0.5u | 3.972 pJ |
+
+Even with no wiring at all on the fifteen schematic columns the read would
+take about 3.4 pJ, and every drawing carries some. The largest single share
+is the input pair's channel charge. Its gates sit on the bitlines near VDD,
+and its sources and drains rest a threshold below VDD between reads, so each
+read pulls about Cox W L (VDD - Vt) out of every input device through the tail
+and each reset puts it back from VDD: halving the pair's width took 305 fJ off
+the read. The offset budget holds each input device at 1.6 um2 or more, so
+that share cannot shrink, and the cross-coupled pair and the tail, the next
+levers, hold the offset and the access time at ss_cold. The row stays open
+with 4.7505 pJ as its best figure.

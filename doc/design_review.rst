@@ -4,11 +4,11 @@ Design review
 The design went through a review before any circuit was drawn (findings R1 to
 R12, and case S1 on the ramp capacitance), through a second review of the
 built schematic circuit (findings R13 to R18), and through a third review of
-the circuit with its core drawn (findings R19 to R25). Finding R26 came up
-while those were mended. This table records how the circuit answers each
+the circuit with its core drawn (findings R19 to R25). Findings R26 and R27
+came up while those were mended. This table records how the circuit answers each
 finding and which run covers it. A run that does not exist yet is marked as
 not run. Rows R1 to R18 take their figures from the CI run of commit a5a41c9,
-rows R19 to R26 from the CI run of commit 797c464 (``make test``; extracted
+rows R19 to R27 from the CI run of commit 1d541f2 (``make test``; extracted
 core in the whole-circuit, bias and offset benches, schematic timer in the
 timer bench, all five corners) and from ``make crossings`` on the same
 design, unless a row says otherwise. Unmet rows are listed in
@@ -136,11 +136,13 @@ signoff/pending.
        ss 1.08 V 125 C, ff 1.32 V -40 C, ff 1.08 V 125 C, and ss and ff
        transistors with wiring at bcs and wcs, and writes
        crossings/results.md; rw runs at ss 1.08 V 125 C as well (R25). The
-       run on commit 5f74ccc meets bias (lead at least 61.5 ps), split
-       (94.56 to 133.07 mV on every column), offset_sigma (6.69 to 9.98 mV,
-       the largest at ff 1.08 V 125 C) and read_snm at all five crossings.
-       The timer sigma at ss 1.08 V 125 C, 41.05 ps, is over the 30 ps of
-       the project's row and is not mended. An earlier run on commit e800872
+       run on commit 1d541f2 meets bias (lead at least 61.2 ps), split
+       (98.07 to 133.86 mV on every column) and read_snm at all five
+       crossings, and offset_sigma at four (7.70 to 9.21 mV). At ff 1.08 V
+       125 C the offset sigma is 10.60 mV, over its 10 mV row (9.98 mV with
+       the NOR latch on commit 5f74ccc; a 30-sample sigma is known to about
+       13 %), and the timer sigma at ss 1.08 V 125 C, 41.05 ps, is over the
+       30 ps of the project's row. Neither is mended. An earlier run on commit e800872
        had found the offset sigma over its row at ff 1.08 V 125 C
        (11.73 mV), before the offset bench's bitlines floated and the sense
        amplifier was drawn symmetric.
@@ -153,7 +155,7 @@ signoff/pending.
        165 fF, R21), and the ramp capacitors are 1.3 and 4.6 um squares. The
        timer bench measures the charge that each ramp's source delivers over
        its swing on the schematic timer: at least 8.37 and 27.78 fF over the
-       corners in the CI run of commit 797c464, against the project's own
+       corners in the CI run of commit 1d541f2, against the project's own
        rows of 8 and 24 fF. The drawn core adds about 4.4 fF of wiring to
        the rising ramp (note on the ramp wiring).
      - timer bench, ramp_up_cap and ramp_dn_cap at every corner
@@ -206,14 +208,17 @@ signoff/pending.
        within the 35 minutes and 160 CPU-minutes allowed. With the wired
        columns, the window rows and the kick, commit 797c464 took 22.6
        minutes and 149.8 CPU-minutes and commit 6a3811e, the same work,
-       23.2 minutes and 165.5 CPU-minutes, over the budget (signoff/pending).
+       23.2 minutes and 165.5 CPU-minutes, over the budget. The NAND latch
+       (R27) took six devices out of each sense amplifier, and commit
+       31b975d took 25.7 minutes and 142.3 CPU-minutes with other
+       simulations sharing the machine.
      - the CI log
    * - R18
      - The wordline stays open long after DONE.
      - minor
      - A wider DONE inverter, WLEN pull-down, wordline driver enable, DONE
        driver and DONE NAND. The split bench prints DONE to the wordline's
-       close: 281.0 ps at tt, at most 437.7 (ss_cold) ps over the corners.
+       close: 283.1 ps at tt, at most 442.5 (ss_cold) ps over the corners.
      - split bench at every corner
    * - R19
      - The split rows judge column 15 alone, and the schematic columns,
@@ -222,25 +227,30 @@ signoff/pending.
      - serious
      - The split bench saves all 32 bitlines, takes each column's split at
        its SAE crossing and prints the smallest and largest with the column
-       and read of each. Each schematic bitline carries 19.5 fF, the C_BL
+       and read of each. Each schematic bitline carries 17.1 fF, the C_BL
        difference between the extracted and the schematic core in the model
-       bench (note on the split of every column). Every column reads 117.75
-       to 120.78 mV at tt and 98.0 (ss_cold) to 124.59 mV (ff_hot) over the
-       corners. Between the columns of one read the split differs by at
-       most 2.4 mV at tt and 7.0 mV at ss_cold.
+       bench (note on the split of every column). Every column reads 118.96
+       to 121.43 mV at tt and 103.02 (ss_cold) to 126.02 mV (ff_hot) over
+       the corners. Between the columns of one read the split differs by at
+       most 1.25 mV at tt and 5.42 mV at ff_hot.
      - split bench at every corner, all 16 columns; crossings
    * - R20
      - The read energy misses its row: 4.148 pJ against 3.5 pJ.
      - serious
      - A leaner StrongARM (cross NMOS 2u/0.3u, cross PMOS 0.3u/0.15u, tail
-       1.3u, input pair 12.4u/0.13u of the same area, smaller inverters,
-       latch and driver), SAE lowered by the clock (R24) and one NMOS feed
-       unit took the read to 3.465 pJ with wire-free schematic columns. Once
-       those columns carry the drawn amplifier's wiring (R26) the read takes
-       5.000 pJ, so the row stays open (note on read energy). The offset
-       sigma is 7.56 mV over 30 samples, mean 1.02 mV; the 6 mV stretch row
-       is given up for the binding rows. The model bench's amplifier takes
-       158 fJ a read with its wiring.
+       1.3u, input pair 12.4u/0.13u of the same area), SAE lowered by the
+       clock (R24) and one NMOS feed unit took the read to 3.465 pJ with
+       wire-free schematic columns. Once those columns carried the drawn
+       amplifier's wiring (R26) the read took 5.000 pJ. A NAND latch straight
+       on outl and outr (R27) and the cross-coupled NMOS drawn next to the
+       axis brought it to 4.714 pJ, and the row stays open: with no wiring
+       at all on the schematic columns the read would take about 3.4 pJ, and
+       the input pair's channel charge, fixed by the offset budget's
+       1.6 um2 a device, is its largest share (note on read energy). The
+       offset sigma is 8.47 mV over 30 samples, mean -0.04 mV; the 6 mV
+       stretch row is given up for the binding rows. The model bench's
+       amplifier takes 144.6 fJ a read with its wiring (CI run of commit
+       31b975d).
      - energy bench at tt; offset bench; rw at ss_cold; model bench
    * - R21
      - The split sits near 210 mV, far above what the read needs, and the
@@ -254,8 +264,8 @@ signoff/pending.
        near 165 fF) to put the split near 120 mV at tt. The slice holds the
        design window in three rows of its own: at least 80 and at most 200 mV
        at every corner, and 105 to 135 mV at tt. Over all 16 columns, the
-       five corners and the crossings the split runs from 94.56 mV (ss
-       1.08 V 125 C) to 133.07 mV (ff 1.32 V -40 C), a spread of 1.41,
+       five corners and the crossings the split runs from 98.07 mV (ss
+       1.08 V 125 C) to 133.86 mV (ff 1.32 V -40 C), a spread of 1.37,
        printed in crossings/results.md.
      - split bench at every corner and crossing; model bench
        (slice_split_low, slice_split_high, slice_split_typical)
@@ -275,7 +285,7 @@ signoff/pending.
        A kick (an inverter on biasenb into a 1.6u MIM capacitor on NG)
        lifts NG once the park lets go, and the WLEN delay's resistor went
        from 44 to 40 um with the lead gained (note on the bias start-up
-       when hot). The lead is 271.9 ps at tt and 106.3 (fs_hot) to 383.3 ps
+       when hot). The lead is 271.9 ps at tt and 107.3 (fs_hot) to 383.3 ps
        (ss_cold) over the corners.
      - bias bench at every corner and crossing; rw at ss_cold
    * - R24
@@ -293,9 +303,9 @@ signoff/pending.
        access_time_ss_hot (at most 3.7 ns). The shorter ramp wiring and the
        WLEN delay bought back about 0.24 ns there; the drawn column's SAE
        wiring on every column (R26) cost about 0.18 ns again, and the run
-       on commit 5f74ccc reads 3.890 ns there, within the specification's
+       on commit 1d541f2 reads 3.910 ns there, within the specification's
        4 ns but over the project's 3.7 ns (listed in signoff/pending).
-       ss_cold reads 3.74 ns against the 4 ns row.
+       ss_cold reads 3.75 ns against the 4 ns row.
      - rw at ss 1.08 V 125 C in the crossings run; rw at every corner
    * - R26
      - The fifteen schematic columns carried none of the wiring that the
@@ -309,6 +319,21 @@ signoff/pending.
        sense amplifier with the drawn amplifier's inner wiring, and the SAE,
        PREB and DOUT wires; the model bench's slice and the bias and timer
        benches lump the other columns' SAE and PREB with it. The read energy
-       rises from 3.465 to 5.000 pJ and stays open until the amplifier is
-       drawn compactly (note on read energy).
+       rose from 3.465 to 5.000 pJ. The drawing with the NAND latch (R27)
+       puts 8.9 fF on outl and outr, 6.6 to 10.8 fF on the other inner nets
+       and 12.25, 3.95 and 5.77 fF on SAE, PREB and DOUT, and the read takes
+       4.714 pJ (note on read energy).
      - energy bench at tt; rw at every corner; model bench
+   * - R27
+     - The NAND latch that replaced the output inverters, the NOR latch and
+       the four-device driver missed the access row at its first sizes:
+       4.1506 ns at ss_cold, because DOUT rises three stages after outl
+       falls and the losing output gates the stack that pulls qb down.
+     - serious
+     - NAND input PMOS of 1.2u, stacks of 1u and a 1u/2u driver on qb, with
+       the tail at 1.3u and the SAE driver as before. ss_cold reads 3.75 ns
+       (0.25 ns to spare, listed as access_margin in signoff/pending). The
+       device that outl or outr gates sits at the foot of its stack, so the
+       latch's state does not change the load on the StrongARM's outputs;
+       the history bench's shift is 1.27 mV (note on the NAND latch).
+     - rw at every corner; history bench at tt

@@ -49,7 +49,7 @@ over supply and temperature from block runs at each corner. The datasheet sits i
 | clock period | 10 ns | 100 MHz, high and low phases of 5 ns each |
 | set-up of A, WE, STBY and DIN to the rising clock edge | 2.5 ns | as every bench applies them |
 | hold of A, WE, STBY and DIN after the rising clock edge | 7.5 ns | as every bench holds them, until 2.5 ns after the falling edge |
-| access time, rising clock edge to DOUT | at most 4 ns (specification) | 2.45 ns at tt, 3.74 ns at ss_cold, the slowest corner |
+| access time, rising clock edge to DOUT | at most 4 ns (specification) | 2.47 ns at tt, 3.75 ns at ss_cold, the slowest corner |
 
 The benches change every input a quarter period before the rising edge and
 keep it for a whole period, so these set-up and hold times are the ones the
@@ -58,52 +58,56 @@ design is signed off with. Shorter ones have not been characterised.
 ## Results
 
 Every figure below comes from the CI run (`.ci/run` on a clean clone of commit
-797c464, 8 cores), unless its row says otherwise. Whole-circuit
+31b975d, 8 cores), unless its row says otherwise. Whole-circuit
 figures (rw, split, energy, standby), the bias lead and the offset rows come
 from the extracted core, with the fifteen schematic columns carrying the drawn
 column's wiring; the timer rows from the schematic timer; read SNM from the
 schematic bitcell. Rows not met stand in signoff/pending with their best
-figure. That run took 22.6 minutes of wall time and 149.8 CPU-minutes on
-8 cores (its last line). The CI run of commit 5f74ccc, the same design with
-the model's offset inputs taken from that run, gave the same figures; it took
-32.7 minutes and 167.4 CPU-minutes because `make crossings` ran beside it
-on the same cores. The CI run of commit 6a3811e, alone, gave the same
-figures again in 23.2 minutes and 165.5 CPU-minutes, over the 160
-CPU-minutes that CI allows; that miss stands in signoff/pending.
+figure. That run took 25.7 minutes of wall time and 142.3 CPU-minutes on 8 cores
+(its last line), within the 35 minutes and 160 CPU-minutes that CI allows,
+with other simulations sharing the machine. The CI run of commit 1d541f2,
+the same design with the model's offset inputs of the run before, gave the
+same rows in 27.5 minutes and 147.0 CPU-minutes, also with other simulations
+beside it. The model's failure probability takes the offset sigma and mean
+of that run.
 
 | row | bench | limit | tt | over the corners |
 | --- | --- | --- | --- | --- |
 | function_typical, function | rw | errors = 0 | 0 | 0 at every corner |
-| access_time | rw | at most 4 ns | 2.45 ns | 1.94 (ff_hot) to 3.74 ns (ss_cold) |
-| split_min, split_max | split, all 16 columns | 60 to 240 mV | 117.75 to 120.78 mV | 98.0 (ss_cold) to 124.59 mV (ff_hot), spread 1.27 |
-| bias_startup | bias | lead at least 0 | 271.9 ps | 106.3 (fs_hot) to 383.3 ps (ss_cold) |
+| access_time | rw | at most 4 ns | 2.47 ns | 1.96 (ff_hot) to 3.75 ns (ss_cold) |
+| split_min, split_max | split, all 16 columns | 60 to 240 mV | 118.96 to 121.43 mV | 103.02 (ss_cold) to 126.02 mV (ff_hot), spread 1.22 |
+| bias_startup | bias | lead at least 0 | 271.9 ps | 107.3 (fs_hot) to 383.3 ps (ss_cold) |
 | ramp_up_cap, ramp_dn_cap (own rows) | timer | at least 8 and 24 fF | 9.13 and 28.9 fF | at least 8.37 and 27.78 fF (ff_hot) |
 | timer_sigma (own row) | timer | sigma at most 30 ps | 20.35 ps over 30 samples | tt only |
-| offset_sigma, offset_sigma_stretch | offset | sigma at most 10 and 6 mV | 7.56 mV over 30 samples, mean 1.02 mV; the stretch row missed | tt only |
-| offset_history (own row) | history | shift at most 2 mV | 0 mV | tt only |
+| offset_sigma, offset_sigma_stretch | offset | sigma at most 10 and 6 mV | 8.47 mV over 30 samples, mean -0.04 mV; the stretch row missed | tt only |
+| offset_history (own row) | history | shift at most 2 mV | 1.27 mV | tt only |
 | read_snm | snm | at least 120 mV at 1.08 V | | 236.9 (ff_hot, 125 C) to 288.3 mV (sf_cold, -40 C) |
-| read_energy | energy | at most 3.5 pJ | 5.000 pJ, missed | tt only |
-| standby_leakage (stretch) | standby | at most 1 uA at ff_hot | | 8.38 uA at ff_hot, missed (one attempt in the note on standby leakage) |
-| model_split | model | error at most 15 % (model against transistors) | 7.10 % | 6.54 (fs_hot) to 8.01 % (ff_hot) |
-| slice_split_max (own row) | model | at most 240 mV | 122.06 mV | at most 124.44 mV (ff_hot) |
-| slice_split_low, slice_split_high (own rows) | model | 80 to 200 mV | 119.86 to 122.06 mV | 111.2 (sf_cold) to 124.44 mV (ff_hot) |
-| slice_split_typical (own row) | model | 105 to 135 mV at tt | 122.06 mV | tt only |
-| model_grid_split_max (own row) | model | at most 240 mV | 139.6 mV | at most 152.2 mV (ff_hot) |
+| read_energy | energy | at most 3.5 pJ | 4.714 pJ, missed | tt only |
+| standby_leakage (stretch) | standby | at most 1 uA at ff_hot | | 8.35 uA at ff_hot, missed (one attempt in the note on standby leakage) |
+| model_split | model | error at most 15 % (model against transistors) | 6.11 % | 6.11 (tt) to 9.77 % (ff_hot) |
+| slice_split_max (own row) | model | at most 240 mV | 122.37 mV | at most 127.14 mV (ff_hot) |
+| slice_split_low, slice_split_high (own rows) | model | 80 to 200 mV | 122.09 to 122.37 mV | 111.27 (fs_hot) to 127.14 mV (ff_hot) |
+| slice_split_typical (own row) | model | 105 to 135 mV at tt | 122.37 mV | tt only |
+| model_grid_split_max (own row) | model | at most 240 mV | 141.2 mV | at most 154.3 mV (ff_hot) |
 
-Without the drawn column's wiring on the schematic columns the same design
-read 3.465 pJ (note on read energy); the drawn sense amplifier's inner wiring
-is what the read energy misses its row by. The planted faults are caught:
-input_half_swapped by the core's LVS, wlen_without_delay by bias_startup and
-ramp_cap_drawn_large by slice_split_typical.
+The model's worst frame failure probability is 10^-27.6, at sf, 1.32 V and
+125 C, with the noise an estimate from `.noise` (datasheet).
 
-`make crossings` on commit 5f74ccc (the same design; its spread line reads
-the five corners from the CI run of commit 797c464) finds no bit error and
-every column's split between 94.56 and 133.07 mV at the five crossings, a
-spread of 1.41 with the corners included. The access time at ss 1.08 V
-125 C is 3.890 ns, within the specification's 4 ns but over the project's
-3.7 ns, and the timer's sigma there is 41.05 ps against the project's 30 ps;
-both stand in signoff/pending. The offset sigma reaches 9.98 mV at ff 1.08 V
-125 C, just inside its 10 mV row.
+With no wiring at all on the fifteen schematic columns the read would take
+about 3.4 pJ (note on read energy), so the drawn sense amplifier's wiring,
+which every column carries, is what the read energy misses its row by, and
+the input pair's channel charge, which the offset budget fixes, is its
+largest share. The planted faults are caught: input_half_swapped by the
+core's LVS, wlen_without_delay by bias_startup (-313.1 ps at fs_hot) and
+ramp_cap_drawn_large by slice_split_typical (156.26 mV at tt).
+
+`make crossings` on commit 1d541f2 (its spread line reads the five corners
+from the CI run of that commit) finds no bit error and every column's split
+between 98.07 and 133.86 mV at the five crossings, a spread of 1.37 with the
+corners included. The access time at ss 1.08 V 125 C is 3.910 ns, within the
+specification's 4 ns but over the project's 3.7 ns, the timer's sigma there
+is 41.05 ps against the project's 30 ps, and the offset sigma at ff 1.08 V
+125 C is 10.60 mV against 10 mV; all three stand in signoff/pending.
 
 glowread has no synthesised logic, so there is no logic bench, logic flow or
 logic fault.

@@ -340,3 +340,14 @@ CPU time grows when other simulations share the machine: the CI run of commit
 ca5e3e1, with up to six other ngspice runs beside it, printed 166.1
 CPU-minutes, and the same work alone prints 146.2 (CI run of commit
 a5a41c9).
+
+## CI time with the NAND latch
+
+The NAND latch (note on the NAND latch) takes six devices out of each of the
+16 sense amplifiers, about 90 of the whole circuit's transistors. The CI runs
+of commits 1d541f2 and 31b975d, the same design and the same rows, took 27.5
+and 25.7 minutes of wall time and 147.0 and 142.3 CPU-minutes on 8 cores,
+with other simulations sharing the machine in both. The CI runs of commits
+797c464 and 6a3811e, the NOR latch, took 149.8 and 165.5 CPU-minutes, so
+the count still varies by about a tenth from run to run and the budget keeps
+less than 20 CPU-minutes of margin.

@@ -55,6 +55,10 @@ at 1.3u and the SAE driver as before. rw at ss_cold then reads 3.7627 ns
 | offset sigma, 30 samples at tt | 7.56 mV | 7.88 mV |
 | sense amplifier's energy in the model slice | 158 fJ | 146.7 fJ |
 
+The CI run of commit 1d541f2, with the drawing's last channel order, reads
+4.714 pJ, 2.47 ns at tt, 3.75 ns at ss_cold and an offset sigma of 8.47 mV
+(note on offset sources).
+
 The NAND latch figures come from `signoff sim signoff/glowread.toml BENCH
 --corner CORNER` (energy, rw, offset, model) on the working tree of commit
 9261388, before the last change of its channel order, which moved the wires

@@ -304,7 +304,8 @@ wiring, re-read from the new drawing, is 8.9 fF on outl and outr (13.5
 before), 6.6 on sl and sr, 6.8 on cs, 10.8 on q and qb, 2.5 on each stack node,
 12.25 on SAE, 3.95 on PREB and 5.8 on DOUT. The read takes 4.7505 pJ at tt
 against 5.000 pJ (`signoff sim signoff/glowread.toml energy --corner tt` on the
-working tree of commit 9261388).
+working tree of commit 9261388, before the last change of the drawing's
+channel order), and 4.714 pJ in the CI run of commit 1d541f2.
 
 One supply a group of devices, on a copy of that run's deck (run outside the
 repository), gives per read:

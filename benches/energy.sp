@@ -10,8 +10,8 @@ glowread read energy
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/glowread.spice
 
-* KLU and the trapezoidal rule with steps of up to 200 ps, as in split.sp
-.option klu method=trap
+* KLU, the trapezoidal rule with steps of up to 200 ps and noopiter, as in split.sp
+.option klu method=trap noopiter
 .tran 20p 95n 0 200p
 .control
 set num_threads=1

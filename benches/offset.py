@@ -5,8 +5,8 @@ The bitlines are driven through the kit's high-ohmic poly resistors from a
 common level 50 mV below VDD, split by the differential input, with precharge
 off. SAE then fires once and the latch outputs are read. About 150 kOhm into
 the bitline capacitance gives a time constant near 10 ns, so the bitlines float
-through the decision as they do in the column. Each decision is its own ngspice run on the same
-header, so every run sees the sample's draw.
+through the decision as they do in the column. All decisions of a sample run in one ngspice
+process on the same header, so every run sees the sample's draw.
 """
 
 import sys
@@ -16,7 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from glowread.bench import environment  # noqa: E402
 from glowread.offset import (  # noqa: E402
-    DecisionError, OffsetRangeError, bisect_offset, run_decision, sense_amp_prefix, stdcell_netlist,
+    DecisionError, OffsetRangeError, Session, bisect_offset, sense_amp_prefix, stdcell_netlist,
 )
 
 # The range is lopsided so that no step lands on exactly zero, where a
@@ -30,7 +30,6 @@ glowread sense-amplifier offset decision
 .include {header}
 .include {netlist}
 .include {stdcells}
-.param vd={vd_mv}m
 .param vcm={{vdd - 0.05}}
 
 vdd vdd 0 {{vdd}}
@@ -38,9 +37,9 @@ vbench vddb 0 {{vdd}}
 
 * differential input through the kit's resistors. A low source resistance
 * would restore the bitlines from the kickback within the decision, and its
-* own mismatch would then enter the offset.
-vpos pos 0 {{vcm + vd/2}}
-vneg neg 0 {{vcm - vd/2}}
+* own mismatch would then enter the offset. Each decision sets the two sources.
+vpos pos 0 {{vcm}}
+vneg neg 0 {{vcm}}
 xrpos pos bl 0 rhigh w=0.5u l=50u
 xrneg neg blb 0 rhigh w=0.5u l=50u
 xcbl bl 0 cap_cmim w=9u l=9u
@@ -49,7 +48,8 @@ xcblb blb 0 cap_cmim w=9u l=9u
 * SAE fires once; precharge off, timer held in standby. The buffer and the
 * lump give SAE a 10 to 90 % rise near the 175 ps that the control block's
 * driver gives the 16 columns at tt (the model bench's slice, commit 6b9bcbc).
-vsae sae_src 0 pwl(0 0 0.45n 0 0.55n {{vdd}})
+* Nothing moves before SAE, so it fires at 0.1 ns.
+vsae sae_src 0 pwl(0 0 0.05n 0 0.15n {{vdd}})
 xdsae sae sae_src vddb 0 sg13g2_buf_4
 xcsae sae 0 cparasitic c=90f
 xdpreb preb vddb vddb 0 sg13g2_buf_1
@@ -62,35 +62,41 @@ xcore bl blb preb sae dout biasen rwl rst stby done vdd 0 core
 xload dout_load dout vddb 0 sg13g2_inv_1
 .ic v(xcore.{sa}q)=0 v(xcore.{sa}qb)={{vdd}}
 
-* The run stops once either output is below 0.1 V, where the latch can no
-* longer turn, so most decisions end well before 4.5 ns.
-.tran 2p 4.5n
+* Each decision's run stops once either output is below 0.1 V, where the latch
+* can no longer turn, so most decisions end well before 4.1 ns.
 .control
 set num_threads=1
 stop when v(xcore.{sa}outl) < 0.1
 stop when v(xcore.{sa}outr) < 0.1
-run
-let last = length(time) - 1
-let outl_v = v(xcore.{sa}outl)[last]
-let outr_v = v(xcore.{sa}outr)[last]
-print outl_v outr_v
 .endc
 .end
 """
 
+# One decision, after the sources are set. Old plots go first, so that a run that
+# fails cannot leave the last decision's outputs to be read again. Steps of 3 ps
+# give the offsets of 2 ps steps, and 4 ps moved one sample of 30 (note on bench
+# run time).
+DECISION = """\
+destroy all
+tran 3p 4.1n
+let last = length(time) - 1
+let outl_v = v(xcore.{sa}outl)[last]
+let outr_v = v(xcore.{sa}outr)[last]
+print outl_v outr_v
+"""
 
-def decide_factory(folder, header, netlist, vdd):
-    stdcells = stdcell_netlist()
-    sa = sense_amp_prefix(netlist)
-    count = 0
+
+def decide_factory(session, sa, vdd):
+    common = vdd - 0.05
+    analysis = DECISION.format(sa=sa).splitlines()
 
     def decide(vd_mv):
-        nonlocal count
-        count += 1
-        text = DECK.format(header=header, netlist=netlist, stdcells=stdcells, sa=sa, vd_mv=f"{vd_mv:.6f}")
-        figures, log = run_decision(folder, f"decision{count}", text, ("outl_v", "outr_v"), f"at {vd_mv:.3f} mV")
+        vd = float(f"{vd_mv:.6f}") * 1e-3
+        where = f"at {vd_mv:.3f} mV"
+        sources = [f"alter vpos dc={common + vd / 2!r}", f"alter vneg dc={common - vd / 2!r}"]
+        figures = session.figures(sources + analysis, ("outl_v", "outr_v"), where)
         if abs(figures["outl_v"] - figures["outr_v"]) < 0.1 * vdd:
-            raise DecisionError(f"the latch has not resolved 4 ns after SAE at {vd_mv:.3f} mV; see {log}")
+            raise DecisionError(f"the latch has not resolved 4 ns after SAE {where}; see {session.log_path}")
         return figures["outl_v"] < figures["outr_v"]
 
     return decide
@@ -101,9 +107,11 @@ def main():
     if given is None:
         return 2
     folder, header, netlist, vdd = given
-    decide = decide_factory(folder, header, netlist, vdd)
+    sa = sense_amp_prefix(netlist)
+    text = DECK.format(header=header, netlist=netlist, stdcells=stdcell_netlist(), sa=sa)
     try:
-        offset = bisect_offset(decide, LOW_MV, HIGH_MV, STEPS)
+        with Session(folder, "offset", text) as session:
+            offset = bisect_offset(decide_factory(session, sa, vdd), LOW_MV, HIGH_MV, STEPS)
     except (DecisionError, OffsetRangeError) as error:
         print(f"offset: {error}", file=sys.stderr)
         return 1

@@ -30,8 +30,8 @@ glowread read-write sequence, {half}
 .include {root}/spice/column.spice
 .include {root}/spice/glowread.spice
 
-* KLU and the trapezoidal rule with steps of up to 200 ps, as in split.sp
-.option klu method=trap
+* KLU, the trapezoidal rule with steps of up to 200 ps and noopiter, as in split.sp
+.option klu method=trap noopiter
 .tran 20p {stop_ns:g}n 0 200p
 .control
 set num_threads=1

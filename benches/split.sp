@@ -12,9 +12,13 @@ glowread bitline split at sense enable
 * KLU halves the run time of the whole top level. The trapezoidal rule with steps of up
 * to 200 ps takes half the Newton iterations of gear at 20 ps for the same splits and
 * delays (doc/notes/bench-run-time.md). This line comes after signoff's options, so
-* its method wins over their gear.
-.option klu method=trap
-.tran 20p 95n 0 200p
+* its method wins over their gear. The plain Newton solve of the operating point gives
+* up here after 100 iterations, so noopiter starts it with gmin stepping.
+.option klu method=trap noopiter
+
+* The last wordline closes well before the clock falls at 90 ns, and the post script
+* reads nothing later, so the run ends there.
+.tran 20p 90n 0 200p
 .control
 set num_threads=1
 save v(clk) v(xtop.sae) v(xtop.done) v(xtop.wl0) v(xtop.wl15)

@@ -8,9 +8,9 @@ glowread standby leakage
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/glowread.spice
 
-* KLU halves the run time of the whole top level
-.option klu
-.tran 20p 75n
+* KLU, the trapezoidal rule with steps of up to 200 ps and noopiter, as in split.sp
+.option klu method=trap noopiter
+.tran 20p 75n 0 200p
 .control
 set num_threads=1
 save v(clk) i(vdd)

@@ -6,9 +6,10 @@ glowread sense timer alone
 vdd vdd 0 {vdd}
 vbench vddb 0 {vdd}
 
-* pins
-vclk clk_src 0 pwl(0 0 4.95n 0 5.05n {vdd})
-vstby stby_src 0 pwl(0 {vdd} 2.45n {vdd} 2.55n 0)
+* pins. Nothing moves before STBY falls, so STBY falls at 0.1 ns, and the clock
+* still rises 2.5 ns after it.
+vclk clk_src 0 pwl(0 0 2.55n 0 2.65n {vdd})
+vstby stby_src 0 pwl(0 {vdd} 0.05n {vdd} 0.15n 0)
 xdclk clk clk_src vddb 0 sg13g2_buf_4
 xdstby stby stby_src vddb 0 sg13g2_buf_2
 xdwe we 0 vddb 0 sg13g2_buf_2
@@ -33,11 +34,14 @@ vcellbl cellbl 0 {vdd}
 xcell cellbl vdd rwl vdd 0 bitcell
 .ic v(xcell.q)=0 v(xcell.qb)={vdd}
 
-.tran 2p 9n
+* The post script reads nothing after DONE's edge, so the run stops there, and
+* 4 ns after the clock when DONE does not rise.
+.tran 2p 6.6n
 .control
 set num_threads=1
 save v(rwl) v(done) v(xtimer.up) v(xtimer.dn) i(vcellbl)
 + @n.xtimer.xsrcup.nsg13_lv_pmos[ids] @n.xtimer.xsinkdn.nsg13_lv_nmos[ids]
+stop when v(done) > 1
 run
 set wr_singlescale
 set wr_vecnames

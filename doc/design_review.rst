@@ -198,15 +198,21 @@ signoff/pending.
      - CI needs more than 160 CPU-minutes.
      - serious
      - Trapezoidal rule with steps of up to 200 ps in the top-level decks,
-       rw as two decks run side by side, offset decisions that end once the
-       latch has turned, and the bias bench with steps of up to 5 ps (the
-       note on bench run time). The model bench and its planted fault add
-       about 8 CPU-minutes. The CI log's last line prints wall and CPU time:
-       20.6 minutes and 146.2 CPU-minutes on 8 cores for commit a5a41c9,
-       within the 35 minutes and 160 CPU-minutes allowed. With the wired
-       columns, the window rows and the kick, commit 797c464 took 22.6
-       minutes and 149.8 CPU-minutes and commit 6a3811e, the same work,
-       23.2 minutes and 165.5 CPU-minutes, over the budget (signoff/pending).
+       rw as two decks run side by side, operating points that skip the
+       plain Newton solve and set one node of each cell outside
+       rw_inverse, offset decisions that end once the latch has turned and
+       share one ngspice process a sample, the bias bench with steps of up
+       to 20 ps, and timer runs from STBY's fall to DONE (the note on bench
+       run time). The model
+       bench and its planted fault add about 8 CPU-minutes. The CI log's
+       last line prints wall and CPU time: 20.6 minutes and 146.2
+       CPU-minutes on 8 cores for commit a5a41c9, within the 35 minutes and
+       160 CPU-minutes allowed. With the wired columns, the window rows and
+       the kick, commit 797c464 took 22.6 minutes and 149.8 CPU-minutes and
+       commit 6a3811e, the same work, 23.2 minutes and 165.5 CPU-minutes,
+       over the budget (signoff/pending). The last cuts in the note are
+       estimated at 21.7 CPU-minutes from single bench runs, and no CI run
+       has measured them yet.
      - the CI log
    * - R18
      - The wordline stays open long after DONE.

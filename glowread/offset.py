@@ -8,6 +8,9 @@ from pathlib import Path
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)")
 
+# lines of a session's output that void its run
+FATAL = re.compile(r"^\s*(error|fatal)\b|timestep too small|aborted", re.I)
+
 
 class OffsetRangeError(ValueError):
     pass
@@ -39,6 +42,73 @@ def run_decision(folder, name, deck_text, expected, where):
         return parse_figures(done.stdout, expected), log
     except ValueError as error:
         raise DecisionError(f"{where}: {error}; see {log}") from None
+
+
+class Session:
+    """One ngspice process in pipe mode that runs the same circuit again and again.
+
+    Reading and expanding the netlist takes about half of a short decision's run time, so
+    a search loads its circuit once and alters the sources between runs.
+    """
+
+    DONE = "@@done"
+
+    def __init__(self, folder, name, deck_text):
+        deck = Path(folder) / f"{name}.sp"
+        deck.write_text(deck_text)
+        self.log_path = Path(folder) / f"{name}.log"
+        self.log = open(self.log_path, "w")
+        self.process = subprocess.Popen(["ngspice", "-p", deck.name], cwd=folder, text=True, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        try:
+            self.send([], "loading the deck")
+        except DecisionError:
+            self.close()
+            raise
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()
+
+    def send(self, commands, where):
+        """Output of the commands, or DecisionError when ngspice stops or reports an error."""
+        try:
+            self.process.stdin.write("".join(f"{command}\n" for command in commands) + f"echo {self.DONE}\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise DecisionError(f"ngspice stopped before {where}; see {self.log_path}") from None
+        lines = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == self.DONE:
+                break
+            lines.append(line)
+        else:
+            raise DecisionError(f"ngspice stopped {where}; see {self.log_path}")
+        for line in lines:
+            if FATAL.search(line):
+                raise DecisionError(f"{where}: {line.strip()}; see {self.log_path}")
+        return "".join(lines)
+
+    def figures(self, commands, expected, where):
+        try:
+            return parse_figures(self.send(commands, where), expected)
+        except ValueError as error:
+            raise DecisionError(f"{where}: {error}; see {self.log_path}") from None
+
+    def close(self):
+        """Quit ngspice and return its exit code."""
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+        except BrokenPipeError:
+            pass
+        self.log.write(self.process.stdout.read())
+        code = self.process.wait()
+        self.log.close()
+        return code
 
 
 def bisect_offset(decide, low_mv, high_mv, steps):

@@ -67,28 +67,38 @@ def spice_level(bit):
     return "{vdd}" if bit else "0"
 
 
-def initial_conditions(cycles):
+# Sequences whose cells and latches get an .ic on qb as well as on q. Elsewhere the
+# cell's or the latch's own gate sets qb, because each .ic makes every iteration of
+# ngspice's operating point search all nodes, and with both set an iteration took 80 ms.
+# rw_inverse keeps both, since with q alone its first read at ss_cold came out 9.7 ps
+# faster.
+BOTH_NODES = ("rw", "rw_inverse")
+
+
+def initial_conditions(cycles, both_nodes=True):
     first_write = {}
     for cycle in cycles:
         if cycle.op == "write":
             first_write.setdefault(cycle.row, cycle.data)
 
+    def held(node, bit):
+        if both_nodes:
+            return f".ic v({node}q)={spice_level(bit)} v({node}qb)={spice_level(1 - bit)}"
+        return f".ic v({node}q)={spice_level(bit)}"
+
     lines = ["* cells start opposite to their first write, unwritten cells hold 0"]
     for row in range(WORDS):
         start = first_write.get(row, MASK) ^ MASK
         for column in range(BITS):
-            bit = start >> column & 1
-            cell = f"xtop.xarray.xcell_r{row}_c{column}"
-            lines.append(f".ic v({cell}.q)={spice_level(bit)} v({cell}.qb)={spice_level(1 - bit)}")
+            lines.append(held(f"xtop.xarray.xcell_r{row}_c{column}.", start >> column & 1))
 
     start = initial_dout(cycles)
     if start is not None:
         lines.append("* sense latches start opposite to the first read")
         for column in range(BITS):
-            bit = start >> column & 1
             # column 15's latch is in the drawn core, whose extracted nets are flat
             latch = "xtop.xcore.xsa_" if column == BITS - 1 else f"xtop.xcol{column}.xsa."
-            lines.append(f".ic v({latch}q)={spice_level(bit)} v({latch}qb)={spice_level(1 - bit)}")
+            lines.append(held(latch, start >> column & 1))
     return lines
 
 
@@ -104,7 +114,7 @@ def stimulus(name):
         lines += pwl_source(pin, f"{pin}_src", pins[pin])
 
     lines.append("")
-    lines += initial_conditions(cycles)
+    lines += initial_conditions(cycles, name in BOTH_NODES)
 
     stop = end_time(cycles)
     lines.append("")

@@ -1,6 +1,8 @@
+import os
+
 import pytest
 
-from glowread.offset import OffsetRangeError, bisect_offset, parse_figures
+from glowread.offset import DecisionError, OffsetRangeError, Session, bisect_offset, parse_figures
 
 
 class Amplifier:
@@ -69,3 +71,51 @@ def test_parse_figures_missing_or_garbled():
     with pytest.raises(ValueError, match="vout"):
         parse_figures("vout = 1.1\nvout = nan\n", ["vout"])
     assert parse_figures("split_min_mv = failed\n") == {}
+
+
+# A stand-in for ngspice in pipe mode: it echoes, prints a figure for "tran", an error
+# for "fail" and stops at "crash" or "quit".
+FAKE_NGSPICE = """\
+#!/usr/bin/env python3
+import sys
+print("Circuit: fake", flush=True)
+for line in sys.stdin:
+    command = line.strip()
+    print(f"ngspice 1 -> {command}", flush=True)
+    if command.startswith("echo "):
+        print(command[5:], flush=True)
+    elif command == "tran":
+        print("outl_v = 1.2", flush=True)
+    elif command == "fail":
+        print("Error: no such vector", flush=True)
+    elif command in ("crash", "quit"):
+        sys.exit(0)
+"""
+
+
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch):
+    program = tmp_path / "bin" / "ngspice"
+    program.parent.mkdir()
+    program.write_text(FAKE_NGSPICE)
+    program.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{program.parent}:{os.environ['PATH']}")
+    return tmp_path
+
+
+def test_session_runs_commands_in_one_process(fake_ngspice):
+    with Session(fake_ngspice, "search", "* deck\n.end\n") as session:
+        assert session.figures(["tran"], ["outl_v"], "first") == {"outl_v": 1.2}
+        assert session.figures(["tran"], ["outl_v"], "second") == {"outl_v": 1.2}
+    assert (fake_ngspice / "search.sp").read_text() == "* deck\n.end\n"
+    assert "outl_v = 1.2" in (fake_ngspice / "search.log").read_text()
+
+
+def test_session_reports_errors_and_a_stopped_ngspice(fake_ngspice):
+    with Session(fake_ngspice, "search", "* deck\n.end\n") as session:
+        with pytest.raises(DecisionError, match="at 1 mV: Error: no such vector"):
+            session.figures(["fail"], ["outl_v"], "at 1 mV")
+        with pytest.raises(DecisionError, match="outl_v is missing"):
+            session.figures([], ["outl_v"], "at 2 mV")
+        with pytest.raises(DecisionError, match="ngspice stopped at 3 mV"):
+            session.figures(["crash"], ["outl_v"], "at 3 mV")

@@ -80,7 +80,8 @@ def test_edges_are_100ps_and_compact():
 def test_cells_and_latches_start_opposite(name):
     cycles = sequence(name)
     ic = parse_ic(stimulus.stimulus(name))
-    assert len(ic) == 2 * WORDS * BITS + 2 * BITS
+    both = name in stimulus.BOTH_NODES
+    assert len(ic) == (2 if both else 1) * (WORDS * BITS + BITS)
 
     first_write = {}
     for cycle in cycles:
@@ -94,13 +95,15 @@ def test_cells_and_latches_start_opposite(name):
                 assert ic[f"{cell}.q"] == VDD * (1 - written)
             else:
                 assert ic[f"{cell}.q"] == 0
-            assert ic[f"{cell}.qb"] == VDD - ic[f"{cell}.q"]
+            if both:
+                assert ic[f"{cell}.qb"] == VDD - ic[f"{cell}.q"]
 
     first_read = reads(cycles)[0].data
     for column in range(BITS):
         latch = "xtop.xcore.xsa_" if column == 15 else f"xtop.xcol{column}.xsa."
         assert ic[f"{latch}q"] == VDD * (1 - (first_read >> column & 1))
-        assert ic[f"{latch}qb"] == VDD - ic[f"{latch}q"]
+        if both:
+            assert ic[f"{latch}qb"] == VDD - ic[f"{latch}q"]
 
 
 def test_split_initial_state_example():

@@ -12,8 +12,8 @@ With gear and a 20 ps maximum step, three quarters of the accepted steps sat at
 that maximum, so the step limit and not the accuracy set most of the
 timepoints. Larger steps under gear brought many rejected steps and more
 iterations a step. The trapezoidal rule reaches the same answers with larger
-steps, and is what the split, energy and rw benches now use. The standby bench
-keeps gear at 20 ps, because it runs only at ff_hot and was not compared.
+steps, and is what the split, energy, rw and standby benches now use (the
+standby bench since the cuts described last in this note).
 
 CI must stay within 160 CPU-minutes and 35 minutes of wall time on 8 cores.
 
@@ -340,3 +340,178 @@ CPU time grows when other simulations share the machine: the CI run of commit
 ca5e3e1, with up to six other ngspice runs beside it, printed 166.1
 CPU-minutes, and the same work alone prints 146.2 (CI run of commit
 a5a41c9).
+
+## Cuts for the CI budget
+
+The CI runs of commits 797c464 and 6a3811e took 149.8 and 165.5 CPU-minutes
+for the same work, against the 160 allowed, so the benches needed a cut of
+about 20 CPU-minutes. We kept a change only if, at tt and at ss_cold, every
+figure that its bench prints moved by no more than 1 mV, 5 ps or 0.3 % (read
+energy and standby current), errors stayed at 0, and every offset sample kept
+its offset. No read, corner, sample, saved node or check was dropped, and the
+circuit is that of commit f231c73.
+
+The "before" runs used a copy of commit f231c73 (`git archive`, then `make
+build layout`) and the "after" runs the changed benches, both with
+`/usr/bin/time -v signoff sim signoff/glowread.toml BENCH --corner CORNER
+--out build/ct_NAME`, the offset and timer benches with `--samples 30 -j 1`
+and the core read with signoff/core.toml. CPU is user plus system time. Other
+simulations shared the machine throughout, two or three of these runs and up
+to seven others at a time, so CPU times vary by several percent between runs
+of the same work. The plain ngspice copies below had `rusage all` added and
+give iteration counts as well.
+
+### Kept changes
+
+| bench | change | tt, before and after | ss_cold, before and after | CPU at tt, before and after |
+| --- | --- | --- | --- | --- |
+| bias | trapezoidal rule with steps of up to 20 ps, was gear at 5 ps | lead 271.9 and 272.1 ps, every printed lead and delay within 1.3 ps, crossings within 1 mV | lead 383.3 and 383.1 ps, every lead and delay within 1.1 ps, crossings within 1 mV | 50.5 and 18.0 s |
+| offset | SAE at 0.1 ns, was 0.5 ns, 3 ps steps, was 2 ps, and all decisions of a sample in one ngspice process | the 30 offsets identical, sigma 7.562 mV | the 30 offsets identical, sigma 5.729 mV | 463.4 and 210.3 s, 30 samples |
+| timer | STBY falls at 0.1 ns, was 2.5 ns, the clock still 2.5 ns later, and the run ends at DONE | nominal and 30 samples identical (RWL to DONE 589.21 ps, sigma 20.35 ps) | nominal and 25 samples identical, the other 5 fail before and after | 572.4 and 321.2 s, 31 runs |
+| rw | noopiter, and `.ic` on q alone in rw_checkerboard | errors 0, all 33 reads identical, access_ns 2.4521 | errors 0, cycle 17 of rw_checkerboard 0.2 ps slower, the other reads identical, access_ns 3.7375 | 1202.3 and 1150.4 s |
+| split | noopiter, `.ic` on q alone, the run ends at 90 ns, was 95 ns | every printed figure identical | every printed figure identical | 171.5 and 145.6 s |
+| energy | noopiter and `.ic` on q alone | 5.0001 and 4.9993 pJ (-0.015 %), DOUT edges identical | 3.9879 pJ both, DOUT edges identical | 181.5 and 155.6 s |
+| standby | trapezoidal rule with steps of up to 200 ps, was gear at 20 ps, noopiter and `.ic` on q alone | 0.48906 and 0.48978 uA (+0.15 %) | 0.38356 and 0.38401 uA (+0.12 %) | 186.6 and 60.9 s |
+| core read | trapezoidal rule with steps of up to 10 ps, was gear at 2 ps | DONE 943.08 and 943.31 ps, split 15.33 and 15.35 mV | DONE 1478.0 and 1478.1 ps, split 9.966 and 9.960 mV | 18.0 and 6.0 s |
+
+At ff_hot, the only corner where CI runs the standby bench, the current went
+from 8.38135 to 8.38053 uA (-0.01 %) and the run from 184.9 to 56.4
+CPU-seconds. The bias lead at ff_hot went from 188.7 to 190.1 ps, and no
+printed lead moved by more than 2.2 ps. With the planted WLEN fault the bias
+bench still fails, with a lead of -122.4 ps at tt. The ss_cold runs took 52.4
+and 17.1 s (bias), 551.0 and 277.4 s (offset), 545.3 and 348.2 s (timer),
+1267.1 and 1116.0 s (rw), 176.1 and 143.5 s (split), 183.1 and 158.3 s
+(energy), 173.1 and 60.0 s (standby) and 19.0 and 6.0 s (core read).
+
+### Bias
+
+The leads are taken from the settling of the mirror gates, and with gear at
+5 ps every step sat at that maximum. Plain copies of the deck of the tt and
+ss_cold runs above gave:
+
+| corner | method and maximum step | timepoints (rejected) | iterations | CPU | lead | largest change of a printed figure |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | gear, 5 ps (before) | 10459 (12) | 24758 | 48.6 s | 271.9 ps | |
+| tt | trapezoidal, 5 ps | 10450 (0) | 24379 | 46.9 s | 271.8 ps | 0.3 ps |
+| tt | trapezoidal, 20 ps (kept) | 2736 (103) | 7440 | 16.4 s | 272.1 ps | 1.3 ps |
+| tt | trapezoidal, 50 ps | 1584 (210) | 4897 | 11.9 s | 272.8 ps | 3.8 ps |
+| tt | trapezoidal, 200 ps | 1062 (262) | 3854 | 9.9 s | 272.6 ps | 2.8 ps and 3 mV of crossing |
+| ss_cold | trapezoidal, 20 ps (kept) | 2751 (59) | 7349 | 16.3 s | 383.1 ps | 1.1 ps |
+| ss_cold | trapezoidal, 50 ps | 1504 (194) | 4705 | 11.1 s | 381.9 ps | 5.0 ps |
+
+Steps of 50 ps moved a lead at ss_cold by the whole 5 ps allowed, so the
+bench keeps 20 ps.
+
+### Offset search
+
+A decision used to be its own ngspice run. Plain copies of the fifth decision
+of sample 1, taken from the tt runs in the second table, show where its time
+went:
+
+| deck | timepoints | iterations | CPU |
+| --- | --- | --- | --- |
+| SAE at 0.5 ns, 2 ps steps (before) | 651 | 1706 | 1.52 s |
+| SAE at 0.1 ns, 2 ps steps | 451 | 1306 | 1.21 s |
+| SAE at 0.1 ns, 3 ps steps | 305 | 884 | 0.98 s |
+
+The operating point is settled, so nothing happens before SAE, and the read
+still comes 4 ns after it. Of the last decision's 0.98 s, reading and
+expanding the netlist took about 0.6 s. The bench therefore starts one
+ngspice in pipe mode for a sample (glowread.offset.Session), and each decision
+alters the two input sources and runs the transient again on the circuit
+already loaded. It clears the old plots first, so that a run that fails
+cannot hand back the previous decision's outputs. Run one after another, the
+30 samples gave:
+
+| run | tt, CPU | tt, offsets | ss_cold, CPU | ss_cold, offsets |
+| --- | --- | --- | --- | --- |
+| before | 463.4 s | | 551.0 s | |
+| SAE at 0.1 ns | 392.9 s | identical | | |
+| and 3 ps steps | 308.2 s | identical | 373.1 s | identical |
+| and 4 ps steps | 268.8 s | sample 27 one step up (1.682 to 2.154 mV) | | |
+| and 5 ps steps | 246.9 s | sample 27 one step up | | |
+| 3 ps steps and one process a sample (kept) | 210.3 s | identical | 277.4 s | identical |
+
+### Timer
+
+The timer deck waited 2.5 ns in standby before STBY fell, and over that time
+every saved voltage stayed within 0.4 nV and every saved current within 1 pA,
+so STBY now falls at 0.1 ns. The clock still rises 2.5 ns after STBY, and the
+run stops once DONE is above 1 V, since the post script reads nothing after
+DONE's edge. Plain copies of the tt deck:
+
+| deck | timepoints | iterations | CPU | figures |
+| --- | --- | --- | --- | --- |
+| before, gear at 2 ps | 4520 | 10371 | 18.1 s | RWL to DONE 589.21 ps, ramps 9.13 and 28.90 fF, k 1.1203 |
+| STBY at 0.1 ns, stop at DONE (kept) | 2094 | 5247 | 9.8 s | identical |
+| trapezoidal, 10 ps | 927 | 2356 | 5.0 s | ramps 8.90 and 28.20 fF, k 1.0981 |
+| trapezoidal, 20 ps | 502 | 1502 | 3.6 s | ramps 8.51 and 26.95 fF, k 1.1020 |
+
+The ramp capacitances are charge over swing, and coarser steps lose 2.5 to
+7 % of the charge, so the timer keeps gear at 2 ps.
+
+Samples 7, 11, 18, 28 and 29 of the timer at ss_cold stop in their operating
+point ("Transient op failed, timestep too small") with and without the change.
+CI runs the timer's samples at tt only, so it does not see them.
+
+### Operating point of the top-level decks
+
+Every top-level deck set both nodes of each of the 256 cells and 16 sense
+latches with `.ic`. ngspice holds an `.ic` node by clearing its row of the
+matrix at every iteration of the operating point, and it looks up that row
+for each of the 8800 equations, so an iteration took about 80 ms against
+14 ms in the transient. In every deck we looked at, the plain Newton solve
+gives up after 100 iterations, and gmin stepping then finds the operating
+point. Copies of rw_checkerboard from the tt run above, stopped at 0.2 ns:
+
+| initial conditions | options | iterations of the operating point | CPU |
+| --- | --- | --- | --- |
+| q and qb (before) | | 341 | 32.8 s |
+| q and qb | noopiter | 240 | 24.8 s |
+| q alone | | 332 | 20.4 s |
+| q alone | noopiter (kept) | 231 | 16.2 s |
+| q alone | source stepping, no gmin stepping | 190 | 14.2 s |
+| `.nodeset` on q and qb | | 347 | 17.5 s, cells at 0.517 V |
+
+noopiter only skips the 100 iterations that fail, and it left every figure
+of rw, split and energy at both corners exactly as it was. With `.ic` on q
+alone, each cell's and latch's own gate drives qb, and the operating point
+moves by less than a microvolt. Source stepping was not kept, since it takes
+another path to the operating point than the gmin stepping these decks have
+always used, and nodesets leave the cells metastable. With q alone, the first
+read of rw_inverse at ss_cold came out 9.7 ps faster (3.7375 to 3.7278 ns)
+while every other rw read moved by 0.2 ps at most. A copy of rw_inverse at
+ss_cold stopped at 186 ns gave 3.7375 ns with both nodes set and noopiter, and
+3.7278 ns with q alone, so rw_inverse keeps both nodes (BOTH_NODES in
+glowread/stimulus.py).
+
+### Not kept
+
+A maximum step of 1 ns in the rw decks, on copies at ss_cold stopped at 186
+ns, moved the first read after the writes by 8.2 ps in rw_checkerboard and
+1.6 ps in rw_inverse, for 2.8 % fewer iterations.
+
+### Estimate for CI
+
+We took the saving of each bench at tt and multiplied it by the runs that
+`signoff run` makes of it. For standby the saving is that of the ff_hot run,
+and for rw that of the operating point copies above (8.0 s a half for
+noopiter and 8.6 s more for q alone in rw_checkerboard), since whole rw runs
+differ by more than that with the load of the machine.
+
+| bench | saving a run | runs in CI | CI saving |
+| --- | --- | --- | --- |
+| bias | 32.5 s | 10 (5 corners and 5 with the planted fault) | 5.4 min |
+| timer | 8.1 s | 35 (nominal at 5 corners, 30 samples at tt) | 4.7 min |
+| offset | 253.1 s | 30 samples at tt | 4.2 min |
+| split | 25.9 s | 5 | 2.2 min |
+| standby | 128.5 s | ff_hot | 2.1 min |
+| rw | 24.6 s | 5 | 2.1 min |
+| core read | 12.0 s | 3 | 0.6 min |
+| energy | 25.9 s | tt | 0.4 min |
+| total | | | 21.7 min |
+
+The timer took 572 CPU-seconds for its nominal run and 30 samples at tt, far
+more than the 143 s of the estimate at commit abd09ce, so it had been about
+11 CPU-minutes of CI. With the rw saving measured on whole runs (51.9 s at tt)
+instead, the total would be 24.0 minutes.

@@ -8,7 +8,7 @@ the circuit with its core drawn (findings R19 to R25). Findings R26 and R27
 came up while those were mended. This table records how the circuit answers each
 finding and which run covers it. A run that does not exist yet is marked as
 not run. Rows R1 to R18 take their figures from the CI run of commit a5a41c9,
-rows R19 to R27 from the CI run of commit 1d541f2 (``make test``; extracted
+rows R19 to R27 from the CI run of commit a60bb4c (``make test``; extracted
 core in the whole-circuit, bias and offset benches, schematic timer in the
 timer bench, all five corners) and from ``make crossings`` on the same
 design, unless a row says otherwise. Unmet rows are listed in
@@ -214,8 +214,8 @@ signoff/pending.
        23.2 minutes and 165.5 CPU-minutes, over the budget. The NAND latch
        (R27) took six devices out of each sense amplifier, and commit
        31b975d took 25.7 minutes and 142.3 CPU-minutes with other
-       simulations sharing the machine. The bench cuts after it are
-       estimated at 21.7 CPU-minutes from single bench runs (CI_MERGED).
+       simulations sharing the machine. With the bench cuts after it,
+       commit a60bb4c took 16.5 minutes and 122.2 CPU-minutes alone.
      - the CI log
    * - R18
      - The wordline stays open long after DONE.
@@ -247,14 +247,13 @@ signoff/pending.
        wire-free schematic columns. Once those columns carried the drawn
        amplifier's wiring (R26) the read took 5.000 pJ. A NAND latch straight
        on outl and outr (R27) and the cross-coupled NMOS drawn next to the
-       axis brought it to 4.714 pJ, and the row stays open: with no wiring
+       axis brought it to 4.715 pJ, and the row stays open: with no wiring
        at all on the schematic columns the read would take about 3.4 pJ, and
        the input pair's channel charge, fixed by the offset budget's
        1.6 um2 a device, is its largest share (note on read energy). The
-       offset sigma is 8.47 mV over 30 samples, mean -0.04 mV; the 6 mV
+       offset sigma is 8.49 mV over 30 samples, mean -0.02 mV; the 6 mV
        stretch row is given up for the binding rows. The model bench's
-       amplifier takes 144.6 fJ a read with its wiring (CI run of commit
-       31b975d).
+       amplifier takes 144.6 fJ a read with its wiring.
      - energy bench at tt; offset bench; rw at ss_cold; model bench
    * - R21
      - The split sits near 210 mV, far above what the read needs, and the
@@ -289,7 +288,7 @@ signoff/pending.
        A kick (an inverter on biasenb into a 1.6u MIM capacitor on NG)
        lifts NG once the park lets go, and the WLEN delay's resistor went
        from 44 to 40 um with the lead gained (note on the bias start-up
-       when hot). The lead is 271.9 ps at tt and 107.3 (fs_hot) to 383.3 ps
+       when hot). The lead is 272.0 ps at tt and 106.0 (fs_hot) to 383.1 ps
        (ss_cold) over the corners.
      - bias bench at every corner and crossing; rw at ss_cold
    * - R24
@@ -326,7 +325,7 @@ signoff/pending.
        rose from 3.465 to 5.000 pJ. The drawing with the NAND latch (R27)
        puts 8.9 fF on outl and outr, 6.6 to 10.8 fF on the other inner nets
        and 12.25, 3.95 and 5.77 fF on SAE, PREB and DOUT, and the read takes
-       4.714 pJ (note on read energy).
+       4.715 pJ (note on read energy).
      - energy bench at tt; rw at every corner; model bench
    * - R27
      - The NAND latch that replaced the output inverters, the NOR latch and

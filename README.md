@@ -58,31 +58,33 @@ design is signed off with. Shorter ones have not been characterised.
 ## Results
 
 Every figure below comes from the CI run (`.ci/run` on a clean clone of commit
-31b975d, 8 cores), unless its row says otherwise. Whole-circuit
+a60bb4c, 8 cores), unless its row says otherwise. Whole-circuit
 figures (rw, split, energy, standby), the bias lead and the offset rows come
 from the extracted core, with the fifteen schematic columns carrying the drawn
 column's wiring; the timer rows from the schematic timer; read SNM from the
 schematic bitcell. Rows not met stand in signoff/pending with their best
-figure. That run took 25.7 minutes of wall time and 142.3 CPU-minutes on 8 cores
-(its last line), within the 35 minutes and 160 CPU-minutes that CI allows,
-with other simulations sharing the machine. The CI run of commit 1d541f2,
-the same design with the model's offset inputs of the run before, gave the
-same rows in 27.5 minutes and 147.0 CPU-minutes, also with other simulations
-beside it. The model's failure probability takes the offset sigma and mean
-of that run.
+figure. That run took 16.5 minutes of wall time and 122.2 CPU-minutes on
+8 cores with nothing else running (its last line), within the 35 minutes and
+160 CPU-minutes that CI allows. The same design with the benches before their
+last run-time cuts took 25.7 minutes and 142.3 CPU-minutes (CI run of commit
+31b975d, other simulations sharing the machine), and its figures differ from
+these by at most 1.5 ps of bias lead, 0.02 mV of offset sigma and 0.03 % of
+read energy (note on bench run time). The model's failure probability takes
+the offset sigma and mean of the CI run of commit 1d541f2 (8.47 and
+-0.04 mV).
 
 | row | bench | limit | tt | over the corners |
 | --- | --- | --- | --- | --- |
 | function_typical, function | rw | errors = 0 | 0 | 0 at every corner |
 | access_time | rw | at most 4 ns | 2.47 ns | 1.96 (ff_hot) to 3.75 ns (ss_cold) |
 | split_min, split_max | split, all 16 columns | 60 to 240 mV | 118.96 to 121.43 mV | 103.02 (ss_cold) to 126.02 mV (ff_hot), spread 1.22 |
-| bias_startup | bias | lead at least 0 | 271.9 ps | 107.3 (fs_hot) to 383.3 ps (ss_cold) |
+| bias_startup | bias | lead at least 0 | 272.0 ps | 106.0 (fs_hot) to 383.1 ps (ss_cold) |
 | ramp_up_cap, ramp_dn_cap (own rows) | timer | at least 8 and 24 fF | 9.13 and 28.9 fF | at least 8.37 and 27.78 fF (ff_hot) |
 | timer_sigma (own row) | timer | sigma at most 30 ps | 20.35 ps over 30 samples | tt only |
-| offset_sigma, offset_sigma_stretch | offset | sigma at most 10 and 6 mV | 8.47 mV over 30 samples, mean -0.04 mV; the stretch row missed | tt only |
+| offset_sigma, offset_sigma_stretch | offset | sigma at most 10 and 6 mV | 8.49 mV over 30 samples, mean -0.02 mV; the stretch row missed | tt only |
 | offset_history (own row) | history | shift at most 2 mV | 1.27 mV | tt only |
 | read_snm | snm | at least 120 mV at 1.08 V | | 236.9 (ff_hot, 125 C) to 288.3 mV (sf_cold, -40 C) |
-| read_energy | energy | at most 3.5 pJ | 4.714 pJ, missed | tt only |
+| read_energy | energy | at most 3.5 pJ | 4.715 pJ, missed | tt only |
 | standby_leakage (stretch) | standby | at most 1 uA at ff_hot | | 8.35 uA at ff_hot, missed (one attempt in the note on standby leakage) |
 | model_split | model | error at most 15 % (model against transistors) | 6.11 % | 6.11 (tt) to 9.77 % (ff_hot) |
 | slice_split_max (own row) | model | at most 240 mV | 122.37 mV | at most 127.14 mV (ff_hot) |
@@ -98,7 +100,7 @@ about 3.4 pJ (note on read energy), so the drawn sense amplifier's wiring,
 which every column carries, is what the read energy misses its row by, and
 the input pair's channel charge, which the offset budget fixes, is its
 largest share. The planted faults are caught: input_half_swapped by the
-core's LVS, wlen_without_delay by bias_startup (-313.1 ps at fs_hot) and
+core's LVS, wlen_without_delay by bias_startup (-313.8 ps at fs_hot) and
 ramp_cap_drawn_large by slice_split_typical (156.26 mV at tt).
 
 `make crossings` on commit 1d541f2 (its spread line reads the five corners

@@ -11,7 +11,7 @@ and column-offset tables, where a read must be right from -40 to 125 C and
 
 Every figure below names the run that made it and says whether it comes from
 the model, the schematic or the extracted layout of the core. Unless a row
-says otherwise, the run is the CI run of commit 31b975d (`.ci/run` on a
+says otherwise, the run is the CI run of commit a60bb4c (`.ci/run` on a
 clean clone, `make test`), in which the core (column 15's precharge and sense
 amplifier and the sense timer) is the extracted layout and the other blocks
 are schematics with estimated wire loads. The fifteen schematic columns carry
@@ -95,10 +95,10 @@ order.
 | bit errors, checkerboard and inverse | every corner | 0 | transistors, extracted core |
 | bitline split at SAE, every column | tt | 118.96 to 121.43 mV | transistors, extracted core |
 | bitline split at SAE, every column | over the corners | 103.02 mV (ss_cold) to 126.02 mV (ff_hot), limits 60 and 240 mV | transistors, extracted core |
-| sense-amplifier offset, untrimmed | tt, 30 samples | sigma 8.47 mV, mean -0.04 mV, limit 10 mV | transistors, extracted core |
+| sense-amplifier offset, untrimmed | tt, 30 samples | sigma 8.49 mV, mean -0.02 mV, limit 10 mV | transistors, extracted core |
 | timer mismatch, RWL to DONE | tt, 30 samples | sigma 20.35 ps | transistors, schematic timer |
 | cell read static noise margin | 1.08 V, -40 and 125 C | 236.9 mV (ff_hot, 125 C) to 288.3 mV (sf_cold, -40 C), limit 120 mV | schematic cell |
-| read energy, 16-bit read | tt, every output flipping | 4.714 pJ, limit 3.5 pJ, not met | transistors, extracted core |
+| read energy, 16-bit read | tt, every output flipping | 4.715 pJ, limit 3.5 pJ, not met | transistors, extracted core |
 | standby current | ff_hot, STBY high | 8.35 uA, stretch goal 1 uA, not met | transistors, extracted core |
 | input noise of the sense amplifier | over the corners | 0.12 to 0.21 mV, an estimate | .noise of the input pair |
 
@@ -121,7 +121,7 @@ largest one that fits in the smaller lobe, and its side is the margin.
 These two plots, the access time plot and the timing diagram are written by
 `python3 scripts/datasheet_plots.py BUILD --plot doc` (`make model-report`),
 and each names the build folder and the commit it was read from. They were
-written from the CI run of commit 31b975d above.
+written from the CI run of commit a60bb4c above.
 
 ## Read-failure model
 
@@ -167,7 +167,7 @@ mismatch (the kit's coefficient). A frame of 256 bits fails with
 p_frame = 1 - (1 - p_bit)^256. Over supplies of 1.08, 1.2 and 1.32 V and
 temperatures of -40, 27 and 125 C at the five process corners, the worst
 frame failure probability is 10^-27.6, at sf, 1.32 V and 125 C (the model
-bench in the CI run of commit 31b975d, which takes the offset's sigma of
+bench in the CI run of commit a60bb4c, which takes the offset's sigma of
 8.47 mV and mean of -0.04 mV and the timer's sigma of 20.35 ps from the CI
 run of commit 1d541f2; the design is the same in both).
 
@@ -176,7 +176,7 @@ run of commit 1d541f2; the design is the same in both).
 ![split at sense time over the corners, replica timer against inverter chain](model_split.png)
 
 Both plots are written by `python3 scripts/model_report.py BUILD --plot doc`
-from the model bench's outputs of the CI run of commit 31b975d.
+from the model bench's outputs of the CI run of commit a60bb4c.
 
 ## Layout
 
@@ -191,7 +191,7 @@ The other blocks are schematics.
 
 ## Open items
 
-The read energy is over its limit: 4.714 pJ against 3.5 pJ. With no wiring
+The read energy is over its limit: 4.715 pJ against 3.5 pJ. With no wiring
 on the fifteen schematic columns it would be about 3.4 pJ, so most of the
 excess is the wiring of the drawn sense amplifier, which every column
 carries, and the input pair's channel charge is the largest single share.

@@ -524,5 +524,10 @@ of commits 1d541f2 and 31b975d, the same design and the same rows, took 27.5
 and 25.7 minutes of wall time and 147.0 and 142.3 CPU-minutes on 8 cores,
 with other simulations sharing the machine in both. The CI runs of commits
 797c464 and 6a3811e, the NOR latch, took 149.8 and 165.5 CPU-minutes, so
-the count still varies by about a tenth from run to run and the budget keeps
-less than 20 CPU-minutes of margin.
+the count varies by about a tenth from run to run. With the cuts of the
+section above, the CI run of commit a60bb4c, alone on the machine, took 16.5
+minutes and 122.2 CPU-minutes. Against the CI run of commit 31b975d its
+bias leads moved by at most 1.5 ps (ff_hot), one offset sample by a
+bisection step (sigma 8.468 to 8.486 mV), the read energy from 4.7141 to
+4.7154 pJ and the standby current from 8.3498 to 8.3492 uA; every other row
+kept its figure.

@@ -16,7 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from glowread.bench import environment  # noqa: E402
 from glowread.offset import (  # noqa: E402
-    DecisionError, OffsetRangeError, Session, bisect_offset, sense_amp_prefix, stdcell_netlist,
+    DecisionError, OffsetRangeError, PipedNgspice, bisect_offset, sense_amp_prefix, stdcell_netlist,
 )
 
 # The range is lopsided so that no step lands on exactly zero, where a
@@ -86,7 +86,7 @@ print outl_v outr_v
 """
 
 
-def decide_factory(session, sa, vdd):
+def decide_factory(simulator, sa, vdd):
     common = vdd - 0.05
     analysis = DECISION.format(sa=sa).splitlines()
 
@@ -94,9 +94,9 @@ def decide_factory(session, sa, vdd):
         vd = float(f"{vd_mv:.6f}") * 1e-3
         where = f"at {vd_mv:.3f} mV"
         sources = [f"alter vpos dc={common + vd / 2!r}", f"alter vneg dc={common - vd / 2!r}"]
-        figures = session.figures(sources + analysis, ("outl_v", "outr_v"), where)
+        figures = simulator.figures(sources + analysis, ("outl_v", "outr_v"), where)
         if abs(figures["outl_v"] - figures["outr_v"]) < 0.1 * vdd:
-            raise DecisionError(f"the latch has not resolved 4 ns after SAE {where}; see {session.log_path}")
+            raise DecisionError(f"the latch has not resolved 4 ns after SAE {where}; see {simulator.log_path}")
         return figures["outl_v"] < figures["outr_v"]
 
     return decide
@@ -110,8 +110,8 @@ def main():
     sa = sense_amp_prefix(netlist)
     text = DECK.format(header=header, netlist=netlist, stdcells=stdcell_netlist(), sa=sa)
     try:
-        with Session(folder, "offset", text) as session:
-            offset = bisect_offset(decide_factory(session, sa, vdd), LOW_MV, HIGH_MV, STEPS)
+        with PipedNgspice(folder, "offset", text) as simulator:
+            offset = bisect_offset(decide_factory(simulator, sa, vdd), LOW_MV, HIGH_MV, STEPS)
     except (DecisionError, OffsetRangeError) as error:
         print(f"offset: {error}", file=sys.stderr)
         return 1

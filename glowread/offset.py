@@ -8,7 +8,7 @@ from pathlib import Path
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)")
 
-# lines of a session's output that void its run
+# lines of a simulator's output that void its run
 FATAL = re.compile(r"^\s*(error|fatal)\b|timestep too small|aborted", re.I)
 
 
@@ -44,7 +44,7 @@ def run_decision(folder, name, deck_text, expected, where):
         raise DecisionError(f"{where}: {error}; see {log}") from None
 
 
-class Session:
+class PipedNgspice:
     """One ngspice process in pipe mode that runs the same circuit again and again.
 
     Reading and expanding the netlist takes about half of a short decision's run time, so

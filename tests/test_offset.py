@@ -2,7 +2,7 @@ import os
 
 import pytest
 
-from glowread.offset import DecisionError, OffsetRangeError, Session, bisect_offset, parse_figures
+from glowread.offset import DecisionError, OffsetRangeError, PipedNgspice, bisect_offset, parse_figures
 
 
 class Amplifier:
@@ -103,19 +103,19 @@ def fake_ngspice(tmp_path, monkeypatch):
     return tmp_path
 
 
-def test_session_runs_commands_in_one_process(fake_ngspice):
-    with Session(fake_ngspice, "search", "* deck\n.end\n") as session:
-        assert session.figures(["tran"], ["outl_v"], "first") == {"outl_v": 1.2}
-        assert session.figures(["tran"], ["outl_v"], "second") == {"outl_v": 1.2}
+def test_piped_ngspice_runs_commands_in_one_process(fake_ngspice):
+    with PipedNgspice(fake_ngspice, "search", "* deck\n.end\n") as simulator:
+        assert simulator.figures(["tran"], ["outl_v"], "first") == {"outl_v": 1.2}
+        assert simulator.figures(["tran"], ["outl_v"], "second") == {"outl_v": 1.2}
     assert (fake_ngspice / "search.sp").read_text() == "* deck\n.end\n"
     assert "outl_v = 1.2" in (fake_ngspice / "search.log").read_text()
 
 
-def test_session_reports_errors_and_a_stopped_ngspice(fake_ngspice):
-    with Session(fake_ngspice, "search", "* deck\n.end\n") as session:
+def test_piped_ngspice_reports_errors_and_a_stopped_ngspice(fake_ngspice):
+    with PipedNgspice(fake_ngspice, "search", "* deck\n.end\n") as simulator:
         with pytest.raises(DecisionError, match="at 1 mV: Error: no such vector"):
-            session.figures(["fail"], ["outl_v"], "at 1 mV")
+            simulator.figures(["fail"], ["outl_v"], "at 1 mV")
         with pytest.raises(DecisionError, match="outl_v is missing"):
-            session.figures([], ["outl_v"], "at 2 mV")
+            simulator.figures([], ["outl_v"], "at 2 mV")
         with pytest.raises(DecisionError, match="ngspice stopped at 3 mV"):
-            session.figures(["crash"], ["outl_v"], "at 3 mV")
+            simulator.figures(["crash"], ["outl_v"], "at 3 mV")

@@ -417,7 +417,7 @@ went:
 The operating point is settled, so nothing happens before SAE, and the read
 still comes 4 ns after it. Of the last decision's 0.98 s, reading and
 expanding the netlist took about 0.6 s. The bench therefore starts one
-ngspice in pipe mode for a sample (glowread.offset.Session), and each decision
+ngspice in pipe mode for a sample (glowread.offset.PipedNgspice), and each decision
 alters the two input sources and runs the transient again on the circuit
 already loaded. It clears the old plots first, so that a run that fails
 cannot hand back the previous decision's outputs. Run one after another, the

@@ -5,7 +5,7 @@ CONFIG := signoff/glowread.toml
 export PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-SEQUENCES := rw_checkerboard rw_inverse split energy standby
+SEQUENCES := rw_checkerboard rw_inverse split energy standby write_read
 GENERATED := spice/array.spice spice/sense_amp_wired.spice benches/pins.inc $(SEQUENCES:%=benches/%_stimulus.inc)
 RW_LOG := build/signoff/glowread.sim.rw/spec/rw/tt/command.log
 

@@ -106,7 +106,8 @@ def output_edge(waves, cycle, bit, clock, vdd):
 
 
 def main(argv=None):
-    args = parse_wave_arguments("python3 -m glowread.rw", "rw", argv)
+    args = parse_wave_arguments("python3 -m glowread.rw", "rw", argv, [
+        ("--errors-only", "count wrong bits and time no read, for sequences judged on their data alone")])
 
     try:
         cycles = sequence(args.sequence)
@@ -116,6 +117,8 @@ def main(argv=None):
         print(f"rw: {error}", file=sys.stderr)
         return 1
     print(f"errors = {errors}")
+    if args.errors_only:
+        return 0
 
     try:
         times = access_times(waves, cycles, args.vdd)

@@ -155,9 +155,16 @@ def _standby():
     return [standby(), write(0, 0x5555), read(0)] + [standby()] * 4
 
 
+# Each test read comes right after one write of the opposite word, and the read
+# before that write leaves the sense amplifiers as every read does. Row 5 is never
+# written, so it holds 0.
+def _write_read():
+    return [standby(), read(5), write(1, MASK), read(5), write(2, 0), read(1)]
+
+
 SEQUENCES = {
     "rw": _rw, "rw_checkerboard": _rw_checkerboard, "rw_inverse": _rw_inverse,
-    "split": _split, "energy": _energy, "standby": _standby,
+    "split": _split, "energy": _energy, "standby": _standby, "write_read": _write_read,
 }
 
 
@@ -182,12 +189,14 @@ def end_time(cycles):
     return t_rise(len(cycles) - 1) + PERIOD
 
 
-def parse_wave_arguments(prog, default_sequence, argv):
-    """Wave file, supply and sequence name of a post script."""
+def parse_wave_arguments(prog, default_sequence, argv, flags=()):
+    """Wave file, supply, sequence name and the given (flag, help) switches of a post script."""
     parser = argparse.ArgumentParser(prog=prog)
     parser.add_argument("wavefile")
     parser.add_argument("--vdd", type=float, required=True)
     parser.add_argument("--sequence", default=default_sequence)
+    for flag, text in flags:
+        parser.add_argument(flag, action="store_true", help=text)
     args = parser.parse_args(argv)
     if args.vdd <= 0:
         parser.error("--vdd must be positive")

@@ -141,6 +141,19 @@ def test_every_bit_of_a_timed_read_needs_an_edge(tmp_path, capsys, bit):
     assert "cycle 58" in err and f"dout{bit} " in err
 
 
+def test_errors_only_counts_a_missing_edge_and_times_nothing(tmp_path, capsys):
+    code, figures, lines, _ = run(tmp_path, capsys, Bench(missing_edges={(58, 3)}), "--errors-only")
+    assert code == 0
+    assert figures == {"errors": "1"}
+    assert any("cycle 58" in line and "dout3 " in line for line in lines)
+
+
+def test_errors_only_clean_run(tmp_path, capsys):
+    code, figures, _, _ = run(tmp_path, capsys, Bench("write_read"), "--sequence", "write_read", "--errors-only")
+    assert code == 0
+    assert figures == {"errors": "0"}
+
+
 def test_edge_after_window_is_rejected(tmp_path, capsys):
     def access(index, bit):
         return 10.5e-9 if (index, bit) == (60, 15) else base_access(index, bit)

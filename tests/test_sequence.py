@@ -62,6 +62,16 @@ def test_other_sequences():
     assert len(idle) == 7 and [c.op for c in idle[3:]] == ["standby"] * 4
 
 
+def test_write_read_reads_follow_one_opposite_write():
+    cycles = sequence("write_read")
+    tests = [cycle for cycle in reads(cycles) if cycles[cycle.index - 1].op == "write"]
+    assert len(tests) == 2
+    assert sorted(cycle.data for cycle in tests) == [0, MASK]
+    for cycle in tests:
+        assert cycles[cycle.index - 1].data == cycle.data ^ MASK
+        assert cycles[cycle.index - 2].op == "read"
+
+
 def test_partial_flip_is_rejected():
     with pytest.raises(SequenceError, match="neither timed nor untimed"):
         build([standby(), write(0, 0x5555), write(1, 0x5554), read(0), read(1)])

@@ -8,7 +8,7 @@ from glowread import stimulus
 from glowread.sequence import BITS, WORDS, reads, sequence, t_input, t_rise
 
 BENCHES = Path(__file__).parent.parent / "benches"
-BENCH_SEQUENCES = ["rw_checkerboard", "rw_inverse", "split", "energy", "standby"]
+BENCH_SEQUENCES = ["rw_checkerboard", "rw_inverse", "split", "energy", "standby", "write_read"]
 SEQUENCE_NAMES = ["rw"] + BENCH_SEQUENCES
 VDD = 1.2
 

@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
-"""Sense-amplifier offset after each previous decision, on the core.
+"""Sense-amplifier offset after each previous decision and after a write of each value, on the core.
 
-SL and SR have no reset devices, so their level when SAE rises could depend on
-the previous decision. SAE fires once on a 100 mV input of one sign, falls for
-6 ns as between two reads at 100 MHz, and fires again on the test input.
+Before the test input, either SAE fires once on a 100 mV input of one sign and
+falls for 6 ns, as between two reads at 100 MHz, or one bitline is pulled to
+ground and restored to VDD while SAE stays low, as a write and the precharge
+after it leave the column. SAE then fires on the test input.
 """
 
 import sys
@@ -22,8 +23,41 @@ HIGH_MV = 41.0
 STEPS = 7
 PREVIOUS_MV = 100.0
 
+# Bitline sources and SAE of each case. The test input follows at 5.1 ns and
+# SAE fires on it at 10 ns.
+READ_SAE = "0 0 0.95n 0 1.05n {vdd} 3.95n {vdd} 4.05n 0 9.95n 0 10.05n {vdd}"
+WRITE_SAE = "0 0 9.95n 0 10.05n {vdd}"
+
+
+def source(start, test_sign, pulled=False):
+    """PWL points of one bitline source: its start level, a write's pull to ground, then the test input."""
+    points = [f"0 {start}"]
+    if pulled:
+        points += [f"1n {start} 1.1n 0 4n 0 4.1n {start}"]
+    points += [f"5n {start} 5.1n {{vcm {test_sign} vd/2}}"]
+    return " ".join(points)
+
+
+def read_case(previous_mv):
+    high, low = ("{vcm + vh/2}", "{vcm - vh/2}") if previous_mv > 0 else ("{vcm - vh/2}", "{vcm + vh/2}")
+    return {"pos": source(high, "+"), "neg": source(low, "-"), "sae": READ_SAE, "previous_mv": abs(previous_mv)}
+
+
+def write_case(bit):
+    # A write of 1 pulls BLB low, a write of 0 pulls BL low.
+    return {"pos": source("{vdd}", "+", pulled=not bit), "neg": source("{vdd}", "-", pulled=bool(bit)),
+            "sae": WRITE_SAE, "previous_mv": 0}
+
+
+CASES = {
+    "after_one": read_case(PREVIOUS_MV),
+    "after_zero": read_case(-PREVIOUS_MV),
+    "after_write_one": write_case(1),
+    "after_write_zero": write_case(0),
+}
+
 DECK = """\
-glowread sense-amplifier offset after a previous decision
+glowread sense-amplifier offset after a previous decision or write
 .include {header}
 .include {netlist}
 .include {stdcells}
@@ -34,16 +68,16 @@ glowread sense-amplifier offset after a previous decision
 vdd vdd 0 {{vdd}}
 vbench vddb 0 {{vdd}}
 
-* previous input, then the test input while SAE is low
-vpos pos 0 pwl(0 {{vcm + vh/2}} 5n {{vcm + vh/2}} 5.1n {{vcm + vd/2}})
-vneg neg 0 pwl(0 {{vcm - vh/2}} 5n {{vcm - vh/2}} 5.1n {{vcm - vd/2}})
+* previous input or write, then the test input while SAE is low
+vpos pos 0 pwl({pos})
+vneg neg 0 pwl({neg})
 xrpos pos bl 0 rppd w=0.5u l=2u
 xrneg neg blb 0 rppd w=0.5u l=2u
 xcbl bl 0 cap_cmim w=9u l=9u
 xcblb blb 0 cap_cmim w=9u l=9u
 
-* two decisions 6 ns apart; precharge off, timer held in standby
-vsae sae_src 0 pwl(0 0 0.95n 0 1.05n {{vdd}} 3.95n {{vdd}} 4.05n 0 9.95n 0 10.05n {{vdd}})
+* precharge off, timer held in standby
+vsae sae_src 0 pwl({sae})
 xdsae sae sae_src vddb 0 sg13g2_buf_4
 xcsae sae 0 cparasitic c=65f
 xdpreb preb vddb vddb 0 sg13g2_buf_1
@@ -68,23 +102,31 @@ meas tran outr_v find v(xcore.{sa}outr) at=12.9n
 """
 
 
-def decide_factory(folder, header, netlist, vdd, previous_mv):
+def deck_text(case, header, netlist, stdcells, sa, vd_mv):
+    return DECK.format(header=header, netlist=netlist, stdcells=stdcells, sa=sa, vd_mv=f"{vd_mv:.6f}",
+                       **{key: (f"{value:g}" if key == "previous_mv" else value) for key, value in case.items()})
+
+
+def decide_factory(folder, header, netlist, vdd, name):
+    case = CASES[name]
     stdcells = stdcell_netlist()
     sa = sense_amp_prefix(netlist)
-    tag = "after_one" if previous_mv > 0 else "after_zero"
     count = 0
 
     def decide(vd_mv):
         nonlocal count
         count += 1
-        text = DECK.format(header=header, netlist=netlist, stdcells=stdcells, sa=sa,
-                           previous_mv=f"{previous_mv:g}", vd_mv=f"{vd_mv:.6f}")
-        figures, log = run_decision(folder, f"{tag}{count}", text, ("first_l", "first_r", "outl_v", "outr_v"),
+        text = deck_text(case, header, netlist, stdcells, sa, vd_mv)
+        figures, log = run_decision(folder, f"{name}{count}", text, ("first_l", "first_r", "outl_v", "outr_v"),
                                     f"at {vd_mv:.3f} mV")
 
-        # the first decision must have gone the previous input's way
-        if (figures["first_l"] < figures["first_r"]) != (previous_mv > 0):
-            raise DecisionError(f"the first decision went against {previous_mv:g} mV; see {log}")
+        # After a decision, the first one must have gone the previous input's way; after a
+        # write, both outputs must still be reset.
+        if case["sae"] == READ_SAE:
+            if (figures["first_l"] < figures["first_r"]) != (name == "after_one"):
+                raise DecisionError(f"the first decision went against the previous input; see {log}")
+        elif min(figures["first_l"], figures["first_r"]) < 0.9 * vdd:
+            raise DecisionError(f"an output left its reset before SAE; see {log}")
         if abs(figures["outl_v"] - figures["outr_v"]) < 0.1 * vdd:
             raise DecisionError(f"the latch has not resolved 2.9 ns after SAE at {vd_mv:.3f} mV; see {log}")
         return figures["outl_v"] < figures["outr_v"]
@@ -98,19 +140,18 @@ def main():
         return 2
     folder, header, netlist, vdd = given
 
-    def search(previous_mv):
-        decide = decide_factory(folder, header, netlist, vdd, previous_mv)
-        return bisect_offset(decide, LOW_MV, HIGH_MV, STEPS)
+    def search(name):
+        return bisect_offset(decide_factory(folder, header, netlist, vdd, name), LOW_MV, HIGH_MV, STEPS)
 
     try:
-        with ThreadPoolExecutor(2) as pool:
-            after_one, after_zero = pool.map(search, (PREVIOUS_MV, -PREVIOUS_MV))
+        with ThreadPoolExecutor(len(CASES)) as pool:
+            offsets = dict(zip(CASES, pool.map(search, CASES)))
     except (DecisionError, OffsetRangeError) as error:
         print(f"history: {error}", file=sys.stderr)
         return 1
-    print(f"offset_after_one_mv = {after_one:.3f}")
-    print(f"offset_after_zero_mv = {after_zero:.3f}")
-    print(f"history_shift_mv = {abs(after_one - after_zero):.3f}")
+    for name, offset in offsets.items():
+        print(f"offset_{name}_mv = {offset:.3f}")
+    print(f"history_shift_mv = {max(offsets.values()) - min(offsets.values()):.3f}")
     return 0
 
 

@@ -41,7 +41,7 @@ def check_read(waves, cycle, vdd):
         if count > 1:
             problems.append(f"dout{bit} crosses VDD/2 {count} times within one period of the clock")
 
-    problems += wrong_bits(waves, cycle, vdd)
+    problems += [message for _, message in wrong_bits(waves, cycle, vdd)]
     return latest - clock, problems
 
 

@@ -131,6 +131,7 @@ def validate_measured(measured, where="measured figures"):
         "offset_sigma_mv": number(measured, "offset_sigma_mv", "not negative", where),
         "offset_mean_mv": number(measured, "offset_mean_mv", where=where),
         "timer_sigma_ps": number(measured, "timer_sigma_ps", "not negative", where),
+        "history_shift_mv": number(measured, "history_shift_mv", "not negative", where),
     }
     source = measured.get("source")
     if not isinstance(source, str) or not source.strip():
@@ -140,7 +141,7 @@ def validate_measured(measured, where="measured figures"):
 
 
 def load_measured(path):
-    """Offset sigma and mean and timer sigma of the tt mismatch runs (model/measured_tt.json)."""
+    """Offset sigma and mean, timer sigma and the offset's history shift at tt (model/measured_tt.json)."""
     return validate_measured(read_json(path, "measured file"), str(path))
 
 
@@ -231,9 +232,12 @@ def evaluate_point(point, measured, sigma_vt):
     t_chain = point["chain_delay_ps"] * 1e-12
     split_chain = bitline_split(point, t_chain)
 
-    # offset, carried from tt through the input pair's gm/I
+    # Offset, carried from tt through the input pair's gm/I. The mean is measured
+    # from rest, and the largest shift after a previous read or write of either
+    # value is taken off the margin whole, so the figure holds for any read.
     sigma_os = measured["offset_sigma_mv"] * 1e-3 * point["input_gm_over_i_tt"] / point["input_gm_over_i"]
     mu_os = measured["offset_mean_mv"] * 1e-3
+    shift = measured["history_shift_mv"] * 1e-3
 
     # split spread: timer mismatch and the cell's access device
     sigma_t = measured["timer_sigma_ps"] * 1e-12
@@ -247,7 +251,7 @@ def evaluate_point(point, measured, sigma_vt):
     sigma = math.sqrt(sigma_os ** 2 + sigma_n ** 2 + sigma_split ** 2)
     if not sigma > 0:
         raise ModelError(f"{where}: the total sigma is zero")
-    margin = split - abs(mu_os)
+    margin = split - abs(mu_os) - shift
     log_p_bit = float(log_ndtr(-margin / sigma))
     log_p_frame = frame_failure_log(log_p_bit)
 
@@ -256,7 +260,7 @@ def evaluate_point(point, measured, sigma_vt):
         "split_mv": split * 1e3, "split_chain_mv": split_chain * 1e3,
         "t_w_ps": t_w * 1e12, "chain_delay_ps": point["chain_delay_ps"],
         "c_eq_ff": c_eq * 1e15, "i_cell_ua": i_cell * 1e6,
-        "sigma_os_mv": sigma_os * 1e3, "mu_os_mv": mu_os * 1e3,
+        "sigma_os_mv": sigma_os * 1e3, "mu_os_mv": mu_os * 1e3, "history_shift_mv": shift * 1e3,
         "sigma_split_mv": sigma_split * 1e3, "sigma_n_mv": sigma_n * 1e3, "sigma_mv": sigma * 1e3,
         "margin_mv": margin * 1e3,
         "p_bit": math.exp(log_p_bit), "p_frame": math.exp(log_p_frame),

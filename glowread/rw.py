@@ -34,15 +34,15 @@ def clock_edge(waves, cycle, vdd):
 
 
 def wrong_bits(waves, cycle, vdd):
-    """Messages for the DOUT bits of a read that are wrong at the read sample."""
+    """(bit, message) of each DOUT bit of a read that is wrong at the read sample."""
     at = t_rise(cycle.index) + READ_SAMPLE
-    messages = []
+    wrong = []
     for bit in range(BITS):
         want = cycle.data >> bit & 1
         voltage = float(sample(waves.time, waves[dout(bit)], at))
         if not level_ok(voltage, want, vdd):
-            messages.append(f"dout{bit} is {voltage:.3f} V at {at * 1e9:.2f} ns, expected {want}")
-    return messages
+            wrong.append((bit, f"dout{bit} is {voltage:.3f} V at {at * 1e9:.2f} ns, expected {want}"))
+    return wrong
 
 
 def count_errors(waves, cycles, vdd, report, held=None):
@@ -54,7 +54,7 @@ def count_errors(waves, cycles, vdd, report, held=None):
         start = t_rise(cycle.index)
 
         if cycle.op == "read":
-            for message in wrong_bits(waves, cycle, vdd):
+            for _, message in wrong_bits(waves, cycle, vdd):
                 errors += 1
                 report(f"{cycle.describe()}: {message}")
             held = cycle.data
@@ -73,8 +73,8 @@ def count_errors(waves, cycles, vdd, report, held=None):
     return errors
 
 
-def access_times(waves, cycles, vdd):
-    """Access time (s) of every timed read, keyed by cycle index."""
+def access_times(waves, cycles, vdd, skip=frozenset()):
+    """Access time (s) of every timed read, keyed by cycle index, leaving out the (cycle index, bit) in skip."""
     times = {}
     for cycle in cycles:
         if cycle.op != "read":
@@ -85,6 +85,8 @@ def access_times(waves, cycles, vdd):
 
         latest = clock
         for bit in range(BITS):
+            if (cycle.index, bit) in skip:
+                continue
             edge = output_edge(waves, cycle, bit, clock, vdd)
             if edge is None:
                 raise MeasureError(
@@ -93,6 +95,19 @@ def access_times(waves, cycles, vdd):
             latest = max(latest, edge)
         times[cycle.index] = latest - clock
     return times
+
+
+def wrong_or_unflipped(waves, cycles, vdd):
+    """(cycle index, bit) of each read bit that is wrong, or that follows a wrong read of the same bit and so has
+    no edge to make."""
+    found, previous = set(), set()
+    for cycle in cycles:
+        if cycle.op != "read":
+            continue
+        wrong = {bit for bit, _ in wrong_bits(waves, cycle, vdd)}
+        found |= {(cycle.index, bit) for bit in wrong | previous}
+        previous = wrong
+    return frozenset(found)
 
 
 def direction(cycle, bit):
@@ -107,7 +122,7 @@ def output_edge(waves, cycle, bit, clock, vdd):
 
 def main(argv=None):
     args = parse_wave_arguments("python3 -m glowread.rw", "rw", argv, [
-        ("--errors-only", "count wrong bits and time no read, for sequences judged on their data alone")])
+        ("--skip-wrong-bits", "time only the bits that read right, so that a wrong bit is counted, not a void run")])
 
     try:
         cycles = sequence(args.sequence)
@@ -117,11 +132,10 @@ def main(argv=None):
         print(f"rw: {error}", file=sys.stderr)
         return 1
     print(f"errors = {errors}")
-    if args.errors_only:
-        return 0
 
+    skip = wrong_or_unflipped(waves, cycles, args.vdd) if args.skip_wrong_bits else frozenset()
     try:
-        times = access_times(waves, cycles, args.vdd)
+        times = access_times(waves, cycles, args.vdd, skip)
     except MeasureError as error:
         print(f"rw: rejected, {error}", file=sys.stderr)
         return 1

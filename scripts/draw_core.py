@@ -296,8 +296,11 @@ def build(name, rows, ports=(), order=None):
             (net, x + shifts[index], y, layer, index) for net, x, y, layer in pins]
 
     # The quad puts the gates of one input next to the axis, so a stub on the
-    # axis runs between grounded guards up to the channel's last shield.
-    for channel in channels if mirror else ():
+    # axis runs between grounded guards up to the channel's last shield, in
+    # each channel that has shields.
+    for channel, tracks_listed in zip(channels, order) if mirror else ():
+        if GUARD[0] not in tracks_listed.split():
+            continue
         channel += [(GUARD[0], x + side * GUARD[1], y, "guard", index)
                     for net, x, y, layer, index in list(channel)
                     if net in AXIS and layer == "m3" and abs(x - centre) < 0.001 for side in (-1, 1)]
@@ -502,9 +505,10 @@ NMOS_MIRROR = "\n".join([dummy("nmos", 0.4, 0.3)] + interleave("nmos", 0.4, 0.3,
 # order about one axis: the input pair as a common-centroid quad, each side's
 # device in two halves, with the tail in the middle; the NMOS of the latch,
 # with the cross-coupled pair on the axis and the NAND latch outside it; their
-# PMOS in the same order; precharge. Only the output driver, on qb, sits
-# outside the mirrored runs. The cross-coupled pair next to the axis keeps
-# outl and outr short, since they swing on every read.
+# PMOS in the same order, with the SL and SR equalizer in the middle;
+# precharge. Only the output driver, on qb, sits outside the mirrored runs.
+# The cross-coupled pair next to the axis keeps outl and outr short, since
+# they swing on every read.
 SENSE_AMP = ["""
 - edge axis
 - tap ptap1 VSS
@@ -537,6 +541,7 @@ sa xsp2 pmos 0.3 0.13 1 q qb VDD
 sa xsp1 pmos 1.2 0.13 1 q outl VDD
 sa xrstl pmos 0.5 0.13 1 outl SAE VDD
 sa xpl pmos 0.3 0.15 1 outl outr VDD
+sa xeqs pmos 0.3 0.13 1 sr SAE sl
 sa xpr *pmos 0.3 0.15 1 outr outl VDD
 sa xrstr *pmos 0.5 0.13 1 outr SAE VDD
 sa xrp1 *pmos 1.2 0.13 1 qb outr VDD

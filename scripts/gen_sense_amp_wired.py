@@ -9,11 +9,11 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # Wire capacitance on each inner net of column 15's drawn sense amplifier, in
 # fF: the sum of the extracted capacitors on the net, coupling included (the
-# core's extracted netlist in `signoff sim signoff/core.toml read --corner
-# tt`, commit 9261388).
+# core's extracted netlist in `signoff run signoff/core.toml`, read bench at
+# tt, drawing with the SL and SR equalizer).
 WIRES = {
-    "outl": 8.90, "outr": 8.87, "sl": 6.60, "sr": 6.60, "cs": 6.80,
-    "q": 10.85, "qb": 10.80, "sq": 2.51, "rq": 2.51,
+    "outl": 9.76, "outr": 9.73, "sl": 10.25, "sr": 9.89, "cs": 6.80,
+    "q": 10.58, "qb": 13.26, "sq": 2.34, "rq": 2.36,
 }
 
 

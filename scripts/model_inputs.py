@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write model/measured_tt.json from the tt mismatch runs of a signoff build folder."""
+"""Write model/measured_tt.json from the tt mismatch and history runs of a signoff build folder."""
 
 import argparse
 import csv
@@ -112,6 +112,18 @@ def timer_sigma(spec, given_ps, given_source):
     return given_ps, f"{given_ps:.2f} ps from the {given_source}, since this folder holds no timer samples"
 
 
+def history_shift(spec):
+    """Largest shift of the offset after a previous read or write (mV), from the history run at tt."""
+    found = log_figures(spec / "history" / "tt" / "command.log")
+    if "history_shift_mv" not in found:
+        raise InputError(f"{spec / 'history' / 'tt' / 'command.log'}: no history_shift_mv")
+    shift = found["history_shift_mv"]
+    judged = values_row(spec, "offset_history", "mV")
+    if judged is not None and not math.isclose(judged, shift, rel_tol=1e-6):
+        raise InputError(f"history shift of the run is {shift} mV, values.csv has {judged} mV")
+    return shift
+
+
 def measure(build, source, given_ps=None, given_source=None):
     spec = Path(build) / "spec"
     folders = sample_folders(spec / "offset")
@@ -130,7 +142,8 @@ def measure(build, source, given_ps=None, given_source=None):
         "offset_mean_mv": round(statistics.fmean(offsets), 4),
         "offset_samples": len(offsets),
         "timer_sigma_ps": round(sigma_ps, 4),
-        "source": f"offset: {source}; timer sigma: {timer_source}",
+        "history_shift_mv": history_shift(spec),
+        "source": f"offset and history: {source}; timer sigma: {timer_source}",
     }
 
 

@@ -12,17 +12,18 @@ xcbl BL VSS cap_cmim w=9u l=9u
 xcblb BLB VSS cap_cmim w=9u l=9u
 
 * Periphery wiring. Only column 15 is drawn, and the model bench's C_BL of
-* column 15 at tt is 164.3 fF with the extracted core against 147.3 fF with
+* column 15 at tt is 166.98 fF with the extracted core against 150.73 fF with
 * the schematic core (signoff sim of the model bench at tt, with and without
-* --schematic, commit 9261388), so the schematic columns carry the difference.
-xwbl BL VSS cparasitic c=17.1f
-xwblb BLB VSS cparasitic c=17.1f
+* --schematic, drawing with the SL and SR equalizer), so the schematic
+* columns carry the difference.
+xwbl BL VSS cparasitic c=16.25f
+xwblb BLB VSS cparasitic c=16.25f
 
 * Column 15's drawn share of the SAE and PREB lines and its DOUT wire, the
 * extracted capacitance on the core's ports apart from the bitlines (the
-* core's extracted netlist in `signoff sim signoff/core.toml read --corner
-* tt`, commit 9261388)
-xwsae SAE VSS cparasitic c=12.25f
-xwpreb PREB VSS cparasitic c=3.95f
-xwdout DOUT VSS cparasitic c=5.77f
+* core's extracted netlist in `signoff run signoff/core.toml`, read bench at
+* tt, drawing with the SL and SR equalizer)
+xwsae SAE VSS cparasitic c=14.25f
+xwpreb PREB VSS cparasitic c=4.05f
+xwdout DOUT VSS cparasitic c=5.89f
 .ends column

@@ -24,11 +24,17 @@ xnr outr outl sr VSS sg13_lv_nmos w=2u l=0.3u ng=2
 xpl outl outr VDD VDD sg13_lv_pmos w=0.3u l=0.15u ng=1
 xpr outr outl VDD VDD sg13_lv_pmos w=0.3u l=0.15u ng=1
 
-* Outputs reset while SAE is low. SL and SR have no reset devices: the cross
-* NMOS pull them up to a threshold below VDD, which takes less charge a read
-* and leaves the cross NMOS a smaller share of the offset than resets to VDD.
+* outputs reset while SAE is low
 xrstl outl SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 xrstr outr SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+
+* SL and SR equalized while SAE is low. A write leaves the node under its low
+* bitline floating, and the precharge then lifts it far above the other, so
+* without this the next read leans toward the written data. Resets of SL and
+* SR to VDD would do the same for about 13 fJ more a read, since the cross
+* NMOS only pull them to a threshold below VDD. The equalizer also takes out
+* the difference that the cross NMOS thresholds leave between reads.
+xeqs sl SAE sr VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 * NAND SR latch straight on outl and outr: outl falling (BL above BLB) sets q.
 * The input devices sit at the foot of each stack, so that the load on outl

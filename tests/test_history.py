@@ -7,21 +7,34 @@ history = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(history)
 
 
-def deck(previous_mv, vd_mv):
-    return history.DECK.format(header="h.spice", netlist="n.spice", stdcells="s.spice", sa="xsa_",
-                               previous_mv=f"{previous_mv:g}", vd_mv=f"{vd_mv:.6f}")
+def deck(name, vd_mv):
+    return history.deck_text(history.CASES[name], "h.spice", "n.spice", "s.spice", "xsa_", vd_mv)
+
+
+def line(text, start):
+    return next(each for each in text.splitlines() if each.startswith(start))
 
 
 def test_deck_fires_twice_with_the_test_input_between():
-    text = deck(100, -3.5)
+    text = deck("after_one", -3.5)
     assert ".param vh=100m" in text
     assert ".param vd=-3.500000m" in text
-    sae = next(line for line in text.splitlines() if line.startswith("vsae"))
-    assert sae.count("{vdd}") == 3
+    assert line(text, "vsae").count("{vdd}") == 3
+    assert "{vcm + vh/2}" in line(text, "vpos") and "{vcm - vh/2}" in line(text, "vneg")
 
 
 def test_both_signs_of_the_previous_input():
-    assert ".param vh=-100m" in deck(-100, 0)
+    text = deck("after_zero", 0)
+    assert "{vcm - vh/2}" in line(text, "vpos") and "{vcm + vh/2}" in line(text, "vneg")
+
+
+def test_a_write_pulls_one_bitline_low_while_sae_stays_low():
+    for name, pulled, held in (("after_write_one", "vneg", "vpos"), ("after_write_zero", "vpos", "vneg")):
+        text = deck(name, 2.0)
+        assert line(text, "vsae").count("{vdd}") == 1
+        assert " 1.1n 0 4n 0 " in line(text, pulled)
+        assert " 0 " not in line(text, held).split("pwl(0 ", 1)[1]
+        assert line(text, "vpos").endswith("{vcm + vd/2})") and line(text, "vneg").endswith("{vcm - vd/2})")
 
 
 def test_missing_environment_fails(monkeypatch, capsys):

@@ -46,7 +46,8 @@ def point(**changes):
     return params
 
 
-QUIET = {"offset_sigma_mv": 0.0, "offset_mean_mv": 0.0, "timer_sigma_ps": 0.0, "source": "hand-made figures"}
+QUIET = {"offset_sigma_mv": 0.0, "offset_mean_mv": 0.0, "timer_sigma_ps": 0.0, "history_shift_mv": 0.0,
+         "source": "hand-made figures"}
 
 
 def split_of(params, measured=QUIET):
@@ -104,12 +105,27 @@ def test_table_must_cover_the_bitline(table):
 def test_failure_probability_known_answer():
     # sigma = hypot(30, 0, 40) = 50 mV and margin 170 - |-20| = 150 mV, so p_bit = Phi(-3)
     gm_over_i = 0.040 / (0.170 * SIGMA_VT_ACCESS)
-    measured = {"offset_sigma_mv": 30.0, "offset_mean_mv": -20.0, "timer_sigma_ps": 0.0, "source": "hand"}
+    measured = {"offset_sigma_mv": 30.0, "offset_mean_mv": -20.0, "timer_sigma_ps": 0.0, "history_shift_mv": 0.0, "source": "hand"}
     result = split_of(point(access_gm_over_i=gm_over_i), measured)
     assert result["sigma_split_mv"] == pytest.approx(40.0, rel=1e-3)
     assert result["p_bit"] == pytest.approx(1.3498980e-3, rel=1e-4)
     assert result["p_frame"] == pytest.approx(0.2923512, rel=1e-4)
     assert result["log10_p_frame"] == pytest.approx(math.log10(0.2923512), abs=1e-4)
+
+
+def test_history_shift_comes_off_the_margin():
+    # as above, with 10 mV of shift after a write: margin 140 mV, p_bit = Phi(-2.8)
+    gm_over_i = 0.040 / (0.170 * SIGMA_VT_ACCESS)
+    measured = {"offset_sigma_mv": 30.0, "offset_mean_mv": 20.0, "timer_sigma_ps": 0.0, "history_shift_mv": 10.0,
+                "source": "hand"}
+    result = split_of(point(access_gm_over_i=gm_over_i), measured)
+    assert result["margin_mv"] == pytest.approx(140.0, rel=1e-3)
+    assert result["p_bit"] == pytest.approx(2.5551303e-3, rel=1e-4)
+
+    with pytest.raises(ModelError, match="history_shift_mv"):
+        split_of(point(), dict(measured, history_shift_mv=-1.0))
+    with pytest.raises(ModelError, match="history_shift_mv"):
+        split_of(point(), {key: value for key, value in measured.items() if key != "history_shift_mv"})
 
 
 def test_timer_sigma_term():
@@ -198,7 +214,8 @@ def test_grid_worst_and_timing():
         for temp in (-40, 27, 125):
             table = {"v_bl": [vdd, vdd - 0.2, vdd - 0.4], "i_ua": [20 * vdd / 1.2, 18 * vdd / 1.2, 15 * vdd / 1.2]}
             grid.append(point(vdd=vdd, temp=temp, cell_iv=table, t_f_ps=180 + temp / 2))
-    measured = {"offset_sigma_mv": 8.0, "offset_mean_mv": -15.0, "timer_sigma_ps": 18.5, "source": "hand"}
+    measured = {"offset_sigma_mv": 8.0, "offset_mean_mv": -15.0, "timer_sigma_ps": 18.5, "history_shift_mv": 1.5,
+                "source": "hand"}
 
     start = time.perf_counter()
     result = model.evaluate(point(), grid, measured)
@@ -303,6 +320,7 @@ def test_model_inputs_known_answer(tmp_path):
     assert measured["offset_mean_mv"] == pytest.approx(-10.0, abs=1e-4)
     assert measured["offset_sigma_mv"] == pytest.approx(2 * math.sqrt(30 / 29), abs=1e-4)
     assert measured["timer_sigma_ps"] == 21.25
+    assert measured["history_shift_mv"] == 0.75
     assert "CI run of commit abc1234" in measured["source"]
 
 
@@ -357,6 +375,21 @@ def test_model_inputs_timer_sigma_given(inputs_folder):
     assert "CI run of commit 6b20fea" in measured["source"]
 
 
+def test_model_inputs_needs_the_history_run(inputs_folder, capsys):
+    log = inputs_folder / "spec" / "history" / "tt" / "command.log"
+    log.write_text(log.read_text().replace("history_shift_mv = 0.750\n", ""))
+    assert run_inputs(inputs_folder) == 1
+    assert "history_shift_mv" in capsys.readouterr().err
+    log.unlink()
+    assert run_inputs(inputs_folder) == 1
+
+
+def test_model_inputs_history_disagrees_with_signoff(inputs_folder):
+    values = inputs_folder / "spec" / "values.csv"
+    values.write_text(values.read_text().replace("offset_history,tt,0.75", "offset_history,tt,0.5"))
+    assert run_inputs(inputs_folder) == 1
+
+
 def test_model_inputs_disagrees_with_signoff(inputs_folder):
     values = inputs_folder / "spec" / "values.csv"
     values.write_text(values.read_text().replace("2.03419", "2.0"))
@@ -406,7 +439,8 @@ def test_model_report_garbled_figures(report_folder, old, new):
 
 def test_model_report_reads_what_evaluate_writes(tmp_path, capsys):
     # each corner's grid is evaluate()'s own result, dumped as it stands
-    measured = {"offset_sigma_mv": 8.0, "offset_mean_mv": -15.0, "timer_sigma_ps": 18.5, "source": "hand"}
+    measured = {"offset_sigma_mv": 8.0, "offset_mean_mv": -15.0, "timer_sigma_ps": 18.5, "history_shift_mv": 1.5,
+                "source": "hand"}
     for scale, (corner, process) in enumerate(model_report.CORNERS.items(), 1):
         folder = tmp_path / "spec" / "model" / corner
         folder.mkdir(parents=True)

@@ -141,17 +141,37 @@ def test_every_bit_of_a_timed_read_needs_an_edge(tmp_path, capsys, bit):
     assert "cycle 58" in err and f"dout{bit} " in err
 
 
-def test_errors_only_counts_a_missing_edge_and_times_nothing(tmp_path, capsys):
-    code, figures, lines, _ = run(tmp_path, capsys, Bench(missing_edges={(58, 3)}), "--errors-only")
+def test_skip_wrong_bits_counts_a_missing_edge_and_times_the_rest(tmp_path, capsys):
+    def access(index, bit):
+        return 1.8e-9 if (index, bit) == (58, 4) else base_access(index, bit)
+
+    bench = Bench(access=access, missing_edges={(58, 3)})
+    code, figures, lines, _ = run(tmp_path, capsys, bench, "--skip-wrong-bits")
     assert code == 0
-    assert figures == {"errors": "1"}
+    assert figures == {"errors": "1", "access_ns": "1.8000"}
     assert any("cycle 58" in line and "dout3 " in line for line in lines)
 
 
-def test_errors_only_clean_run(tmp_path, capsys):
-    code, figures, _, _ = run(tmp_path, capsys, Bench("write_read"), "--sequence", "write_read", "--errors-only")
+def test_skip_wrong_bits_after_a_wrong_untimed_read(tmp_path, capsys):
+    # dout15 turns to 1 in the untimed read of 0 at cycle 3, so the read of 1 at cycle 5 has no edge on it
+    bench = Bench("write_read")
+    turn = t_rise(3) + CLOCK_DELAY + 1e-9
+    bench.dout[15] = [point for point in bench.dout[15] if point[0] < t_rise(3)] + [
+        (turn - RAMP / 2, 0.0), (turn + RAMP / 2, VDD)]
+    code, figures, _, _ = run(tmp_path, capsys, bench, "--sequence", "write_read")
+    assert code != 0
+    code, figures, lines, _ = run(tmp_path, capsys, bench, "--sequence", "write_read", "--skip-wrong-bits")
     assert code == 0
-    assert figures == {"errors": "0"}
+    # wrong at the read of cycle 3 and through the hold of the write after it
+    assert figures == {"errors": "2", "access_ns": "1.1500"}
+    assert any(line.startswith("cycle 3 read") and "dout15 " in line for line in lines)
+    assert any(line.startswith("cycle 4 write") and "dout15 loses" in line for line in lines)
+
+
+def test_skip_wrong_bits_on_the_write_read_sequence(tmp_path, capsys):
+    code, figures, _, _ = run(tmp_path, capsys, Bench("write_read"), "--sequence", "write_read", "--skip-wrong-bits")
+    assert code == 0
+    assert figures == {"errors": "0", "access_ns": "1.1500"}
 
 
 def test_edge_after_window_is_rejected(tmp_path, capsys):

@@ -11,8 +11,9 @@ from pathlib import Path
 CONFIG = "crossings/crossings.toml"
 CROSSINGS = ["ss_hot", "ff_cold", "ff_hot_low", "ss_fast_wires", "ff_slow_wires"]
 BENCHES = ["snm", "timer", "offset", "bias", "split"]
-# rw only where it is slowest: ss at 1.08 V is slower hot than at ss_cold
-LONG_RUNS = [("rw", "ss_hot")]
+# rw only where it is slowest: ss at 1.08 V is slower hot than at ss_cold, and
+# slower still with slow passives
+LONG_RUNS = [("rw", "ss_hot"), ("rw", "ss_hot_slow_wires")]
 RESULTS = Path("crossings/results.md")
 SIGNOFF_VALUES = Path("build/signoff/glowread/spec/values.csv")
 

@@ -45,7 +45,7 @@ xcwl15 wl15 0 cparasitic c=55f
 * (SAE and PREB as in the model bench: gate charge and drawn wire of 15 columns)
 xcbl bl 0 cap_cmim w=9u l=9u
 xcblb blb 0 cap_cmim w=9u l=9u
-xcsae sae 0 cparasitic c=310f
+xcsae sae 0 cparasitic c=334f
 xcpreb preb 0 cparasitic c=102f
 xcwen wen 0 cparasitic c=40f
 xload dout_load dout vddb 0 sg13g2_inv_1

@@ -39,11 +39,11 @@ GM_DROP = 0.1
 # one column's pin draws over a full edge at tt (one throw-away run of the
 # schematic cells) plus the column's own wire in spice/column.spice, times 15,
 # plus the wire that spice/glowread.spice and spice/array.spice put on the
-# net: SAE 5.1 and 14.25 fF a column and 20 fF of wire, PREB 1.39 and 4.05 fF
+# net: SAE 6.6 and 14.29 fF a column and 20 fF of wire, PREB 1.39 and 4.05 fF
 # and 20 fF, WEN 3.73 fF and 15 fF, a bitcell's WL 1.38 fF and 10 fF. The
 # timer run, which has no column, puts column 15's own cell on each wordline
 # as well. The top level's other wire loads are taken as they are.
-OTHER_COLUMNS = {"sae": "310f", "preb": "102f", "wen": "71f"}
+OTHER_COLUMNS = {"sae": "334f", "preb": "102f", "wen": "71f"}
 OTHER_CELLS_WL = "31f"
 OWN_CELL_WL = "1.4f"
 TOP_WIRES = {"wlen": "10f", "biasen": "5f", "rst": "15f"}

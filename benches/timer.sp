@@ -25,7 +25,7 @@ xtimer biasen rwl rst stby done vdd 0 sense_timer
 
 * loads: the open row, and lumped estimates of the columns on SAE, PREB and WEN
 xcwl0 wl0 0 cparasitic c=55f
-xcsae sae 0 cparasitic c=310f
+xcsae sae 0 cparasitic c=334f
 xcpreb preb 0 cparasitic c=102f
 xcwen wen 0 cparasitic c=40f
 

@@ -515,7 +515,7 @@ SENSE_AMP = ["""
 sa dummy nmos 6.2 0.13 2 VSS VSS VSS
 sa xinl_a nmos 6.2 0.13 2 sl BL cs
 sa xinr_a nmos 6.2 0.13 2 sr BLB cs
-sa xtail nmos 1.3 0.13 1 cs SAE VSS
+sa xtail nmos 2 0.13 1 cs SAE VSS
 sa xinr_b *nmos 6.2 0.13 2 sr BLB cs
 sa xinl_b *nmos 6.2 0.13 2 sl BL cs
 sa dummy *nmos 6.2 0.13 2 VSS VSS VSS
@@ -524,12 +524,12 @@ sa dummy *nmos 6.2 0.13 2 VSS VSS VSS
 """, """
 - edge axis
 - tap ptap1 VSS
-sa xsn2 nmos 1 0.13 1 q qb sq
-sa xsn1 nmos 1 0.13 1 sq outl VSS
+sa xsn2 nmos 1.5 0.13 1 q qb sq
+sa xsn1 nmos 1.5 0.13 1 sq outl VSS
 sa xnl nmos 2 0.3 2 outl outr sl
 sa xnr *nmos 2 0.3 2 outr outl sr
-sa xrn1 *nmos 1 0.13 1 rq outr VSS
-sa xrn2 *nmos 1 0.13 1 qb q rq
+sa xrn1 *nmos 1.5 0.13 1 rq outr VSS
+sa xrn2 *nmos 1.5 0.13 1 qb q rq
 - tap ptap1 VSS
 - edge axis
 sa xoutn nmos 1 0.13 1 DOUT qb VSS
@@ -538,13 +538,13 @@ sa xoutn nmos 1 0.13 1 DOUT qb VSS
 - edge axis
 - tap ntap1 VDD
 sa xsp2 pmos 0.3 0.13 1 q qb VDD
-sa xsp1 pmos 1.2 0.13 1 q outl VDD
+sa xsp1 pmos 1.6 0.13 1 q outl VDD
 sa xrstl pmos 0.5 0.13 1 outl SAE VDD
-sa xpl pmos 0.3 0.15 1 outl outr VDD
+sa xpl pmos 0.6 0.15 1 outl outr VDD
 sa xeqs pmos 0.3 0.13 1 sr SAE sl
-sa xpr *pmos 0.3 0.15 1 outr outl VDD
+sa xpr *pmos 0.6 0.15 1 outr outl VDD
 sa xrstr *pmos 0.5 0.13 1 outr SAE VDD
-sa xrp1 *pmos 1.2 0.13 1 qb outr VDD
+sa xrp1 *pmos 1.6 0.13 1 qb outr VDD
 sa xrp2 *pmos 0.3 0.13 1 qb q VDD
 - tap ntap1 VDD
 - edge axis

@@ -12,8 +12,8 @@ ROOT = Path(__file__).resolve().parent.parent
 # core's extracted netlist in `signoff run signoff/core.toml`, read bench at
 # tt, drawing with the SL and SR equalizer).
 WIRES = {
-    "outl": 9.76, "outr": 9.73, "sl": 10.25, "sr": 9.89, "cs": 6.80,
-    "q": 10.58, "qb": 13.26, "sq": 2.34, "rq": 2.36,
+    "outl": 9.95, "outr": 9.92, "sl": 10.42, "sr": 10.06, "cs": 6.80,
+    "q": 10.73, "qb": 13.44, "sq": 2.51, "rq": 2.53,
 }
 
 

@@ -23,7 +23,7 @@ xwblb BLB VSS cparasitic c=16.25f
 * extracted capacitance on the core's ports apart from the bitlines (the
 * core's extracted netlist in `signoff run signoff/core.toml`, read bench at
 * tt, drawing with the SL and SR equalizer)
-xwsae SAE VSS cparasitic c=14.25f
+xwsae SAE VSS cparasitic c=14.29f
 xwpreb PREB VSS cparasitic c=4.05f
-xwdout DOUT VSS cparasitic c=5.89f
+xwdout DOUT VSS cparasitic c=5.97f
 .ends column

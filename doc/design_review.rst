@@ -5,7 +5,8 @@ The design went through a review before any circuit was drawn (findings R1 to
 R12, and case S1 on the ramp capacitance), through a second review of the
 built schematic circuit (findings R13 to R18), and through a third review of
 the circuit with its core drawn (findings R19 to R25). Findings R26 and R27
-came up while those were mended. This table records how the circuit answers each
+came up while those were mended, and R28 and R29 later, with their runs named
+in the row. This table records how the circuit answers each
 finding and which run covers it. A run that does not exist yet is marked as
 not run. Rows R1 to R18 take their figures from the CI run of commit a5a41c9,
 rows R19 to R27 from the CI run of commit a60bb4c (``make test``; extracted
@@ -340,3 +341,15 @@ signoff/pending.
        latch's state does not change the load on the StrongARM's outputs;
        the history bench's shift is 1.27 mV (note on the NAND latch).
      - rw at every corner; history bench at tt
+   * - R28
+     - A read right after a write of the opposite data read wrong on
+       mismatch samples at ff_hot.
+     - serious
+     - SL and SR equalized while SAE is low (note on reads right after a write).
+     - write_read bench, 8 samples at ff_hot; history bench
+   * - R29
+     - Access 4.0611 ns at ss 1.08 V 125 C with slow passives.
+     - serious
+     - Faster path from SAE to DOUT (note on the access time with slow
+       passives).
+     - rw at ss_hot_slow_wires in make crossings

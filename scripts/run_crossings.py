@@ -112,7 +112,7 @@ def main(argv=None):
         "with the extracted core in the bias, split, offset and rw benches and the schematic timer in the",
         "timer bench. Each block's shortest bench runs once at each crossing of crossings/crossings.toml,",
         "and every row of the sign-off configuration that the bench feeds is judged there. rw runs at",
-        "ss_hot alone, the slowest point of the specified range.",
+        "ss_hot and ss_hot_slow_wires alone, the slowest points of the specified range.",
         "",
         *spread_lines(results, args.values),
         "",

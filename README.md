@@ -49,7 +49,7 @@ over supply and temperature from block runs at each corner. The datasheet sits i
 | clock period | 10 ns | 100 MHz, high and low phases of 5 ns each |
 | set-up of A, WE, STBY and DIN to the rising clock edge | 2.5 ns | as every bench applies them |
 | hold of A, WE, STBY and DIN after the rising clock edge | 7.5 ns | as every bench holds them, until 2.5 ns after the falling edge |
-| access time, rising clock edge to DOUT | at most 4 ns (specification) | 2.47 ns at tt, 3.75 ns at ss_cold, the slowest corner |
+| access time, rising clock edge to DOUT | at most 4 ns (specification) | 2.40 ns at tt, 3.63 ns at ss_cold, the slowest corner; 3.95 ns at ss, 1.08 V, 125 C with res, cap and hbt at wcs, the slowest point of the specified range (`make crossings`) |
 
 The benches change every input a quarter period before the rising edge and
 keep it for a whole period, so these set-up and hold times are the ones the
@@ -58,58 +58,64 @@ design is signed off with. Shorter ones have not been characterised.
 ## Results
 
 Every figure below comes from the CI run (`.ci/run` on a clean clone of commit
-a60bb4c, 8 cores), unless its row says otherwise. Whole-circuit
-figures (rw, split, energy, standby), the bias lead and the offset rows come
-from the extracted core, with the fifteen schematic columns carrying the drawn
-column's wiring; the timer rows from the schematic timer; read SNM from the
-schematic bitcell. Rows not met stand in signoff/pending with their best
-figure. That run took 16.5 minutes of wall time and 122.2 CPU-minutes on
-8 cores with nothing else running (its last line), within the 35 minutes and
-160 CPU-minutes that CI allows. The same design with the benches before their
-last run-time cuts took 25.7 minutes and 142.3 CPU-minutes (CI run of commit
-31b975d, other simulations sharing the machine), and its figures differ from
-these by at most 1.5 ps of bias lead, 0.02 mV of offset sigma and 0.03 % of
-read energy (note on bench run time). The model's failure probability takes
-the offset sigma and mean of the CI run of commit 1d541f2 (8.47 and
--0.04 mV).
+f6cdbc7, 8 cores, an empty HOME), unless its row says otherwise. Whole-circuit
+figures (rw, write_read, split, energy, standby), the bias lead and the offset
+rows come from the extracted core, with the fifteen schematic columns carrying
+the drawn column's wiring; the timer rows from the schematic timer; read SNM
+from the schematic bitcell. Rows not met stand in signoff/pending with their
+best figure. That run took 20.3 minutes of wall time and 147.4 CPU-minutes
+on 8 cores with nothing else running (its last line), within the 35 minutes
+and 160 CPU-minutes that CI allows. Its model bench took the offset's sigma
+(8.15 mV), mean (1.37 mV) and history shift (1.898 mV) from runs of the
+offset and history benches at tt that gave the same figures as the CI run's
+own, and the timer's sigma of 20.35 ps from the CI run of commit a60bb4c
+(20.35 ps in this run too).
 
 | row | bench | limit | tt | over the corners |
 | --- | --- | --- | --- | --- |
 | function_typical, function | rw | errors = 0 | 0 | 0 at every corner |
-| access_time | rw | at most 4 ns | 2.47 ns | 1.96 (ff_hot) to 3.75 ns (ss_cold) |
-| split_min, split_max | split, all 16 columns | 60 to 240 mV | 118.96 to 121.43 mV | 103.02 (ss_cold) to 126.02 mV (ff_hot), spread 1.22 |
-| bias_startup | bias | lead at least 0 | 272.0 ps | 106.0 (fs_hot) to 383.1 ps (ss_cold) |
+| read_after_write (own row) | write_read, 8 mismatch samples | errors = 0 in reads right after a write of the opposite word | | 0 on every sample at ff_hot |
+| access_time | rw | at most 4 ns | 2.40 ns | 1.90 (ff_hot) to 3.63 ns (ss_cold) |
+| split_min, split_max | split, all 16 columns | 60 to 240 mV | 119.85 to 121.05 mV | 103.52 (ss_cold) to 126.12 mV (ff_hot), spread 1.22 |
+| bias_startup | bias | lead of RWL over the mirror gates (RBL, NG) settling within 10 mV of their level at DONE, at least 0 | 272.1 ps | 105.7 (fs_hot) to 383.2 ps (ss_cold) |
 | ramp_up_cap, ramp_dn_cap (own rows) | timer | at least 8 and 24 fF | 9.13 and 28.9 fF | at least 8.37 and 27.78 fF (ff_hot) |
 | timer_sigma (own row) | timer | sigma at most 30 ps | 20.35 ps over 30 samples | tt only |
-| offset_sigma, offset_sigma_stretch | offset | sigma at most 10 and 6 mV | 8.49 mV over 30 samples, mean -0.02 mV; the stretch row missed | tt only |
-| offset_history (own row) | history | shift at most 2 mV | 1.27 mV | tt only |
+| offset_sigma, offset_sigma_stretch | offset | sigma at most 10 and 6 mV | 8.15 mV over 30 samples, mean 1.37 mV; the stretch row missed | tt only |
+| offset_history (own row) | history | largest shift after a previous 1 or 0 and after a write of 1 or 0, at most 2 mV | 1.898 mV | tt only |
 | read_snm | snm | at least 120 mV at 1.08 V | | 236.9 (ff_hot, 125 C) to 288.3 mV (sf_cold, -40 C) |
-| read_energy | energy | at most 3.5 pJ | 4.715 pJ, missed | tt only |
-| standby_leakage (stretch) | standby | at most 1 uA at ff_hot | | 8.35 uA at ff_hot, missed (one attempt in the note on standby leakage) |
-| model_split | model | error at most 15 % (model against transistors) | 6.11 % | 6.11 (tt) to 9.77 % (ff_hot) |
-| slice_split_max (own row) | model | at most 240 mV | 122.37 mV | at most 127.14 mV (ff_hot) |
-| slice_split_low, slice_split_high (own rows) | model | 80 to 200 mV | 122.09 to 122.37 mV | 111.27 (fs_hot) to 127.14 mV (ff_hot) |
-| slice_split_typical (own row) | model | 105 to 135 mV at tt | 122.37 mV | tt only |
-| model_grid_split_max (own row) | model | at most 240 mV | 141.2 mV | at most 154.3 mV (ff_hot) |
+| read_energy | energy | at most 3.5 pJ | 5.148 pJ, missed | tt only |
+| standby_leakage (stretch) | standby | at most 1 uA at ff_hot | | 8.69 uA at ff_hot, missed (one attempt in the note on standby leakage) |
+| model_split | model | error at most 15 % (model against transistors) | 6.04 % | 6.04 (tt) to 9.75 % (ff_hot) |
+| slice_split_max (own row) | model | at most 240 mV | 122.09 mV | at most 126.23 mV (ff_hot) |
+| slice_split_low, slice_split_high (own rows) | model | 80 to 200 mV | 121.68 to 122.09 mV | 110.93 (fs_hot) to 126.23 mV (ff_hot) |
+| slice_split_typical (own row) | model | 105 to 135 mV at tt | 122.09 mV | tt only |
+| model_grid_split_max (own row) | model | at most 240 mV | 140.5 mV | at most 153.3 mV (ff_hot) |
 
-The model's worst frame failure probability is 10^-27.6, at sf, 1.32 V and
-125 C, with the noise an estimate from `.noise` (datasheet).
+The model's worst frame failure probability is 10^-27.3, at sf, 1.32 V and
+125 C, with the noise an estimate from `.noise` (datasheet). It takes the
+offset from rest and takes the history bench's largest shift, after a
+previous read or a write of either value, off the margin, so it covers reads
+that follow a read and reads right after a write.
 
-With no wiring at all on the fifteen schematic columns the read would take
-about 3.4 pJ (note on read energy), so the drawn sense amplifier's wiring,
-which every column carries, is what the read energy misses its row by, and
-the input pair's channel charge, which the offset budget fixes, is its
-largest share. The planted faults are caught: input_half_swapped by the
-core's LVS, wlen_without_delay by bias_startup (-313.8 ps at fs_hot) and
-ramp_cap_drawn_large by slice_split_typical (156.26 mV at tt).
+The read energy misses its row by 1.65 pJ. The drawn sense amplifier's
+wiring, which every column carries, and the input pair's channel charge,
+which the offset budget fixes, are its largest shares (note on read energy),
+and the SL and SR equalizer and the faster path from SAE to DOUT took it from
+4.715 to 5.148 pJ (notes on reads right after a write and on the access time
+with slow passives). The planted faults are caught: input_half_swapped by
+the core's LVS, wlen_without_delay by bias_startup (-314 ps at fs_hot) and
+ramp_cap_drawn_large by slice_split_typical (155.0 mV at tt).
 
-`make crossings` on commit 1d541f2 (its spread line reads the five corners
-from the CI run of that commit) finds no bit error and every column's split
-between 98.07 and 133.86 mV at the five crossings, a spread of 1.37 with the
-corners included. The access time at ss 1.08 V 125 C is 3.910 ns, within the
-specification's 4 ns but over the project's 3.7 ns, the timer's sigma there
-is 41.05 ps against the project's 30 ps, and the offset sigma at ff 1.08 V
-125 C is 10.60 mV against 10 mV; all three stand in signoff/pending.
+`make crossings` on commit f6cdbc7 (its uncommitted changes were the pending
+list and the documents) finds no bit error and every column's split between
+98.21 mV (ss 1.08 V 125 C) and 133.32 mV (ff 1.32 V -40 C) at the five
+crossings, a spread of 1.36 with the corners of the CI run above included.
+At ss, 1.08 V and 125 C the access time is 3.952 ns with res, cap and hbt at
+wcs, the passives that go with slow transistors, inside the specification's
+4 ns, and 3.798 ns with typical passives, over the project's 3.7 ns. The
+timer's sigma there is 41.05 ps against the project's 30 ps, and the offset
+sigma at ff 1.08 V 125 C is 10.99 mV against 10 mV. Those three stand in
+signoff/pending.
 
 glowread has no synthesised logic, so there is no logic bench, logic flow or
 logic fault.

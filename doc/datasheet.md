@@ -11,7 +11,7 @@ and column-offset tables, where a read must be right from -40 to 125 C and
 
 Every figure below names the run that made it and says whether it comes from
 the model, the schematic or the extracted layout of the core. Unless a row
-says otherwise, the run is the CI run of commit a60bb4c (`.ci/run` on a
+says otherwise, the run is the CI run of commit f6cdbc7 (`.ci/run` on a
 clean clone, `make test`), in which the core (column 15's precharge and sense
 amplifier and the sense timer) is the extracted layout and the other blocks
 are schematics with estimated wire loads. The fifteen schematic columns carry
@@ -29,7 +29,9 @@ from ground and the other falls from VDD on a larger capacitor. When the ramps
 cross, a comparator sets DONE, which fires SAE, closes the wordline and
 switches the bias off. The StrongARM sense amplifiers resolve the split and
 their SR latches hold DOUT until the next read. The low clock phase
-precharges the bitlines and resets the timer.
+precharges the bitlines, resets the timer and resets each sense amplifier,
+its outputs to VDD and its two inner nodes (SL and SR) equalized, so a read
+starts the same after a read or a write.
 
 A write drives the bitlines from DIN through the write drivers while the
 wordline is open, and the bias stays off. STBY holds the wordlines low and
@@ -71,7 +73,7 @@ the next read.
 | --- | --- | --- | --- | --- |
 | set-up of A, WE, STBY, DIN to the rising clock edge | 2.5 ns | | | as every bench applies it |
 | hold of A, WE, STBY, DIN after the rising clock edge | 7.5 ns | | | as every bench applies it |
-| access time, rising clock edge to DOUT | | 2.47 ns (tt) | 3.75 ns (ss_cold), limit 4 ns | transistors, extracted core |
+| access time, rising clock edge to DOUT | | 2.40 ns (tt) | 3.63 ns (ss_cold), limit 4 ns | transistors, extracted core |
 
 The benches change every input a quarter period before the rising edge and
 hold it for three quarters of a period, until 2.5 ns after the falling edge.
@@ -93,16 +95,20 @@ order.
 | parameter | condition | value | source |
 | --- | --- | --- | --- |
 | bit errors, checkerboard and inverse | every corner | 0 | transistors, extracted core |
-| bitline split at SAE, every column | tt | 118.96 to 121.43 mV | transistors, extracted core |
-| bitline split at SAE, every column | over the corners | 103.02 mV (ss_cold) to 126.02 mV (ff_hot), limits 60 and 240 mV | transistors, extracted core |
-| sense-amplifier offset, untrimmed | tt, 30 samples | sigma 8.49 mV, mean -0.02 mV, limit 10 mV | transistors, extracted core |
+| bit errors, reads right after a write of the opposite word | ff_hot, 8 mismatch samples | 0 | transistors, extracted core |
+| bitline split at SAE, every column | tt | 119.85 to 121.05 mV | transistors, extracted core |
+| bitline split at SAE, every column | over the corners | 103.52 mV (ss_cold) to 126.12 mV (ff_hot), limits 60 and 240 mV | transistors, extracted core |
+| sense-amplifier offset, untrimmed | tt, 30 samples | sigma 8.15 mV, mean 1.37 mV, limit 10 mV | transistors, extracted core |
+| shift of the offset after a previous read or write | tt, largest of four | 1.898 mV | transistors, extracted core |
 | timer mismatch, RWL to DONE | tt, 30 samples | sigma 20.35 ps | transistors, schematic timer |
 | cell read static noise margin | 1.08 V, -40 and 125 C | 236.9 mV (ff_hot, 125 C) to 288.3 mV (sf_cold, -40 C), limit 120 mV | schematic cell |
-| read energy, 16-bit read | tt, every output flipping | 4.715 pJ, limit 3.5 pJ, not met | transistors, extracted core |
-| standby current | ff_hot, STBY high | 8.35 uA, stretch goal 1 uA, not met | transistors, extracted core |
-| input noise of the sense amplifier | over the corners | 0.12 to 0.21 mV, an estimate | .noise of the input pair |
+| read energy, 16-bit read | tt, every output flipping | 5.148 pJ, limit 3.5 pJ, not met | transistors, extracted core |
+| standby current | ff_hot, STBY high | 8.69 uA, stretch goal 1 uA, not met | transistors, extracted core |
+| input noise of the sense amplifier | over the corners | 0.11 to 0.19 mV, an estimate | .noise of the input pair |
 
-The offset's mean is the drawn core's systematic offset from rest. The noise
+The offset's mean is the drawn core's systematic offset from rest. The
+shift is the largest difference between the offsets after a previous 1, a
+previous 0, a write of 1 and a write of 0 (history bench). The noise
 figure comes from `.noise` of the sense amplifier's input pair biased as it
 is while the amplifier integrates. ngspice has no periodic noise analysis, so
 it is an estimate (note on the model bench).
@@ -121,7 +127,7 @@ largest one that fits in the smaller lobe, and its side is the margin.
 These two plots, the access time plot and the timing diagram are written by
 `python3 scripts/datasheet_plots.py BUILD --plot doc` (`make model-report`),
 and each names the build folder and the commit it was read from. They were
-written from the CI run of commit a60bb4c above.
+written from the CI run of commit f6cdbc7 above.
 
 ## Read-failure model
 
@@ -138,45 +144,50 @@ with its own transistor read of column 15 (row model_split, at most 15 %).
 
 | corner | model split | slice split | error | inverter-chain split |
 | --- | --- | --- | --- | --- |
-| tt | 129.5 mV | 122.4 and 122.1 mV | 6.1 % | 135.9 mV |
-| ss_cold | 122.4 mV | 114.9 and 114.7 mV | 6.8 % | 139.8 mV |
-| ff_hot | 133.7 mV | 127.1 and 121.8 mV | 9.8 % | 122.2 mV |
-| sf_cold | 120.1 mV | 113.3 and 113.1 mV | 6.2 % | 138.6 mV |
-| fs_hot | 120.1 mV | 114.3 and 111.3 mV | 7.9 % | 117.8 mV |
+| tt | 129.0 mV | 122.1 and 121.7 mV | 6.0 % | 133.7 mV |
+| ss_cold | 122.2 mV | 114.9 and 114.6 mV | 6.6 % | 137.8 mV |
+| ff_hot | 132.5 mV | 126.2 and 120.8 mV | 9.7 % | 120.1 mV |
+| sf_cold | 119.3 mV | 112.9 and 112.5 mV | 6.1 % | 136.4 mV |
+| fs_hot | 119.6 mV | 114.1 and 110.9 mV | 7.8 % | 116.0 mV |
 
 The model runs each corner's process over the nine points of supply and
 temperature as well. Over all 45 points the split ranges by a factor of 1.50
-(103 to 154 mV) with the replica timer, and by 1.87 (95 to 178 mV) with an
+(102 to 153 mV) with the replica timer, and by 1.87 (93 to 175 mV) with an
 inverter chain of 21 sg13g2_buf_1 that gives the same wordline-to-SAE time at
 tt. At the five corners alone the factors are 1.11 and 1.19. At tt and 1.2 V
-the chain's split falls from 156.8 mV at -40 C to 109.2 mV at 125 C, because
+the chain's split falls from 154.3 mV at -40 C to 107.5 mV at 125 C, because
 the cells' current falls faster with temperature than the chain's delay
 grows. The replica timer's ramps are charged by copies of the cells' current,
 so only its fixed part (comparator, DONE latch and SAE driver) behaves like
-the chain, and its split falls from 136.7 to 118.0 mV over the same range. That is
+the chain, and its split falls from 136.1 to 117.2 mV over the same range. That is
 what the replica timer is for.
 
 The probability that a bit reads wrong is
 
-    p_bit = Phi(-(split - |mu_os|) / sqrt(sigma_os^2 + sigma_n^2 + sigma_split^2))
+    p_bit = Phi(-(split - |mu_os| - shift) / sqrt(sigma_os^2 + sigma_n^2 + sigma_split^2))
 
 with the offset's sigma and mean from the 30-sample run at tt, carried to each
-point through gm/I of the input pair, the noise estimate sigma_n, and a
+point through gm/I of the input pair, the shift of the offset after a
+previous read or write (history bench at tt), the noise estimate sigma_n, and a
 split sigma from the timer's mismatch run and the access device's threshold
 mismatch (the kit's coefficient). A frame of 256 bits fails with
 p_frame = 1 - (1 - p_bit)^256. Over supplies of 1.08, 1.2 and 1.32 V and
 temperatures of -40, 27 and 125 C at the five process corners, the worst
-frame failure probability is 10^-27.6, at sf, 1.32 V and 125 C (the model
-bench in the CI run of commit a60bb4c, which takes the offset's sigma of
-8.47 mV and mean of -0.04 mV and the timer's sigma of 20.35 ps from the CI
-run of commit 1d541f2; the design is the same in both).
+frame failure probability is 10^-27.3, at sf, 1.32 V and 125 C (the model
+bench in the CI run of commit f6cdbc7, which takes the offset's sigma of
+8.15 mV, mean of 1.37 mV and shift of 1.898 mV from runs of the offset and
+history benches at tt that gave that CI run's own figures, and the timer's
+sigma of 20.35 ps from the CI run of commit a60bb4c). With the shift taken
+off the margin the figure holds for reads that follow a read and for reads
+right after a write of the opposite data, which the write_read bench also
+reads right on 8 mismatch samples at ff_hot.
 
 ![log10 of the frame failure probability over supply and temperature](model_p_frame.png)
 
 ![split at sense time over the corners, replica timer against inverter chain](model_split.png)
 
 Both plots are written by `python3 scripts/model_report.py BUILD --plot doc`
-from the model bench's outputs of the CI run of commit a60bb4c.
+from the model bench's outputs of the CI run of commit f6cdbc7.
 
 ## Layout
 
@@ -184,21 +195,21 @@ The core (column 15's precharge and sense amplifier, and the sense timer with
 its replica cells, mirrors and ramp capacitors) is drawn by
 scripts/draw_core.py from the kit's device cells, passes DRC and LVS, and its
 extracted netlist stands in every whole-circuit run. The input pair is a
-common-centroid quad with dummies, and the mirror units are interdigitated.
+common-centroid quad with dummies, the SL and SR equalizer sits on the
+sense amplifier's axis, and the mirror units are interdigitated.
 The other blocks are schematics.
 
 ![the drawn core](core_layout.png)
 
 ## Open items
 
-The read energy is over its limit: 4.715 pJ against 3.5 pJ. With no wiring
-on the fifteen schematic columns it would be about 3.4 pJ, so most of the
-excess is the wiring of the drawn sense amplifier, which every column
-carries, and the input pair's channel charge is the largest single share.
-The standby current misses its stretch goal, and the offset misses its 6 mV
-stretch row. At the crossings outside the five corners (`make crossings` on
-commit 1d541f2), the access time at ss 1.08 V 125 C is 3.910 ns, within 4 ns
-but over the project's 3.7 ns, the timer's sigma there is 41.05 ps against
-the project's 30 ps, and the offset sigma at ff 1.08 V 125 C is 10.60 mV
-against 10 mV. signoff/pending lists each with its best figure and the notes
-that explain it.
+The read energy is over its limit: 5.148 pJ against 3.5 pJ. The wiring of
+the drawn sense amplifier, which every column carries, and the input pair's
+channel charge are its largest shares. The standby current misses its
+stretch goal, and the offset misses its 6 mV stretch row. At the crossings
+outside the five corners (`make crossings` on commit f6cdbc7), the access
+time at ss, 1.08 V and 125 C is 3.952 ns with res, cap and hbt at wcs,
+within 4 ns, and 3.798 ns with typical passives, over the project's 3.7 ns.
+The timer's sigma there is 41.05 ps against the project's 30 ps, and the
+offset sigma at ff 1.08 V 125 C is 10.99 mV against 10 mV. signoff/pending
+lists each with its best figure and the notes that explain it.

@@ -32,8 +32,8 @@ the read lies in the latch and driver.
 Each step was screened on that deck, with the widths changed in both the
 schematic columns and the extracted core, then on a deck of our own with one
 wired schematic amplifier (bitlines through 2 um rppd, SAE from an
-sg13g2_buf_4, 60 mV of input) for its energy a read and the offset sigma of
-30 mismatch samples at tt.
+sg13g2_buf_4) for its energy a read with 100 mV of input at tt and the offset
+sigma of 30 mismatch samples at tt.
 
 | change | slowest DOUT, split deck | amplifier energy at tt | offset sigma, wired schematic |
 | --- | --- | --- | --- |
@@ -46,10 +46,11 @@ sg13g2_buf_4, 60 mV of input) for its energy a read and the offset sigma of
 | tail 2u, input PMOS 1.6u, cross PMOS 0.9u | 3982 ps | 165.1 fJ | 9.06 mV |
 
 The tail sets most of the offset's rise and the stacks most of the energy's.
-A 2.6u tail took the extracted core's offset sigma from 6.40 to 8.82 mV
+The four changes with a 2.6u tail, drawn and extracted, read 3.9132 ns in rw
+at ss_hot_slow_wires but took the offset sigma from 6.40 to 8.82 mV
 (`signoff sim signoff/glowread.toml offset --corner tt --samples 30`) and the
-read with all four changes to 5.198 pJ, over a tenth above the 4.715 pJ that
-the read energy row records as missed, so that set was left out. A wider SAE
+read to 5.198 pJ, over a tenth above the 4.715 pJ that the read energy row
+records as missed, so that set was left out. A wider SAE
 driver (16u to 24u, first stage 4u to 6u) brought SAE 17 ps later, since its
 first stage then loads saeb more.
 
@@ -65,3 +66,6 @@ against 4.935 pJ with the equalizer alone, an offset sigma of 8.15 mV over
 30 samples against 6.40 mV, and a history shift of 1.90 mV, unchanged. The
 read energy stays within a tenth of the 4.715 pJ that its row records as
 missed, and the offset within the 8.49 mV that its stretch row records.
+
+The CI run of commit f6cdbc7 gives the same read energy, offset and history
+shift, and `make crossings` on that commit the same 3.9518 ns.

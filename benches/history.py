@@ -40,13 +40,13 @@ def source(start, test_sign, pulled=False):
 
 def read_case(previous_mv):
     high, low = ("{vcm + vh/2}", "{vcm - vh/2}") if previous_mv > 0 else ("{vcm - vh/2}", "{vcm + vh/2}")
-    return {"pos": source(high, "+"), "neg": source(low, "-"), "sae": READ_SAE, "previous_mv": abs(previous_mv)}
+    return {"pos": source(high, "+"), "neg": source(low, "-"), "sae": READ_SAE, "previous_mv": f"{abs(previous_mv):g}"}
 
 
 def write_case(bit):
     # A write of 1 pulls BLB low, a write of 0 pulls BL low.
     return {"pos": source("{vdd}", "+", pulled=not bit), "neg": source("{vdd}", "-", pulled=bool(bit)),
-            "sae": WRITE_SAE, "previous_mv": 0}
+            "sae": WRITE_SAE, "previous_mv": "0"}
 
 
 CASES = {
@@ -103,8 +103,7 @@ meas tran outr_v find v(xcore.{sa}outr) at=12.9n
 
 
 def deck_text(case, header, netlist, stdcells, sa, vd_mv):
-    return DECK.format(header=header, netlist=netlist, stdcells=stdcells, sa=sa, vd_mv=f"{vd_mv:.6f}",
-                       **{key: (f"{value:g}" if key == "previous_mv" else value) for key, value in case.items()})
+    return DECK.format(header=header, netlist=netlist, stdcells=stdcells, sa=sa, vd_mv=f"{vd_mv:.6f}", **case)
 
 
 def decide_factory(folder, header, netlist, vdd, name):

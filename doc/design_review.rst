@@ -348,7 +348,8 @@ signoff/pending.
      - SL and SR equalized while SAE is low (note on reads right after a write).
      - write_read bench, 8 samples at ff_hot; history bench
    * - R29
-     - Access 4.0611 ns at ss 1.08 V 125 C with slow passives.
+     - Access 4.0611 ns at ss 1.08 V 125 C with slow passives (rw, commit
+       b73554d).
      - serious
      - Faster path from SAE to DOUT (note on the access time with slow
        passives).

@@ -35,8 +35,9 @@ xrstr outr SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 * SL and SR equalized while SAE is low. A write leaves the node under its low
 * bitline floating, and the precharge then lifts it far above the other, so
 * without this the next read leans toward the written data. Resets of SL and
-* SR to VDD would do the same for about 13 fJ more a read, since the cross
-* NMOS only pull them to a threshold below VDD. The equalizer also takes out
+* SR to VDD would do the same for about 13 fJ more a read in each amplifier,
+* since the cross NMOS only pull them to a threshold below VDD, and more with
+* the wire that they need in the drawing. The equalizer also takes out
 * the difference that the cross NMOS thresholds leave between reads.
 xeqs sl SAE sr VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 
